@@ -106,12 +106,6 @@ for q in range(16):
     w(f"XQD{q} VSS VSS VSS {pnp}")
 w("")
 
-w("* wiring")
-for net, cap in [("VREF", 20), ("VS", 20), ("VA", 5), ("TOP", 5), ("BOT", 5), ("E2", 5)]:
-    w(f"Cw_{net} {net} VSS {cap}f")
-for group in range(8):
-    w(f"Cw_G{group} G{group} VSS 2f")
-w("")
 w(".ends culvref_core")
 
 with open(sys.argv[1], "w") as out:
