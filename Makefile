@@ -1,6 +1,5 @@
 # culvref build and test targets
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 CORNER ?= tt
@@ -8,17 +7,31 @@ TEMP ?= 27
 VDD ?= 3.3
 LABEL ?= last sign-off run, schematic
 
+# Python packages live in a virtual environment of the project's own, made on first use,
+# because a distribution's Python may refuse a system-wide pip install.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+READY = $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 SIM_BENCHES = vref idd psrr loop startup noise sequencing
 CONFIGS = $(wildcard signoff/*.toml)
 LOCKED = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build gmid trim-netlist core-netlist nominal sim test plots clean
+.PHONY: all venv build gmid trim-netlist core-netlist nominal sim test plots clean
 
 all: build
 
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+venv: $(READY)
+
 build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice nominal
 
-gmid:
+gmid: $(READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # trim logic: synthesis and its ngspice netlist
@@ -29,27 +42,27 @@ build/trim/cells.lib: $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_
 build/trim/culvref_trim.json: rtl/culvref_trim.sv scripts/synth_trim.ys build/trim/cells.lib
 	yosys -q -s scripts/synth_trim.ys -l build/trim/synth.log
 
-build/trim/culvref_trim.spice: build/trim/culvref_trim.json scripts/trim_netlist.py
+build/trim/culvref_trim.spice: build/trim/culvref_trim.json scripts/trim_netlist.py $(READY)
 	$(PYTHON) scripts/trim_netlist.py $< $(PDK_ROOT)/$(PDK) $@
 
 trim-netlist: build/trim/culvref_trim.spice
 	cp $< spice/culvref_trim.spice
 
 # core netlist, typed out by its generator
-build/core/culvref_core.spice: scripts/core_gen.py
+build/core/culvref_core.spice: scripts/core_gen.py $(READY)
 	mkdir -p build/core
 	$(PYTHON) scripts/core_gen.py $@
 
 core-netlist: build/core/culvref_core.spice
 	cp $< spice/culvref_core.spice
 
-nominal:
+nominal: $(READY)
 	$(PYTHON) scripts/inflection.py --corner tt --out build/inflection
 
-sim:
+sim: $(READY)
 	$(PYTHON) scripts/sim_point.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(SIM_BENCHES)
 
-test: build/trim/culvref_trim.spice build/core/culvref_core.spice
+test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
@@ -59,7 +72,7 @@ test: build/trim/culvref_trim.spice build/core/culvref_core.spice
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-plots:
+plots: $(READY)
 	$(PYTHON) scripts/plots.py --run build/signoff/culvref --out doc --label "$(LABEL)"
 
 clean:

@@ -81,14 +81,16 @@ The stretch rows gate nothing; signoff prints them as notes.
 On a fresh machine with the tools below, from the project's root:
 
 ```
-python3 -m pip install -r requirements.txt && make build && make sim CORNER=ss TEMP=-40 VDD=3.0
+make sim CORNER=ss TEMP=-40 VDD=3.0
 make test
 ```
 
-The first builds the gm/ID tables, the trim netlist and the core netlist and runs the
-whole-circuit decks at one point (defaults tt, 27 C, 3.3 V). The second is the test command of
-CI: the Python tests, then `signoff run` whole on every configuration in `signoff/`, then it
-prints `signoff/pending`. `.ci/run` installs what is missing, builds from source and runs it.
+The first runs the whole-circuit decks at one point (defaults tt, 27 C, 3.3 V). The second is the
+test command of CI: it builds the trim and core netlists, runs the Python tests, then
+`signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. Both make
+a virtual environment under `build/venv` with the packages of `requirements.txt` when it is
+missing, so neither needs a system-wide pip. `.ci/run` installs what is missing, builds from
+source and runs `make test`.
 
 ## Make targets
 
