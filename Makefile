@@ -64,3 +64,21 @@ plots:
 
 clean:
 	rm -rf build
+
+# drawn core: the Magic script, then signoff's drawn checks
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout layout-png
+
+build/layout/culvref_core.gds: layout/culvref_core.tcl
+	rm -f $@
+	mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+layout: build/layout/culvref_core.gds
+	signoff run signoff/culvref_core.toml --only drawn
+
+layout-png: build/layout/culvref_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/culvref_core_layout.png

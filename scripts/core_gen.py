@@ -69,10 +69,10 @@ for k in range(64):
     w(f"XRP{k} {nodes[k]} {nodes[k + 1]} VSS {res} l={P['rp_l']:g}")
 w("")
 
-w("* resistor dummies")
-for name, length in (("XRD", P["r12_l"]), ("XRDA", P["ra_l"]), ("XRDP", P["rp_l"])):
-    w(f"{name}0 VSS VSS VSS {res} l={length:g}")
-    w(f"{name}1 VSS VSS VSS {res} l={length:g}")
+w("* resistor dummies, as drawn: one at each end of the field's row and of every string row")
+for name, count, length in (("XRD", 2, P["r12_l"]), ("XRDP", 16, P["rp_l"])):
+    for k in range(count):
+        w(f"{name}{k} VSS VSS VSS {res} l={length:g}")
 w("")
 
 sw, sl = P["sw_w"], P["sw_l"]
