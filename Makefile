@@ -71,6 +71,9 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout layout-png
 
+# make test judges the drawn core, so the build makes its GDS
+build: build/layout/culvref_core.gds
+
 build/layout/culvref_core.gds: layout/culvref_core.tcl
 	rm -f $@
 	mkdir -p build/layout

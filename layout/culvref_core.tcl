@@ -4,8 +4,8 @@ drc off
 snap internal
 load culvref_core -silent
 
-# drawing helpers, coordinates in um snapped to 10 nm
-proc um {value} { return [expr {2 * int(round($value * 100.0))}] }
+# drawing helpers, coordinates in um on the 5 nm grid (Magic's internal unit here)
+proc um {value} { return [expr {int(round($value * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
@@ -93,26 +93,37 @@ set poly_half [expr {$res_width / 2.0}]
 
 
 # ---------------------------------------------------------------- floorplan
-set string_pitch 9.01
+# Pitches come from the units: string units end to end with a 0.5 um gap, field columns
+# side by side with room for a metal1 line between them. A string row carries nine
+# metal2 tracks at 0.6 um and, beside it, one row of switches with their tap row.
+set string_pitch [expr {[unit_height 4.35] + 0.5}]
+set field_pitch [expr {$res_width + 1.4}]
 set row_pitch 7.5
-set string_x0 8.26
-set string_y7 6.0
-set field_pitch 7.13
-set field_x0 6.87
-set field_y0 75.0
-set switch_x0 97.5
 set switch_pitch 3.0
-set hi_x 121.8
-set vs_x 120.05
-set right_edge 125.5
-set left_vss 2.9
+set pnp_pitch [dict get [sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_defaults] xstep]
+set pnp_cell 6.7
+set pnp_centre [expr {$pnp_cell / 2.0}]
+
+# x: BOT, VREF and VSS lines on the left edge, then the string with the mux and the field
+# with the PNP array
 set bot_x 0.75
 set vref_x 1.75
-set right_vss 94.7
-set field_vss 89.16
-set va_x 90.55
-set pnp_pitch 6.44
-set pnp_x0 92.5
+set left_vss 2.9
+set left_edge 4.0
+set string_x0 [expr {$left_edge + [unit_height 4.35] / 2.0}]
+set field_x0 [expr {$left_edge + $poly_half}]
+set right_vss [expr {$string_x0 + 9 * $string_pitch + [unit_height 4.35] / 2.0 + 1.1}]
+set switch_x0 [expr {$right_vss + 2.8}]
+set vs_x [expr {$switch_x0 + 7 * $switch_pitch + 1.55}]
+set hi_x [expr {$vs_x + 1.75}]
+set right_edge [expr {$hi_x + 3.7}]
+set field_vss [expr {$field_x0 + 11 * $field_pitch + $poly_half + 1.0}]
+set va_x [expr {$field_vss + 1.4}]
+set pnp_x0 [expr {$va_x + 1.95}]
+
+# y: string rows from the bottom edge, Cff between the string and the field
+set string_y7 6.0
+set field_y0 [expr {$string_y7 + 7 * $row_pitch + 16.5}]
 
 proc slot_x {slot} { return [expr {$::string_x0 + $::string_pitch * $slot}] }
 proc row_y {row} { return [expr {$::string_y7 + $::row_pitch * (7 - $row)}] }
@@ -236,7 +247,7 @@ for {set index 0} {$index < 8} {incr index} {
 }
 
 # VS: one vertical metal3 line from the lowest HI switch into Cff's bottom plate
-set cff_x 116.0
+set cff_x [expr {$vs_x - 4.0}]
 set cff_y [expr {$field_y0 - 8.0}]
 place $mim XCFF $cff_x $cff_y
 vwire metal3 $vs_x [expr {[track_y 7 3] - 0.25}] [expr {$cff_y - 3.5}] 0.5
@@ -379,8 +390,8 @@ foreach end {bottom top} {
 # ---------------------------------------------------------------- PNP array
 # 5 x 5 at the cell pitch, rows and columns 0 to 4. Q1 in the centre, Q2 the ring of
 # eight around it, dummies outside. Row 3 lines up with the E2 track.
-set pnp_y0 [expr {$e2_y - 3 * $pnp_pitch - 3.35}]
-set pnp_size [expr {4 * $pnp_pitch + 6.7}]
+set pnp_y0 [expr {$e2_y - 3 * $pnp_pitch - $pnp_centre}]
+set pnp_size [expr {4 * $pnp_pitch + $pnp_cell}]
 set dummy 0
 set q2 0
 for {set row 0} {$row < 5} {incr row} {
@@ -405,8 +416,8 @@ for {set row 0} {$row < 5} {incr row} {
         rect locali [expr {$x + 3.1}] [expr {$y + 0.4}] [expr {$x + 3.6}] [expr {$y + 1.1}]
         rect locali [expr {$x + 3.1}] [expr {$y + 5.6}] [expr {$x + 3.6}] [expr {$y + 6.3}]
 
-        set cx [expr {$x + 3.35}]
-        set cy [expr {$y + 3.35}]
+        set cx [expr {$x + $pnp_centre}]
+        set cy [expr {$y + $pnp_centre}]
         if {$ring == 2} {
             # dummy emitter strapped to its own collector ring
             rect metal1 [expr {$x + 0.2}] [expr {$y + 3.1}] [expr {$x + 1.9}] [expr {$y + 3.6}]
@@ -423,10 +434,10 @@ for {set row 0} {$row < 5} {incr row} {
 }
 
 # E2: a square metal2 ring through the eight Q2 emitters, joined to the field's E2 track
-set near [expr {$pnp_x0 + $pnp_pitch + 3.35}]
-set far [expr {$pnp_x0 + 3 * $pnp_pitch + 3.35}]
-set near_y [expr {$pnp_y0 + $pnp_pitch + 3.35}]
-set far_y [expr {$pnp_y0 + 3 * $pnp_pitch + 3.35}]
+set near [expr {$pnp_x0 + $pnp_pitch + $pnp_centre}]
+set far [expr {$pnp_x0 + 3 * $pnp_pitch + $pnp_centre}]
+set near_y [expr {$pnp_y0 + $pnp_pitch + $pnp_centre}]
+set far_y [expr {$pnp_y0 + 3 * $pnp_pitch + $pnp_centre}]
 hwire metal2 $near $far $near_y 0.5
 hwire metal2 $near $far $far_y 0.5
 vwire metal2 $near $near_y $far_y 0.5
