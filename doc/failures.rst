@@ -181,3 +181,28 @@ The blocks and the top level both load the nets that join blocks, so VREF carrie
 estimated wiring from four places and VS 30 fF from two. Moving every such load to the top level,
 once, made one trim run of 60 abort (see the note on the tap mux above), so the double count is
 still in the netlists and is on the pending list.
+
+Magic rewrote a kit cell
+------------------------
+
+The first layout script saved its work with ``writeall force``, which writes every cell in
+memory. That included the kit's own PNP layout, read from the PDK, which was written back in
+place. Its rectangles, labels and properties were compared with an earlier read of the same file
+and found the same, but no byte copy was at hand. The script now saves only the cells it makes,
+by name, under ``build/layout/``.
+
+Floating dummy in the first LVS
+-------------------------------
+
+The first LVS found one resistor more in the layout than in the schematic and one open net. The
+VSS strap on the right edge of the resistor field stopped at the PNP array's tap ring, so the top
+head of the last dummy column floated and netgen did not drop it as a shorted dummy. The strap
+now runs to the top of the field.
+
+Half-grid notches beside the resistor heads
+-------------------------------------------
+
+Once the floorplan was computed from the unit pitches, some unit centres fell on the 5 nm half
+grid while the painted wires were rounded to 10 nm, which left 5 nm notches beside the heads
+that the generator draws (Magic rules met1.3a and met1.3b). The script now paints on Magic's
+5 nm internal grid.
