@@ -6,7 +6,7 @@
 * and one between OUT1 and MP_out's gate.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
-Vdd vdd_source 0 DC {vdd}
+Vdd vdd_source 0 DC {vdd} PWL(0 0 10u {vdd})
 Rdd vdd_source vdd 1
 Vccd vccd_source 0 {vccd}
 Rccd vccd_source vccd 10
@@ -51,10 +51,40 @@ Igate 0 gate DC 0 AC 0
 
 Cload vref 0 10p
 Rload vref 0 100k
-.nodeset v(vref)=1.2 v(vref_core)=1.2
+Vnom nominal 0 {vnom}
+
+* power-up nodesets, filled in order from the node list in the control section
+.param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0
++ ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0
++ ns28=0 ns29=0 ns30=0 ns31=0 ns32=0 ns33=0 ns34=0 ns35=0 ns36=0 ns37=0 ns38=0 ns39=0 ns40=0
++ ns41=0 ns42=0
+.nodeset v(vref)={ns1} v(va)={ns2} v(vs)={ns3} v(out1)={ns4} v(ibias)={ns5}
+.nodeset v(biasp)={ns6} v(biasn)={ns7}
+.nodeset v(xamp.tail)={ns8} v(xamp.f1)={ns9} v(xamp.f2)={ns10} v(xamp.d1)={ns11}
+.nodeset v(xamp.n1)={ns12} v(xamp.n2)={ns13} v(xamp.p1)={ns14} v(xamp.p2)={ns15}
+.nodeset v(xamp.vbn)={ns16} v(xamp.vbnc)={ns17} v(xamp.vbpc)={ns18}
+.nodeset v(xbias.pcas)={ns19} v(xbias.ncas)={ns20} v(xbias.np1)={ns21}
+.nodeset v(xbias.np2)={ns22} v(xbias.nx1)={ns23} v(xbias.nx2)={ns24}
+.nodeset v(xbias.ndeg)={ns25} v(xbias.nxo)={ns26}
+.nodeset v(hi0)={ns27} v(hi1)={ns28} v(hi2)={ns29} v(hi3)={ns30}
+.nodeset v(hi4)={ns31} v(hi5)={ns32} v(hi6)={ns33} v(hi7)={ns34}
+.nodeset v(lo0)={ns35} v(lo1)={ns36} v(lo2)={ns37} v(lo3)={ns38}
+.nodeset v(lo4)={ns39} v(lo5)={ns40} v(lo6)={ns41} v(lo7)={ns42}
+
+* every analysis leaves its own operating point as a plot, to be checked
+.option keepopinfo
 
 .control
 set num_threads=1
+
+* Gmin stepping at full VDD can land on a false solution of the res_xhigh_po body (VREF near
+* 6.6 V at ss, 125 C, 5.5 V, code 63). So at each code VDD ramps from zero in a transient, and its
+* last values become the nodesets from which Newton iteration starts.
+set nodes = ( vref va vs out1 ibias biasp biasn
++ xamp.tail xamp.f1 xamp.f2 xamp.d1 xamp.n1 xamp.n2 xamp.p1 xamp.p2 xamp.vbn xamp.vbnc xamp.vbpc
++ xbias.pcas xbias.ncas xbias.np1 xbias.np2 xbias.nx1 xbias.nx2 xbias.ndeg xbias.nxo
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 )
 
 * Results are carried in variables, because vectors of one plot are gone once the next analysis runs.
 set pm_worst = 360
@@ -72,6 +102,24 @@ foreach code 0 32 63
   alterparam b4 = $&bit4
   alterparam b5 = $&bit5
   reset
+
+* power-up at this code
+  save $nodes
+  alter @Vdd[dc] = 0
+  tran 0.2u 60u
+  let last = length(time) - 1
+  let vref_powerup = v(vref)[last]
+  set powerup = "$&vref_powerup"
+  let index = 1
+  foreach node $nodes
+    let value = v($node)[last]
+    set name = ns$&index
+    alterparam $name = $&value
+    let index = index + 1
+  end
+  reset
+* Gmin stepping follows only if Newton fails, and the checks below judge where it landed.
+  optran 1 1 0 1n 1n 0
 
 * tian begin
 * A loop whose low-frequency phase is near 180 degrees is positive, so its margin reads negative.
@@ -95,6 +143,7 @@ foreach code 0 32 63
     let pm_main = main_phase - phase_deg[0]
   end
 * tian end
+  set runs = ( $voltage_run $curplot )
   set main_result = "$&pm_main deg at $&main_crossover Hz"
   set pm_main_value = "$&pm_main"
 
@@ -116,6 +165,7 @@ foreach code 0 32 63
   if abs(phase_deg[0]) > 90
     let pm_gate = gate_phase - phase_deg[0]
   end
+  set runs = ( $runs $voltage_run $curplot )
   echo "code $code: VREF line $main_result, MP_out gate $&pm_gate deg at $&gate_crossover Hz"
 
   let worst = $pm_worst
@@ -127,6 +177,32 @@ foreach code 0 32 63
     let worst = pm_gate
   end
   set pm_worst = "$&worst"
+
+* operating point of each of the four analyses
+* VREF must be within 1 % of the power-up transient's last value, and within 5 % of where the
+* code should put it: codes 0 and 63 sit 4.3 % below and 4.9 % above code 32 (core_dc at tt).
+* VA must be within 0.3 to 1.0 V.
+  set shift = 0
+  if $code eq 0
+    set shift = -0.043
+  end
+  if $code eq 63
+    set shift = 0.049
+  end
+  foreach run $runs
+    setplot $run
+    setplot previous
+    let vref_op_v = v(vref)
+    let va_op_v = v(va)
+    let target = v(nominal) * (1 + $shift)
+    let off_pct = 100 * abs(vref_op_v - target) / target
+    let drift_pct = 100 * abs(vref_op_v - $powerup) / $powerup
+    if off_pct > 5 or drift_pct > 1 or va_op_v < 0.3 or va_op_v > 1.0
+      echo "loop: code $code, the operating point is not the regulating one (VREF $&vref_op_v V after power-up to $powerup V, VA $&va_op_v V)"
+      quit 1
+    end
+  end
+  echo "code $code: operating point VREF $&vref_op_v V, VA $&va_op_v V"
 end
 
 let pm_deg = $pm_worst

@@ -1,8 +1,8 @@
 * culvref output noise density, rated load, reset code
 .include culvref_blocks.spice
 
-* AC 1 marks VDD as the noise analysis' input source
-Vdd vdd_source 0 DC {vdd} AC 1
+* AC 1 marks VDD as the noise analysis' input source, the PWL ramp is the power-up
+Vdd vdd_source 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Rdd vdd_source vdd 1
 Vccd vccd_source 0 {vccd}
 Rccd vccd_source vccd 10
@@ -18,21 +18,125 @@ Rrst 0 rst_n 1k
 Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n culvref
 Cload vref 0 10p
 Rload vref 0 100k
-.nodeset v(vref)=1.2
+Vnom nominal 0 {vnom}
+
+* on mux switches at code 32: HI4 and the LO0 switch of every group
+* The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, which noise_sum.py drops.
+* Each of these switches gets a resistor of its own on-resistance instead, with a negative
+* conductance across it, so the pair adds 4kT/Ron of noise and no load. It sits across the switch
+* terminals and so also counts the series resistance, a slight overestimate.
+.param ron_h4=1k ron_l0=1k ron_l8=1k ron_l16=1k ron_l24=1k ron_l32=1k ron_l40=1k ron_l48=1k ron_l56=1k
+Rsw_h4 xdut.vs xdut.xcore.g4 {ron_h4}
+Gsw_h4 xdut.vs xdut.xcore.g4 xdut.vs xdut.xcore.g4 {-1/ron_h4}
+Rsw_l0 xdut.xcore.g0 xdut.xcore.top {ron_l0}
+Gsw_l0 xdut.xcore.g0 xdut.xcore.top xdut.xcore.g0 xdut.xcore.top {-1/ron_l0}
+Rsw_l8 xdut.xcore.g1 xdut.xcore.tap8 {ron_l8}
+Gsw_l8 xdut.xcore.g1 xdut.xcore.tap8 xdut.xcore.g1 xdut.xcore.tap8 {-1/ron_l8}
+Rsw_l16 xdut.xcore.g2 xdut.xcore.tap16 {ron_l16}
+Gsw_l16 xdut.xcore.g2 xdut.xcore.tap16 xdut.xcore.g2 xdut.xcore.tap16 {-1/ron_l16}
+Rsw_l24 xdut.xcore.g3 xdut.xcore.tap24 {ron_l24}
+Gsw_l24 xdut.xcore.g3 xdut.xcore.tap24 xdut.xcore.g3 xdut.xcore.tap24 {-1/ron_l24}
+Rsw_l32 xdut.xcore.g4 xdut.xcore.tap32 {ron_l32}
+Gsw_l32 xdut.xcore.g4 xdut.xcore.tap32 xdut.xcore.g4 xdut.xcore.tap32 {-1/ron_l32}
+Rsw_l40 xdut.xcore.g5 xdut.xcore.tap40 {ron_l40}
+Gsw_l40 xdut.xcore.g5 xdut.xcore.tap40 xdut.xcore.g5 xdut.xcore.tap40 {-1/ron_l40}
+Rsw_l48 xdut.xcore.g6 xdut.xcore.tap48 {ron_l48}
+Gsw_l48 xdut.xcore.g6 xdut.xcore.tap48 xdut.xcore.g6 xdut.xcore.tap48 {-1/ron_l48}
+Rsw_l56 xdut.xcore.g7 xdut.xcore.tap56 {ron_l56}
+Gsw_l56 xdut.xcore.g7 xdut.xcore.tap56 xdut.xcore.g7 xdut.xcore.tap56 {-1/ron_l56}
+
+* power-up nodesets, filled in order from the node list in the control section
+.param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0
++ ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0
++ ns28=0 ns29=0 ns30=0 ns31=0 ns32=0 ns33=0 ns34=0 ns35=0 ns36=0 ns37=0 ns38=0 ns39=0 ns40=0
++ ns41=0 ns42=0
+.nodeset v(vref)={ns1} v(xdut.va)={ns2} v(xdut.vs)={ns3} v(xdut.out1)={ns4} v(xdut.ibias)={ns5}
+.nodeset v(xdut.biasp)={ns6} v(xdut.biasn)={ns7}
+.nodeset v(xdut.xamp.tail)={ns8} v(xdut.xamp.f1)={ns9} v(xdut.xamp.f2)={ns10} v(xdut.xamp.d1)={ns11}
+.nodeset v(xdut.xamp.n1)={ns12} v(xdut.xamp.n2)={ns13} v(xdut.xamp.p1)={ns14} v(xdut.xamp.p2)={ns15}
+.nodeset v(xdut.xamp.vbn)={ns16} v(xdut.xamp.vbnc)={ns17} v(xdut.xamp.vbpc)={ns18}
+.nodeset v(xdut.xbias.pcas)={ns19} v(xdut.xbias.ncas)={ns20} v(xdut.xbias.np1)={ns21}
+.nodeset v(xdut.xbias.np2)={ns22} v(xdut.xbias.nx1)={ns23} v(xdut.xbias.nx2)={ns24}
+.nodeset v(xdut.xbias.ndeg)={ns25} v(xdut.xbias.nxo)={ns26}
+.nodeset v(xdut.hi0)={ns27} v(xdut.hi1)={ns28} v(xdut.hi2)={ns29} v(xdut.hi3)={ns30}
+.nodeset v(xdut.hi4)={ns31} v(xdut.hi5)={ns32} v(xdut.hi6)={ns33} v(xdut.hi7)={ns34}
+.nodeset v(xdut.lo0)={ns35} v(xdut.lo1)={ns36} v(xdut.lo2)={ns37} v(xdut.lo3)={ns38}
+.nodeset v(xdut.lo4)={ns39} v(xdut.lo5)={ns40} v(xdut.lo6)={ns41} v(xdut.lo7)={ns42}
+
+* every analysis leaves its own operating point as a plot, to be checked
+.option keepopinfo
 
 .control
 set num_threads=1
+* powers in V^2/Hz, so that a negative one shows as such and not as nan
+set sqrnoise
+
+* power-up
+* Gmin stepping at full VDD can land on a false solution of the res_xhigh_po body (VREF near
+* 6.6 V at ss, 125 C, 5.5 V). So VDD ramps from zero in a transient, and its last values become
+* the nodesets from which Newton iteration starts.
+set nodes = ( vref xdut.va xdut.vs xdut.out1 xdut.ibias xdut.biasp xdut.biasn
++ xdut.xamp.tail xdut.xamp.f1 xdut.xamp.f2 xdut.xamp.d1 xdut.xamp.n1 xdut.xamp.n2 xdut.xamp.p1
++ xdut.xamp.p2 xdut.xamp.vbn xdut.xamp.vbnc xdut.xamp.vbpc xdut.xbias.pcas xdut.xbias.ncas
++ xdut.xbias.np1 xdut.xbias.np2 xdut.xbias.nx1 xdut.xbias.nx2 xdut.xbias.ndeg xdut.xbias.nxo
++ xdut.hi0 xdut.hi1 xdut.hi2 xdut.hi3 xdut.hi4 xdut.hi5 xdut.hi6 xdut.hi7
++ xdut.lo0 xdut.lo1 xdut.lo2 xdut.lo3 xdut.lo4 xdut.lo5 xdut.lo6 xdut.lo7 )
+save $nodes
+alter @Vdd[dc] = 0
+tran 0.2u 60u
+let last = length(time) - 1
+let vref_powerup = v(vref)[last]
+set powerup = "$&vref_powerup"
+let index = 1
+foreach node $nodes
+  let value = v($node)[last]
+  set name = ns$&index
+  alterparam $name = $&value
+  let index = index + 1
+end
+reset
+* Gmin stepping follows only if Newton fails, and the checks below judge where it landed.
+optran 1 1 0 1n 1n 0
 op
-let vref_op = v(vref)
-print vref_op
-if vref_op < 1.1
-  echo "noise: the operating point is not the regulating one"
+
+* regulating operating point: VREF within 5 % of VNOM and within 1 % of the power-up transient's
+* last value, VA within 0.3 to 1.0 V
+let vref_op_v = v(vref)
+let va_op_v = v(xdut.va)
+let off_pct = 100 * abs(vref_op_v - v(nominal)) / v(nominal)
+let drift_pct = 100 * abs(vref_op_v - $powerup) / $powerup
+print vref_op_v va_op_v
+if off_pct > 5 or drift_pct > 1 or va_op_v < 0.3 or va_op_v > 1.0
+  echo "noise: the operating point is not the regulating one (VREF $&vref_op_v V after power-up to $powerup V, VA $&va_op_v V)"
   quit 1
 end
 
-noise v(vref) Vdd lin 1 1k 1k
-setplot noise1
-let vn_1k_uv = onoise_spectrum * 1e6
-print vn_1k_uv
+* on-resistance of each on switch
+let ron = 1 / @m.xdut.xcore.xmh4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+alterparam ron_h4 = $&ron
+foreach switch 0 8 16 24 32 40 48 56
+  let ron = 1 / @m.xdut.xcore.xml{$switch}.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  set name = ron_l$switch
+  alterparam $name = $&ron
+end
+reset
+optran 1 1 0 1n 1n 0
+noise v(vref) Vdd lin 1 1k 1k 1
+set noise_plot = $curplot
+
+* the noise analysis' own operating point
+setplot previous
+let vref_noise_v = v(vref)
+let va_noise_v = v(xdut.va)
+let off_pct = 100 * abs(vref_noise_v - v(nominal)) / v(nominal)
+let drift_pct = 100 * abs(vref_noise_v - $powerup) / $powerup
+if off_pct > 5 or drift_pct > 1 or va_noise_v < 0.3 or va_noise_v > 1.0
+  echo "noise: the operating point is not the regulating one (VREF $&vref_noise_v V after power-up to $powerup V, VA $&va_noise_v V)"
+  quit 1
+end
+
+* per-device list, summed by noise_sum.py
+setplot $noise_plot
+print all > noise_devices.txt
 .endc
 .end

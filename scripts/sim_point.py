@@ -11,7 +11,7 @@ VDD_RANGE = (3.0, 5.5)
 VCCD = 1.8
 PASSIVES = {"ss": "high", "ff": "low"}
 CONFIG = "signoff/culvref.toml"
-POINT = "build/sim/point.toml"
+CARRIED = ("deck", "post", "may_fail", "minutes", "as_printed")
 
 
 def kit_corners():
@@ -39,6 +39,11 @@ def check(args):
         sys.exit("\n".join(f"sim: {problem}" for problem in problems))
 
 
+def point_file(args):
+    # one file per point, so that two points can run side by side
+    return f"build/sim/point_{args.corner}_{args.temp:g}_{args.vdd:g}.toml"
+
+
 def write_point(args):
     config = tomllib.load(open(CONFIG, "rb"))
     decks = {bench["name"]: bench for bench in config.get("bench", []) if "deck" in bench}
@@ -56,9 +61,20 @@ def write_point(args):
     if "spice" in config and "options" in config["spice"]:
         lines += ["", "[spice]", f'options = "{config["spice"]["options"]}"']
     for name in args.benches:
-        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{decks[name]["deck"]}"']
-    os.makedirs(os.path.dirname(POINT), exist_ok=True)
-    open(POINT, "w").write("\n".join(lines) + "\n")
+        lines += ["", "[[bench]]", f'name = "{name}"']
+        lines += [f"{key} = {toml_value(decks[name][key])}" for key in CARRIED if key in decks[name]]
+    path = point_file(args)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    open(path, "w").write("\n".join(lines) + "\n")
+    return path
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return str(value)
 
 
 def main():
@@ -69,11 +85,11 @@ def main():
     parser.add_argument("benches", nargs="+")
     args = parser.parse_args()
     check(args)
-    write_point(args)
+    point = write_point(args)
     print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V (schematic)")
     failed = []
     for name in args.benches:
-        result = subprocess.run(["signoff", "sim", POINT, name, "--corner", "point"])
+        result = subprocess.run(["signoff", "sim", point, name, "--corner", "point"])
         if result.returncode != 0:
             failed.append(name)
     if failed:
