@@ -18,15 +18,21 @@ Rrst 0 rst_n 1k
 Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n culvref
 Cload vref 0 10p
 Rload vref 0 100k
+Vnom nominal 0 {vnom}
 
 .control
 set num_threads=1
-save v(vref)
+save v(vref) v(nominal)
 tran 0.1u 200u
 meas tran vfinal avg v(vref) from=180u to=200u
+meas tran vnom_v avg v(nominal) from=180u to=200u
 let deviation = abs(v(vref) - vfinal) / vfinal
 meas tran settle when deviation=0.01 cross=last
 let settle_us = settle * 1e6
-print vfinal settle_us
+
+* Settling is judged against the final value itself, so a start-up stuck at another level
+* would pass it. The final value's distance from VNOM shows that.
+let final_error_pct = 100 * abs(vfinal - vnom_v) / vnom_v
+print vfinal settle_us final_error_pct
 .endc
 .end
