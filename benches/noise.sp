@@ -21,10 +21,12 @@ Rload vref 0 100k
 Vnom nominal 0 {vnom}
 
 * on mux switches at code 32: HI4 and the LO0 switch of every group
-* The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, which noise_sum.py drops.
-* Each of these switches gets a resistor of its own on-resistance instead, with a negative
-* conductance across it, so the pair adds 4kT/Ron of noise and no load. It sits across the switch
-* terminals and so also counts the series resistance, a slight overestimate.
+* A channel at zero drain voltage is a resistor in thermal equilibrium, but the kit gives a
+* fully-on nfet_g5v0d10v5 negative channel noise at most points (and half of 4kT/Ron at ss, 125 C,
+* 3.0 V). So noise_sum.py leaves the kit's channel noise of these switches out, and each gets a
+* resistor of its own on-resistance here instead, with a negative conductance across it, so the
+* pair adds 4kT/Ron of noise and no load. It sits across the switch terminals and so also counts
+* the series resistance, a slight overestimate.
 .param ron_h4=1k ron_l0=1k ron_l8=1k ron_l16=1k ron_l24=1k ron_l32=1k ron_l40=1k ron_l48=1k ron_l56=1k
 Rsw_h4 xdut.vs xdut.xcore.g4 {ron_h4}
 Gsw_h4 xdut.vs xdut.xcore.g4 xdut.vs xdut.xcore.g4 {-1/ron_h4}

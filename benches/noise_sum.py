@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 """Output noise of the noise bench as the sum of every device's own contribution.
 
-ngspice adds a negative power for the channel noise of a fully-on nfet_g5v0d10v5, which lowers
-its total. Here each device counts with its negative sources left out. The on mux switches carry
-a resistor of their on-resistance in the deck (Rsw_*), so their thermal noise is in the sum as
-that resistor's contribution. vn_raw_uv is the simulator's own total for the circuit without those
-resistors, negative powers and all.
+The kit's channel noise of a fully-on nfet_g5v0d10v5 is negative at most points, and ngspice
+subtracts it from its total. Every negative noise source is left out here. The on mux switches
+carry a resistor of their on-resistance in the deck (Rsw_h4 for XMH4, Rsw_l8 for XML8 and so on),
+so their channel noise is always taken from that resistor and the kit's own is left out too.
+vn_raw_uv is the simulator's total for the circuit without those resistors.
 """
 import os
 import re
 import sys
 
 LIST = "noise_devices.txt"
-STAND_INS = "onoise_rsw_"
+STAND_IN = re.compile(r"^onoise_rsw_([hl])(\d+)$")
 
 
 def read(path):
@@ -44,23 +44,24 @@ def main():
     if abs(sum(powers[device] for device in devices) - spectrum) > 1e-6 * spectrum:
         sys.exit("noise_sum: the device powers do not add up to onoise_spectrum")
 
-    total = 0.0
-    negative = []
-    for device in devices:
-        own = [name for name in sources
-               if name.startswith(device + ".") or name.startswith(device + "_")]
-        dropped = [name for name in own if powers[name] < 0]
-        negative += dropped
-        if dropped:
-            total += sum(powers[name] for name in own if powers[name] > 0)
-        else:
-            total += powers[device]
+    stand_ins = [device for device in devices if STAND_IN.match(device)]
+    channels = []
+    for device in stand_ins:
+        level, tap = STAND_IN.match(device).groups()
+        pattern = re.compile(rf"\.xcore\.xm{level}{tap}\.[^.]+\.id$")
+        found = [name for name in sources if pattern.search(name)]
+        if len(found) != 1:
+            sys.exit(f"noise_sum: no single channel source for {device}")
+        channels += found
 
-    stand_ins = sum(powers[device] for device in devices if device.startswith(STAND_INS))
-    print(f"vn_1k_uv = {total ** 0.5 * 1e6:.6g}")
-    print(f"vn_raw_uv = {(spectrum - stand_ins) ** 0.5 * 1e6:.6g}")
-    print(f"negative_sources = {len(negative)}")
-    print(f"negative_uv = {abs(sum(powers[name] for name in negative)) ** 0.5 * 1e6:.6g}")
+    negative = [name for name in sources if powers[name] < 0 and name not in channels]
+    dropped = sum(powers[name] for name in negative + channels)
+    switches = sum(powers[device] for device in stand_ins)
+
+    print(f"vn_1k_uv = {(spectrum - dropped) ** 0.5 * 1e6:.6g}")
+    print(f"vn_raw_uv = {(spectrum - switches) ** 0.5 * 1e6:.6g}")
+    print(f"vn_switches_uv = {switches ** 0.5 * 1e6:.6g}")
+    print(f"negative_sources = {len(negative) + sum(powers[name] < 0 for name in channels)}")
 
 
 if __name__ == "__main__":
