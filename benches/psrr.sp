@@ -68,7 +68,9 @@ foreach node $nodes
   let index = index + 1
 end
 reset
-* Gmin stepping follows only if Newton fails, and the checks below judge where it landed.
+* The sign-off options skip Newton iteration (noopiter). optran puts it first again, with gmin
+* stepping only if it fails and a 1 ns transient as the last resort, and the checks below
+* judge where it landed.
 optran 1 1 0 1n 1n 0
 ac dec 20 100 10meg
 set ac_plot = $curplot
