@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Output noise of the noise bench as the sum of every device's own contribution.
+
+The kit's channel noise of a fully-on nfet_g5v0d10v5 is negative at most points, and ngspice
+subtracts it from its total. Every negative noise source is left out here. The on mux switches
+carry a resistor of their on-resistance in the deck (Rsw_h4 for XMH4, Rsw_l8 for XML8 and so on),
+so their channel noise is always taken from that resistor and the kit's own is left out too.
+vn_raw_uv is the simulator's total for the circuit without those resistors.
+"""
+import os
+import re
+import sys
+
+LIST = "noise_devices.txt"
+STAND_IN = re.compile(r"^onoise_rsw_([hl])(\d+)$")
+
+
+def read(path):
+    powers = {}
+    for line in open(path):
+        match = re.match(r"^(onoise\S+)\s*=\s*(\S+)", line)
+        if match:
+            powers[match.group(1)] = float(match.group(2))
+    return powers
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), LIST)
+    if not os.path.exists(path):
+        sys.exit(f"noise_sum: {path} was not written")
+    powers = read(path)
+    spectrum = powers.pop("onoise_spectrum", None)
+    if spectrum is None or not powers:
+        sys.exit(f"noise_sum: no total or no device powers in {path}")
+    if any(value != value for value in powers.values()):
+        sys.exit("noise_sum: the list holds nan, so it is in V/rtHz; the deck must set sqrnoise")
+
+    # A name is a noise source of a device when the device's own name plus "." or "_" starts it.
+    sources = {name for name in powers
+               if any(name.rsplit(mark, 1)[0] in powers for mark in "._" if mark in name)}
+    devices = set(powers) - sources
+
+    # The devices must add up to the simulator's total, or the names were split wrongly.
+    if abs(sum(powers[device] for device in devices) - spectrum) > 1e-6 * spectrum:
+        sys.exit("noise_sum: the device powers do not add up to onoise_spectrum")
+
+    stand_ins = [device for device in devices if STAND_IN.match(device)]
+    channels = []
+    for device in stand_ins:
+        level, tap = STAND_IN.match(device).groups()
+        pattern = re.compile(rf"\.xcore\.xm{level}{tap}\.[^.]+\.id$")
+        found = [name for name in sources if pattern.search(name)]
+        if len(found) != 1:
+            sys.exit(f"noise_sum: no single channel source for {device}")
+        channels += found
+
+    negative = [name for name in sources if powers[name] < 0 and name not in channels]
+    dropped = sum(powers[name] for name in negative + channels)
+    switches = sum(powers[device] for device in stand_ins)
+
+    print(f"vn_1k_uv = {(spectrum - dropped) ** 0.5 * 1e6:.6g}")
+    print(f"vn_raw_uv = {(spectrum - switches) ** 0.5 * 1e6:.6g}")
+    print(f"vn_switches_uv = {switches ** 0.5 * 1e6:.6g}")
+    print(f"negative_sources = {len(negative) + sum(powers[name] < 0 for name in channels)}")
+
+
+if __name__ == "__main__":
+    main()
