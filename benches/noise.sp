@@ -23,10 +23,10 @@ Vnom nominal 0 {vnom}
 * on mux switches at code 32: HI4 and the LO0 switch of every group
 * A channel at zero drain voltage is a resistor in thermal equilibrium, but the kit gives a
 * fully-on nfet_g5v0d10v5 negative channel noise at most points (and half of 4kT/Ron at ss, 125 C,
-* 3.0 V). So noise_sum.py leaves the kit's channel noise of these switches out, and each gets a
-* resistor of its own on-resistance here instead, with a negative conductance across it, so the
-* pair adds 4kT/Ron of noise and no load. It sits across the switch terminals and so also counts
-* the series resistance, a slight overestimate.
+* 3.0 V). So noise_sum.py leaves the kit's channel noise of the core's switches out, and each on
+* switch gets a resistor of its own on-resistance here instead, with a negative conductance across
+* it, so the pair adds 4kT/Ron of noise and no load. It sits across the switch terminals and so
+* also counts the series resistance, a slight overestimate.
 .param ron_h4=1k ron_l0=1k ron_l8=1k ron_l16=1k ron_l24=1k ron_l32=1k ron_l40=1k ron_l48=1k ron_l56=1k
 Rsw_h4 xdut.vs xdut.xcore.g4 {ron_h4}
 Gsw_h4 xdut.vs xdut.xcore.g4 xdut.vs xdut.xcore.g4 {-1/ron_h4}
@@ -46,6 +46,29 @@ Rsw_l48 xdut.xcore.g6 xdut.xcore.tap48 {ron_l48}
 Gsw_l48 xdut.xcore.g6 xdut.xcore.tap48 xdut.xcore.g6 xdut.xcore.tap48 {-1/ron_l48}
 Rsw_l56 xdut.xcore.g7 xdut.xcore.tap56 {ron_l56}
 Gsw_l56 xdut.xcore.g7 xdut.xcore.tap56 xdut.xcore.g7 xdut.xcore.tap56 {-1/ron_l56}
+
+* on-resistance replicas
+* The extracted core renumbers its devices, so each on switch's conductance is read from a copy
+* of it with the same gate line, its drain and source both held at the switch's channel voltage
+* by an ideal source. The copy's own noise ends in that source and never reaches VREF.
+Erep_h4 rep_h4 0 xdut.vs 0 1
+Xrep_h4 rep_h4 xdut.hi4 rep_h4 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l0 rep_l0 0 xdut.xcore.top 0 1
+Xrep_l0 rep_l0 xdut.lo0 rep_l0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l8 rep_l8 0 xdut.xcore.tap8 0 1
+Xrep_l8 rep_l8 xdut.lo0 rep_l8 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l16 rep_l16 0 xdut.xcore.tap16 0 1
+Xrep_l16 rep_l16 xdut.lo0 rep_l16 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l24 rep_l24 0 xdut.xcore.tap24 0 1
+Xrep_l24 rep_l24 xdut.lo0 rep_l24 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l32 rep_l32 0 xdut.xcore.tap32 0 1
+Xrep_l32 rep_l32 xdut.lo0 rep_l32 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l40 rep_l40 0 xdut.xcore.tap40 0 1
+Xrep_l40 rep_l40 xdut.lo0 rep_l40 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l48 rep_l48 0 xdut.xcore.tap48 0 1
+Xrep_l48 rep_l48 xdut.lo0 rep_l48 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Erep_l56 rep_l56 0 xdut.xcore.tap56 0 1
+Xrep_l56 rep_l56 xdut.lo0 rep_l56 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * power-up nodesets, filled in order from the node list in the control section
 .param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0
@@ -116,10 +139,10 @@ if off_pct > 5 or drift_pct > 1 or va_op_v < 0.3 or va_op_v > 1.0
 end
 
 * on-resistance of each on switch
-let ron = 1 / @m.xdut.xcore.xmh4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let ron = 1 / @m.xrep_h4.msky130_fd_pr__nfet_g5v0d10v5[gds]
 alterparam ron_h4 = $&ron
 foreach switch 0 8 16 24 32 40 48 56
-  let ron = 1 / @m.xdut.xcore.xml{$switch}.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let ron = 1 / @m.xrep_l{$switch}.msky130_fd_pr__nfet_g5v0d10v5[gds]
   set name = ron_l$switch
   alterparam $name = $&ron
 end

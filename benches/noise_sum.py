@@ -3,8 +3,10 @@
 
 The kit's channel noise of a fully-on nfet_g5v0d10v5 is negative at most points, and ngspice
 subtracts it from its total. Every negative noise source is left out here. The on mux switches
-carry a resistor of their on-resistance in the deck (Rsw_h4 for XMH4, Rsw_l8 for XML8 and so on),
-so their channel noise is always taken from that resistor and the kit's own is left out too.
+carry a resistor of their on-resistance in the deck (Rsw_h4 for the HI4 switch, Rsw_l8 for the
+LO0 switch of group 1 and so on), so their channel noise is taken from that resistor. The kit's
+channel noise of every MOS in the core is left out: they are all mux switches, the off ones make
+next to none, and the extracted core renumbers them, so they are found by kind, not by name.
 vn_raw_uv is the simulator's total for the circuit without those resistors.
 """
 import os
@@ -13,6 +15,9 @@ import sys
 
 LIST = "noise_devices.txt"
 STAND_IN = re.compile(r"^onoise_rsw_([hl])(\d+)$")
+CHANNEL = re.compile(r"\.xdut\.xcore\.[^.]+\.msky130_fd_pr__nfet_g5v0d10v5\.id$")
+SWITCHES = 72
+SWITCHES_ON = 9
 
 
 def read(path):
@@ -45,14 +50,11 @@ def main():
         sys.exit("noise_sum: the device powers do not add up to onoise_spectrum")
 
     stand_ins = [device for device in devices if STAND_IN.match(device)]
-    channels = []
-    for device in stand_ins:
-        level, tap = STAND_IN.match(device).groups()
-        pattern = re.compile(rf"\.xcore\.xm{level}{tap}\.[^.]+\.id$")
-        found = [name for name in sources if pattern.search(name)]
-        if len(found) != 1:
-            sys.exit(f"noise_sum: no single channel source for {device}")
-        channels += found
+    if len(stand_ins) != SWITCHES_ON:
+        sys.exit(f"noise_sum: {len(stand_ins)} on-switch resistors, {SWITCHES_ON} expected")
+    channels = [name for name in sources if CHANNEL.search(name)]
+    if len(channels) != SWITCHES:
+        sys.exit(f"noise_sum: {len(channels)} switch channel sources in the core, {SWITCHES} expected")
 
     negative = [name for name in sources if powers[name] < 0 and name not in channels]
     dropped = sum(powers[name] for name in negative + channels)
