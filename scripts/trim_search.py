@@ -10,6 +10,7 @@ $SIGNOFF_HEADER, one ngspice process for one corner and sample, and prints its f
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -122,8 +123,12 @@ def after_deck(vccd, code, mode, corner_vdd):
 def run(text, name, workdir):
     path = os.path.join(workdir, name)
     open(path, "w").write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     open(path + ".log", "w").write(result.stdout + result.stderr)
+    print(f"{name}: {cpu:.1f} s of CPU")
     if result.returncode != 0:
         sys.exit(f"trim_search: ngspice failed in {name}, see {path}.log")
     return parse_results(result.stdout)
