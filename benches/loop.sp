@@ -35,13 +35,13 @@ Xcore vref_core va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo
 Xamp vdd 0 vs va ibias out1 gate vref culvref_amp
 Xbias vdd 0 ibias biasp biasn culvref_bias
 Xstartup vdd 0 vref biasp biasn culvref_startup
-Cw_va va 0 10f
-Cw_vs vs 0 10f
+Cw_va va 0 15f
+Cw_vs vs 0 30f
 Cw_out1 out1 0 5f
 Cw_ibias ibias 0 5f
 Cw_biasp biasp 0 5f
 Cw_biasn biasn 0 5f
-Cw_vref vref 0 20f
+Cw_vref vref 0 60f
 
 * probes: driving side first, the injected side second
 Vmain vref_core vref DC 0 AC 1

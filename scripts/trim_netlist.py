@@ -72,8 +72,9 @@ def main(json_path, kit_root, output_path):
                 driven.add(names[bits[0]])
         lines.append(f"X{index} " + " ".join(nodes) + f" {cell['type']}")
 
+    # nets that leave the decoder are loaded once, at the top level
     lines.append("")
-    for net in sorted(driven):
+    for net in sorted(driven - set(PORTS)):
         lines.append(f"Cw_{net} {net} VSS {WIRE_CAP}")
     lines += [".ends culvref_trim", ""]
     open(output_path, "w").write("\n".join(lines))

@@ -19,7 +19,7 @@ Xamp VDD VSS vs va ibias out1 out1 VREF culvref_amp
 Xbias VDD VSS ibias biasp biasn culvref_bias
 Xstartup VDD VSS VREF biasp biasn culvref_startup
 
-* routing between blocks
+* routing between blocks, the only load on each of these nets
 Cw_sel_hi0 sel_hi0 VSS 3f
 Cw_sel_hi1 sel_hi1 VSS 3f
 Cw_sel_hi2 sel_hi2 VSS 3f
@@ -52,12 +52,12 @@ Cw_lo4 lo4 VSS 5f
 Cw_lo5 lo5 VSS 5f
 Cw_lo6 lo6 VSS 5f
 Cw_lo7 lo7 VSS 5f
-Cw_va va VSS 10f
-Cw_vs vs VSS 10f
+Cw_va va VSS 15f
+Cw_vs vs VSS 30f
 Cw_out1 out1 VSS 5f
 Cw_ibias ibias VSS 5f
 Cw_biasp biasp VSS 5f
 Cw_biasn biasn VSS 5f
-Cw_vref VREF VSS 20f
+Cw_vref VREF VSS 60f
 
 .ends culvref

@@ -68,7 +68,6 @@ XMPO3 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=4
 XCC VREF f2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * wiring
-Cw_ibias IBIAS VSS 5f
 Cw_tail tail VSS 5f
 Cw_f1 f1 VSS 3f
 Cw_f2 f2 VSS 3f
@@ -80,8 +79,5 @@ Cw_p2 p2 VSS 2f
 Cw_vbn vbn VSS 5f
 Cw_vbnc vbnc VSS 3f
 Cw_vbpc vbpc VSS 3f
-Cw_out1 OUT1 VSS 3f
-Cw_gate GATE VSS 3f
-Cw_vref VREF VSS 20f
 
 .ends culvref_amp

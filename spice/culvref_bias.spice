@@ -37,11 +37,8 @@ XMNO NXO BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 as=5.8 ad=5.8 ps=40
 XMNOC IBAMP NCAS NXO VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * wiring
-Cw_BIASP BIASP VSS 3f
-Cw_BIASN BIASN VSS 3f
 Cw_PCAS PCAS VSS 2f
 Cw_NCAS NCAS VSS 3f
 Cw_NDEG NDEG VSS 1f
-Cw_IBAMP IBAMP VSS 5f
 
 .ends culvref_bias

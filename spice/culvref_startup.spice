@@ -41,8 +41,5 @@ XMVF VDD CLAMP VREF VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 as=3.48 ad=3.48 ps
 Cw_KICK KICK VSS 2f
 Cw_CLAMP CLAMP VSS 2f
 Cw_NCLA NCLA VSS 1f
-Cw_VREF VREF VSS 20f
-Cw_BIASP BIASP VSS 5f
-Cw_BIASN BIASN VSS 5f
 
 .ends culvref_startup
