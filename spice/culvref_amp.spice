@@ -23,17 +23,21 @@ XMP2D f2 INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=6.5 as=11.6 ad=11.6 p
 XMPB1 vbn IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=20 as=6.38 ad=6.38 ps=44.58 pd=44.58
 XMNB0 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* folding sinks, three units each for 3 uA (gm/ID 8.5), 2 uA of it in the cascodes
+* folding sinks, four units each for 4 uA (gm/ID 8.5), 3 uA of it in the cascodes
+* The fourth unit is there for phase margin: the cascode's gm sets the pole of Cc into f2,
+* which sits inside the local loop through MP_out. It adds about 8 % to the output noise.
 XMN1A f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMN1B f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMN1C f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1D f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMN2A f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMN2B f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMN2C f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2D f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* nmos cascode bias, 0.5 uA, long narrow diode sets the sink drains about 0.3 V up
+* nmos cascode bias, 0.5 uA, long narrow diode sets the sink drains 0.27 to 0.6 V up
 XMPB2 vbnc IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=20 as=3.19 ad=3.19 ps=22.58 pd=22.58
-XMNB1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMNB1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * pmos cascode bias, wide swing: long narrow diode leaves the loads 0.45 to 0.6 V
 * We keep vbpc low so the pmos cascodes see under 0.9 V, because at ss_cold their impact
@@ -41,9 +45,9 @@ XMNB1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=20 as=0.348 ad=0.34
 XMNB2 vbpc vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMPB3 vbpc vbpc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* nmos cascodes, gm/ID 20 at 2 uA, gm sets the pole of Cc into the fold node
-XMN3 n1 vbnc f1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XMN4 n2 vbnc f2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* nmos cascodes, gm/ID 14 to 25 at 2 to 5.4 uA, short and narrow to keep the fold node capacitance low
+XMN3 n1 vbnc f1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMN4 n2 vbnc f2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * Shield devices with gates on IBIAS (VDD minus one diode) keep the cascodes under 2.7 V at
 * 5.5 V. Without them impact ionization in the cascodes cuts the first-stage gain to about 180.
@@ -64,8 +68,8 @@ XMPO1 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=4
 XMPO2 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO3 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* cascode compensation into the OUT1-side fold node, 0.58 pF for 0.45 MHz crossover at ff_hot
-XCC VREF f2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* cascode compensation into the OUT1-side fold node, 0.65 pF for 0.5 MHz crossover at ff_hot
+XCC VREF f2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * wiring
 Cw_tail tail VSS 5f
