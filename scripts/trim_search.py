@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Brute-force trim of culvref at 27 C and 3.3 V, then the error over supply (trim) or the
-box temperature coefficient over -40 to 125 C at the corner's supply (tc).
+"""Trim of culvref at 27 C and 3.3 V, then the error over supply (trim) or the box temperature
+coefficient over -40 to 125 C at the corner's supply (tc).
+
+The trim bench walks out from the start code until VREF - VNOM changes sign, which gives the
+brute-force best code because VREF is monotonic in the code. The tc bench walks all 64 codes
+and fails unless VREF rises with every code, which is what the shorter walk relies on.
 
 Every reading comes from a transient from power-up: operating points of the whole circuit can
 land on false solutions of the res_xhigh_po body model (VREF at -2 V or 4.7 V was seen).
 
 Runs as a signoff command bench: it simulates the cells of $SIGNOFF_NETLIST with the corner's
-$SIGNOFF_HEADER, one ngspice process for one corner and sample, and prints its figures."""
+$SIGNOFF_HEADER, one ngspice process at a time, and prints its figures."""
 import argparse
+import math
 import os
 import re
 import resource
@@ -20,10 +25,28 @@ TRIM_SUPPLY = 3.3
 LINE_SUPPLIES = (3.0, 3.3, 5.5)
 TEMPS = [-40.0 + 15.0 * k for k in range(12)]
 CODES = 64
-POWER_UP = 50e-6
-SLOT = 4e-6
+START_CODE = 32
+
+# Times from the waveforms, worst of the three corners with a mismatch seed, to within 10 uV:
+# power-up 29.4 us (ss, -40 C, 3.0 V), a one-code step 2.1 us, a 63-code step 4.2 us, a supply
+# step with its 1 us edge 7.6 us. Each reading is the average over the last WINDOW of its slot.
+POWER_UP = 36e-6
+SLOT = 3e-6
+LINE_SLOT = 10e-6
 WINDOW = 0.5e-6
+
+# A code edge is drawn as EDGE_POINTS segments, so that every segment end is a breakpoint.
+# With breakpoints only at the ends of a 20 ns edge, ngspice grew its step to 4 ns and took
+# the decoder, the level shifters and the tap mux in one step. Newton failed on that step, and
+# the shorter retries started the res_xhigh_po bodies of the tap string from the failed
+# iterate, tens of volts off, where the body resistance goes through zero and a false
+# solution exists (VREF at 4.3 V, tap nodes at +-50 V, then a collapsed step).
 EDGE = 20e-9
+EDGE_POINTS = 10
+
+# smallest VREF step a code at 27 C, used only to size each walk run
+SMALLEST_STEP = 1.4e-3
+
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 RESULT = re.compile(rf"^result (\w+) {NUMBER} {NUMBER}$")
 
@@ -48,12 +71,14 @@ def pwl(points):
 
 
 def steps(levels, start, slot):
-    """PWL points holding levels[k] from start + k * slot, with real edges."""
+    """PWL points holding levels[k] from start + k * slot, each edge in EDGE_POINTS segments."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
+        before, after = levels[index - 1], levels[index]
+        if after != before:
             time = start + index * slot
-            points += [(time, levels[index - 1]), (time + EDGE, levels[index])]
+            points += [(time + EDGE * k / EDGE_POINTS, before + (after - before) * k / EDGE_POINTS)
+                       for k in range(EDGE_POINTS + 1)]
     return points
 
 
@@ -85,12 +110,11 @@ def readings(tag, keys, ends):
     return lines
 
 
-def search_deck(vccd):
-    """Power up at code 0, then walk every code, one slot each, at 27 C and 3.3 V."""
-    codes = list(range(CODES))
+def search_deck(vccd, codes):
+    """Power up at the first code, then step through the others, one slot each, at 27 C and 3.3 V."""
     start = POWER_UP - SLOT
     lines = netlist(vccd, [(0, 0), (10e-6, TRIM_SUPPLY)], codes, start, SLOT)
-    ends = [start + (code + 1) * SLOT for code in codes]
+    ends = [start + (index + 1) * SLOT for index in range(len(codes))]
     lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
               f"tran 0.2u {ends[-1]:.9g}"]
     lines += readings("code", codes, ends) + [".endc", ".end"]
@@ -103,9 +127,9 @@ def after_deck(vccd, code, mode, corner_vdd):
         supply_points = [(0, 0), (10e-6, LINE_SUPPLIES[0])]
         ends = [POWER_UP]
         for index in range(1, len(LINE_SUPPLIES)):
-            time = POWER_UP + (index - 1) * 30e-6
+            time = POWER_UP + (index - 1) * LINE_SLOT
             supply_points += [(time, LINE_SUPPLIES[index - 1]), (time + 1e-6, LINE_SUPPLIES[index])]
-            ends.append(time + 30e-6)
+            ends.append(time + LINE_SLOT)
         lines = netlist(vccd, supply_points, [code], 0, SLOT)
         lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
                   f"tran 0.2u {ends[-1]:.9g}"]
@@ -120,16 +144,19 @@ def after_deck(vccd, code, mode, corner_vdd):
     return "\n".join(lines) + "\n"
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(text, name, workdir):
     path = os.path.join(workdir, name)
     open(path, "w").write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     open(path + ".log", "w").write(result.stdout + result.stderr)
-    print(f"{name}: {cpu:.1f} s of CPU")
-    if result.returncode != 0:
+    print(f"{name}: {cpu_seconds() - before:.1f} s of CPU")
+    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
         sys.exit(f"trim_search: ngspice failed in {name}, see {path}.log")
     return parse_results(result.stdout)
 
@@ -156,6 +183,44 @@ def require(values, keys, what):
         sys.exit(f"trim_search: {len(missing)} of {len(keys)} {what} gave no reading")
 
 
+def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP):
+    """Readings from the start code out to the first code where VREF - vnom has changed sign.
+
+    read(list of codes) returns {code: VREF}. Each call is one transient from power-up, so
+    each is asked for enough codes to reach the sign change at the smallest step a code."""
+    found = read([start])
+    require(found, [start], "codes")
+    first = found[start] - vnom
+    direction = 1 if first < 0 else -1
+    code = start
+    while first != 0:
+        count = max(1, math.ceil(abs(found[code] - vnom) / step))
+        batch = [code + direction * k for k in range(1, count + 1) if 0 <= code + direction * k < codes]
+        if not batch:
+            sys.exit(f"trim_search: VREF - VNOM keeps its sign from code {start} to code {code}, "
+                     "the end of the code range")
+        new = read(batch)
+        require(new, batch, "codes")
+        for next_code in batch:
+            if (new[next_code] - found[code]) * direction <= 0:
+                sys.exit(f"trim_search: VREF does not rise with the code from code {min(code, next_code)} "
+                         f"to {max(code, next_code)} ({found[code]:.5f} V, {new[next_code]:.5f} V)")
+            found[next_code] = new[next_code]
+            code = next_code
+            if (found[code] - vnom) * first <= 0:
+                return found
+    return found
+
+
+def check_monotonic(found):
+    """Exit unless VREF rises with every code."""
+    codes = sorted(found)
+    for low, high in zip(codes, codes[1:]):
+        if found[high] <= found[low]:
+            sys.exit(f"trim_search: VREF is not monotonic in the code: code {low:g} reads "
+                     f"{found[low]:.5f} V, code {high:g} reads {found[high]:.5f} V")
+
+
 def pick(readings, vnom):
     """Code whose output lies nearest the nominal voltage."""
     return int(min(readings, key=lambda code: abs(readings[code] - vnom)))
@@ -178,11 +243,23 @@ def main():
     corner_vdd = float(environment("SIGNOFF_VDD"))
     vnom = nominal_voltage()
 
-    readings_by_code = run(search_deck(vccd), "search.sp", workdir)
-    require(readings_by_code, [float(code) for code in range(CODES)], "codes")
+    def read(codes):
+        read.runs += 1
+        found = run(search_deck(vccd, codes), f"search{read.runs}.sp", workdir)
+        require(found, [float(code) for code in codes], "codes")
+        return {code: found[float(code)] for code in codes}
+    read.runs = 0
+
+    if args.mode == "trim":
+        readings_by_code = walk(read, START_CODE, vnom)
+        print("walk: " + ", ".join(f"code {code} {volts:.5f} V" for code, volts in readings_by_code.items()))
+    else:
+        readings_by_code = read(list(range(CODES)))
+        check_monotonic(readings_by_code)
+        print(f"VREF rises with every code, from {readings_by_code[0]:.5f} V at code 0 "
+              f"to {readings_by_code[CODES - 1]:.5f} V at code {CODES - 1}")
     code = pick(readings_by_code, vnom)
-    print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V "
-          f"(code 0 {readings_by_code[0]:.5f} V, code 63 {readings_by_code[63]:.5f} V)")
+    print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
 
     values = run(after_deck(vccd, code, args.mode, corner_vdd), "after.sp", workdir)
     require(values, list(LINE_SUPPLIES) if args.mode == "trim" else TEMPS, "points")
@@ -195,6 +272,7 @@ def main():
         for temp, value in sorted(values.items()):
             print(f"at {temp:g} C: {value:.5f} V")
         print(f"box_ppm = {box_ppm(values.values(), vnom, span):.2f}")
+    print(f"{read.runs + 1} simulations, {cpu_seconds():.1f} s of CPU in all")
 
 
 if __name__ == "__main__":

@@ -56,3 +56,92 @@ def test_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         trim_search.environment("SIGNOFF_HEADER")
+
+
+def reader(law, log=None):
+    """A stand-in for one transient from power-up over the codes asked for."""
+    def read(codes):
+        if log is not None:
+            log.append(list(codes))
+        return {code: law(code) for code in codes}
+    return read
+
+
+def linear(code):
+    return 1.170 + 0.0017 * code
+
+
+def test_walk_upward_stops_past_the_sign_change():
+    vnom = linear(35) + 0.0006
+    log = []
+    found = trim_search.walk(reader(linear, log), 32, vnom)
+    assert sorted(found) == [32, 33, 34, 35, 36]
+    assert trim_search.pick(found, vnom) == 35
+    assert log[0] == [32]
+
+
+def test_walk_downward_stops_past_the_sign_change():
+    vnom = linear(20) + 0.0004
+    found = trim_search.walk(reader(linear), 32, vnom)
+    assert sorted(found) == list(range(20, 33))
+    assert trim_search.pick(found, vnom) == 20
+
+
+def test_walk_matches_the_brute_force_best():
+    steps = [0.0015 + 0.0007 * code / 63 for code in range(64)]
+    law = {code: 1.15 + sum(steps[:code]) for code in range(64)}
+    for vnom in (1.1505, 1.17, 1.2, 1.216, 1.2212, 1.23, 1.26):
+        found = trim_search.walk(reader(law.get), 32, vnom)
+        assert trim_search.pick(found, vnom) == trim_search.pick(law, vnom)
+
+
+def test_walk_asks_again_when_one_run_falls_short():
+    law = lambda code: 1.216 + 0.003 * (code - 40)
+    log = []
+    found = trim_search.walk(reader(law, log), 32, 1.2155, step=0.006)
+    assert len(log) > 2
+    assert trim_search.pick(found, 1.2155) == 40
+
+
+def test_walk_off_either_end_fails():
+    with pytest.raises(SystemExit, match="end of the code range"):
+        trim_search.walk(reader(linear), 32, 1.40)
+    with pytest.raises(SystemExit, match="end of the code range"):
+        trim_search.walk(reader(linear), 32, 1.10)
+
+
+def test_walk_on_the_nominal_voltage_reads_one_code():
+    found = trim_search.walk(reader(linear), 32, linear(32))
+    assert found == {32: linear(32)}
+
+
+def test_walk_stops_where_the_code_law_turns_back():
+    law = lambda code: linear(code) if code < 35 else linear(70 - code)
+    with pytest.raises(SystemExit, match="does not rise"):
+        trim_search.walk(reader(law), 32, 1.25)
+
+
+@pytest.mark.parametrize("dropped", [0, -1])
+def test_walk_with_missing_readings_fails(dropped):
+    def short_read(codes):
+        return {code: linear(code) for code in codes if code != codes[dropped]}
+    with pytest.raises(SystemExit, match="gave no reading"):
+        trim_search.walk(short_read, 32, 1.25)
+
+
+def test_monotonic_check():
+    trim_search.check_monotonic({float(code): linear(code) for code in range(64)})
+    readings = {float(code): linear(code) for code in range(64)}
+    readings[17.0] = readings[16.0]
+    with pytest.raises(SystemExit, match="not monotonic"):
+        trim_search.check_monotonic(readings)
+
+
+def test_code_edges_are_drawn_in_segments():
+    points = trim_search.steps([0.0, 1.8, 1.8, 0.0], 1e-6, 4e-6)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    rising = [(time, level) for time, level in points if 4.99e-6 < time < 5.01e-6 + trim_search.EDGE]
+    assert len(rising) == trim_search.EDGE_POINTS + 1
+    assert rising[0][1] == 0.0 and rising[-1][1] == pytest.approx(1.8)
+    assert points[-1] == (pytest.approx(13e-6 + trim_search.EDGE), 0.0)
