@@ -202,6 +202,36 @@ total_idd_ua       1.99         2.44         2.46        2.66
 kick_v             0.0014       0.026        0.0012      0.013       near 0, kick released
 =================  ===========  ===========  ==========  ==========  ==========================
 
+After the amplifier's margin change
+----------------------------------
+
+The amplifier then got a fourth folding sink unit a side, shorter NMOS cascodes and a larger Cc
+for phase margin (see the design failures). The loop and psrr decks of the whole circuit and the
+amp_op block bench were run again at the four crossings, on the schematic netlists, at commit
+db6950d; the other figures above were not run again.
+
+::
+
+   make sim CORNER=ff TEMP=-40 VDD=3.0 SIM_BENCHES="loop psrr"   (and the other three points)
+   signoff sim benches/block/blocks.toml amp_op --corner ff_cold_3v0   (and the other three)
+
+=================  ===========  ===========  ==========  ==========  ==========================
+figure             ff_cold_3v0  ff_cold_5v5  ss_hot_3v0  ss_hot_5v5  compared against
+=================  ===========  ===========  ==========  ==========  ==========================
+loop.pm_deg        65.9         64.8         70.2        70.3        at least 50 deg
+psrr_10k_db        63.5         55.8         60.7        53.5        at least 40 dB
+first_stage_ua     11.05        11.71        11.10       11.57
+sink_margin_v      0.185        0.194        0.271       0.281       above 0
+ncasc_margin_v     0.254        2.270        0.273       2.286       above 0
+pcasc_margin_v     0.735        0.705        0.352       0.319       above 0
+load_margin_v      0.243        0.256        0.389       0.404       above 0
+pass_margin_v      1.53         4.03         1.35        3.85        above 0
+=================  ===========  ===========  ==========  ==========  ==========================
+
+The loop's worst margin over the four crossings and codes 0, 32 and 63 went from 60.6 to 64.8
+degrees. The same two decks at ff, 125 C and ss, -40 C, both supplies, read 60.3 to 63.4 degrees
+and 54.2 to 63.1 dB.
+
 What the crossings showed
 -------------------------
 

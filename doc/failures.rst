@@ -139,7 +139,16 @@ change (each net between blocks loaded once at the top level, see below) made se
 stop the same way at a switch drain as the code walked to 41, in two full runs, with Gear on. A
 1 TOhm shunt from every node to ground (``rshunt``) let it finish but moved VREF of that seed by
 -5.6 mV at code 0 to -7.0 mV at code 63, so it was rejected: a simulator setting may not move a
-figure. That change was taken back, and the cause of the collapse is not found yet.
+figure.
+
+The cause was in the trim bench's code edges. Each edge of 20 ns was drawn as one PWL segment,
+so its only breakpoints were its two ends, and ngspice grew its step to 4 ns: one step took the
+decoder, the level shifters and the tap mux across the whole edge. Newton failed on that step,
+and the shorter retries started the res_xhigh_po bodies of the tap string from the failed
+iterate, tens of volts off, where the body resistance goes through zero and a false solution
+exists (VREF at 4.3 V, tap nodes at +-50 V, then the collapsed step). Moving the wire loads had
+only changed which step failed. Each edge is now drawn in 10 segments, every segment end a
+breakpoint, and the trim and tc benches stop with a message when ngspice aborts a run.
 
 Bias cascodes starving the pair at low current
 ----------------------------------------------
@@ -177,10 +186,12 @@ default tolerances behind a gain of 1e6, so it runs at reltol 1e-6 with a gain o
 Wire loads counted twice
 ------------------------
 
-The blocks and the top level both load the nets that join blocks, so VREF carries 80 fF of
+The blocks and the top level both loaded the nets that join blocks, so VREF carried 80 fF of
 estimated wiring from four places and VS 30 fF from two. Moving every such load to the top level,
-once, made one trim run of 60 abort (see the note on the tap mux above), so the double count is
-still in the netlists and is on the pending list.
+once, made one trim run of 60 abort, which is explained in the note on the tap mux above. Each
+net between blocks is now loaded once, at the top level (VREF 60 fF, VS 30 fF, VA 15 fF), the
+blocks keep loads only on their inner nets, the trim netlist's generator leaves the decoder's
+outputs to the top level, and the drawn core brings its own extracted capacitance.
 
 Magic rewrote a kit cell
 ------------------------
@@ -206,3 +217,51 @@ Once the floorplan was computed from the unit pitches, some unit centres fell on
 grid while the painted wires were rounded to 10 nm, which left 5 nm notches beside the heads
 that the generator draws (Magic rules met1.3a and met1.3b). The script now paints on Magic's
 5 nm internal grid.
+
+AC operating points on a false solution
+---------------------------------------
+
+At ss, 125 C and 5.5 V the loop bench's AC operating point landed on VREF = 6.58 V with VA at
+-7e9 V, a false solution of the res_xhigh_po body, and its measures found nothing. The psrr and
+noise benches only checked VREF > 1.1 V, which such a point passes. ``optran`` alone and source
+stepping both landed on false points there as well. The loop, psrr and noise benches now ramp
+VDD from zero in a 60 us transient, turn its last node values (42 nodes of the core, amplifier,
+bias and mux) into nodesets, and stop with a message unless VREF is within 5 % of VNOM (for the
+loop, of each code's expected value) and within 1 % of the power-up value and VA within 0.3 to
+1.0 V. ngspice 45 takes a PWL source's DC value, not its first point, for the operating point
+before a transient, so the benches set VDD's DC value to 0 before the ramp.
+
+Noise read low
+--------------
+
+The fully-on nfet_g5v0d10v5 mux switches have negative channel noise in ``.noise`` (shown as
+-nan), and the total subtracted it: at tt the other devices added to 1.84 uV/rtHz while the bench
+printed 1.52. The 1.84 itself counted the PNP sources twice, and with them once the correct sum
+was 0.14 % above the printed total at tt and at most 0.9 % above it at any corner. The noise
+bench now leaves out the kit's channel noise of every core switch, puts a resistor of each on
+switch's own on-resistance (with a negative conductance across it, so it adds noise and no load)
+in its place, prints that sum as ``vn_1k_uv`` and the kit's total beside it as ``vn_raw_uv``.
+The on-resistance is read from a replica of each switch, since the extracted core renumbers its
+devices.
+
+Start-up blind to a stuck level
+-------------------------------
+
+The startup bench measured settling against the run's own final value, so a start-up stuck at the
+pre-charge level would read as settled. It now also prints the final value's distance from VNOM,
+held to 4 % by the project's row startup_level at both supply ends. With the pass device held off
+by a test edit of a copy of the deck the figure read 31.8 %.
+
+Phase margin for the drawn core
+-------------------------------
+
+The worst margin on the schematic was 53.5 degrees (ss_cold, -40 C, code 63, gate probe, run A of
+the design review), and the drawn core adds capacitance at VS and VREF. The limit was the pole of
+Cc into the fold node, whose frequency the NMOS cascode's gm sets, inside the local loop through
+MP_out. Each folding side got a fourth sink unit (3 uA in the cascodes instead of 2), the NMOS
+cascodes went from w=40 l=2 to w=20 l=1 to cut the fold node's capacitance, their bias diode from
+w=1.2 to w=0.84 so that it still sets the sink drains 0.27 to 0.6 V up, and Cc from 0.58 to 0.65 pF. The worst margin
+over the corners, both temperature ends and codes 0, 32 and 63 is now 60.3 degrees on the
+schematic and 58.9 degrees with the extracted core, both at ff_hot, 125 C (``signoff sim
+signoff/culvref.toml loop --corner ff_hot`` with and without ``--schematic`` at commit db6950d).
+The fourth sink adds about 8 % to the output noise (see noise_1k on the pending list).
