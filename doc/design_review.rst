@@ -4,10 +4,15 @@ Design review
 The plan of culvref was reviewed before any design work, from the specification and the plan
 alone, by working concrete cases through it to break it: headroom, range, stability and start-up
 at the worst corner with real loads, the logic's sequences and the CPU time of the longest run.
-The plan was fixed for every case below and no limit was eased. A second reading of the plan
-later added two cases (S1 and S2). The table keeps each case with the fix and
-the run that covers it. Run A is ``signoff run signoff/culvref.toml`` at commit d71a74a, on the
-schematic netlists.
+The plan was fixed for every case below and no limit was eased. A second reading of the plan later
+added two cases (S1 and S2), and the review of the first whole circuit seven more (C1 to C7). The
+table keeps each case with the fix and the run that covers it. Run A is ``signoff run
+signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
+clean clone at commit 07ad671, with the extracted core in every whole-circuit bench. Run C, at
+commit db6950d (the same circuit), is ``signoff sim signoff/culvref.toml loop`` at every corner
+with and without ``--schematic``, ``tc`` at every corner with ``--schematic``, and ``make sim
+SIM_BENCHES="loop psrr"`` at ss and ff, each at -40 and 125 C and at 3.0 and 5.5 V, and at tt, 27
+C, 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +27,7 @@ schematic netlists.
      - Cc taken directly from OUT1 to VREF holds OUT1 still against VREF at 10 kHz, so MP_out
        sees the whole supply ripple and the rejection is only the loop gain, 30 to 37 dB.
      - fatal (psrr_10k)
-     - Cascode compensation: Cc (0.58 pF) from VREF into the source of the NMOS cascode on the
+     - Cascode compensation: Cc (0.58 pF, 0.65 pF since C4) from VREF into the source of the NMOS cascode on the
        OUT1 side, so OUT1 follows VDD through MP_out's gate capacitance.
      - psrr bench at tt, ss_cold and ff_hot, run A: psrr_10k_db 63.1 dB at tt, 59.9 dB at ss_cold and 55.4 dB at ff_hot; v(OUT1)/v(VDD) at
        10 kHz 1.003, 1.003 and 1.010 (OUT1 follows VDD).
@@ -93,10 +98,69 @@ schematic netlists.
      - The box TC and the phase margin are binding on the extracted core, but a models
        configuration judges schematics, and an extra 1 pF at VS would take 60 degrees to 46.
      - serious (tc_box, phase_margin)
-     - Once the core is drawn, the tc and loop benches simulate culvref with the extracted
-       culvref_core netlist, only after clean DRC and LVS, and fail if that netlist is missing
-       or older than the layout.
-     - Not built yet: the rule is written into the layout row of the pending list.
+     - The core is drawn (``layout/culvref_core.tcl``) and its C-extracted netlist replaces the
+       schematic in every whole-circuit bench through its ``layout`` key; signoff extracts it
+       after its own DRC and LVS of the same GDS.
+     - Run B: tc_box 36.3, 31.1 and 28.1 ppm/C at ss_cold, tt and ff_hot on the extracted core; phase_margin worst 58.9 degrees on the extracted core (ff_hot, 125 C; 65.5 tt, 61.4 ss_cold).
+       Run C on the schematic: tc_box 31.0, 36.2 and 28.1 ppm/C at tt, ss_cold and ff_hot;
+       phase_margin worst 60.3 degrees (ff_hot, 125 C). The extracted core cost 1.4 degrees
+       at the worst point.
+   * - C1
+     - At ss, 125 C, 5.5 V the loop bench's AC operating point lay at VREF = 6.58 V with VA at
+       -7e9 V, and the psrr and noise benches checked only VREF > 1.1 V.
+     - serious (every AC and noise row)
+     - Operating points from nodesets taken at the end of a power-up transient; the bench stops
+       when VREF is more than 5 % from VNOM (loop: from each code's value), more than 1 % from
+       the power-up value, or VA is outside 0.3 to 1.0 V.
+     - The crossings at commit e095be0 (loop, psrr and noise at all four, see the crossings
+       note): every operating point regulating, margin 60.6 to 62.7 degrees. Run B at every
+       corner, and the row phase_margin_ss_hot at ss, 125 C, 5.5 V: 69.0 degrees.
+   * - C2
+     - The on mux switches' negative channel noise was subtracted from the total, so noise_1k
+       read 17 % low.
+     - serious (noise_1k)
+     - Each on switch's channel noise replaced by 4kT/Ron of its on-resistance (read from a
+       replica); vn_1k_uv is that sum, vn_raw_uv the kit's total beside it.
+     - Run B: vn_1k_uv 1.65, 1.68 and 1.58 uV/rtHz at tt, ss_cold and ff_hot, the kit's total 1.647, 1.682 and
+       1.571 beside it; tests of the sum in ``tests``. One attempt at the stretch row is
+       on the pending list.
+   * - C3
+     - The startup bench measured settling against its own final value, blind to a stuck level.
+     - serious (startup)
+     - ``startup.final_error_pct``, held to 4 % at 3.0 and 5.5 V by the row startup_level.
+     - Run B: startup_level worst 0.64 (ff_hot, 3.0 V; 0.08 tt, 0.09 ss_cold) %. A copy of the deck with the pass device held off
+       read 31.8 %.
+   * - C4
+     - The worst margin on the schematic was 53.5 degrees, and the drawn core adds capacitance
+       at VS and VREF.
+     - serious (phase_margin on the extracted core)
+     - A fourth folding sink a side, NMOS cascodes w=20 l=1, Cc 0.65 pF.
+     - Run C: worst 60.3 degrees on the schematic over the corners, both temperature ends and
+       codes 0, 32 and 63 (ff_hot, 125 C), 58.9 with the extracted core; psrr_10k 53.5 to
+       63.5 dB at the corners and crossings. Run B: worst 58.9 degrees on the extracted core (ff_hot, 125 C; 65.5 tt, 61.4 ss_cold).
+   * - C5
+     - Loading each net between blocks once at the top made trim run tt seed 18 abort with a
+       collapsed time step.
+     - minor
+     - Cause: each 20 ns code edge was one PWL segment, ngspice stepped over it in 4 ns and the
+       retries started the resistor bodies from a failed iterate. Edges are now drawn in 10
+       segments; every net between blocks is loaded once, at the top.
+     - Run B: trim at tt, 20 seeds, all 60 runs of the three corners complete, seed 18 at tt among them (0.015 %
+       after trim); trim_error worst 0.091 %.
+   * - C6
+     - The trim netlist included the cell library by an absolute path, and the README's first
+       command ran pip on the system Python.
+     - minor (a fresh machine)
+     - The cell library through the configuration's ``$PDK_ROOT``; make makes ``build/venv``.
+     - Run B, on a clean clone with an empty HOME: ``.ci/run`` (``make test``) and ``make sim
+       CORNER=ss TEMP=-40 VDD=3.0``, green; ``make sim`` from a second clean clone with an empty HOME made ``build/venv`` and
+       ran its decks.
+   * - C7
+     - The crossings (ff at -40 C, ss at 125 C, 3.0 and 5.5 V) had not been run.
+     - minor
+     - Run once outside CI and recorded.
+     - The crossings note: every applicable row holds at all four at commit e095be0, and loop,
+       psrr and amp_op again after the margin change at commit db6950d.
 
 The first review also worked through, and found sound on paper, the sign of the loop at every
 code, the code-to-tap mapping and the reset code, the supply current, the trim range against
@@ -108,3 +172,6 @@ the flicker noise of Q1 (0.86 uV/rtHz at VREF) and the amplifier's six folding s
 (0.39 uV/rtHz each) on top, neither of which the budget carried. The untrimmed spread misses its stretch row (R6); both are on
 the pending list. Run A took 21 minutes on 8 cores against the 30-minute aim, with the model,
 the flow and the layout still to come.
+
+Run B, the whole of CI with the drawn core, took 16 min 30 s on 8 cores and 106.7 core-minutes
+of CPU, 59.9 of them in the trim bench's walks from code 32.

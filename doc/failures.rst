@@ -260,8 +260,10 @@ the design review), and the drawn core adds capacitance at VS and VREF. The limi
 Cc into the fold node, whose frequency the NMOS cascode's gm sets, inside the local loop through
 MP_out. Each folding side got a fourth sink unit (3 uA in the cascodes instead of 2), the NMOS
 cascodes went from w=40 l=2 to w=20 l=1 to cut the fold node's capacitance, their bias diode from
-w=1.2 to w=0.84 so that it still sets the sink drains 0.27 to 0.6 V up, and Cc from 0.58 to 0.65 pF. The worst margin
-over the corners, both temperature ends and codes 0, 32 and 63 is now 60.3 degrees on the
-schematic and 58.9 degrees with the extracted core, both at ff_hot, 125 C (``signoff sim
-signoff/culvref.toml loop --corner ff_hot`` with and without ``--schematic`` at commit db6950d).
-The fourth sink adds about 8 % to the output noise (see noise_1k on the pending list).
+w=1.2 to w=0.84 so that it still sets the sink drains 0.27 to 0.6 V up, and Cc from 0.58 to 0.65
+pF. The worst margin over the corners, both temperature ends and codes 0, 32 and 63 is now 60.3
+degrees on the schematic and 58.9 degrees with the extracted core, both at ff_hot, 125 C
+(``signoff sim signoff/culvref.toml loop --corner ff_hot`` with and without ``--schematic`` at
+commit db6950d). The fourth sink raised the output noise at 1 kHz and tt from 1.52 uV/rtHz
+(``signoff sim signoff/culvref.toml noise`` at commit cd3cf5b) to 1.65 (run B of the design
+review), both with the extracted core. noise_1k is a stretch row and on the pending list.

@@ -18,7 +18,8 @@ TRIMMED = re.compile(r"^code (\d+): ")
 
 def read(folder, corner):
     log = os.path.join(folder, "spec", "tc", corner, "command.log")
-    search = os.path.join(folder, "spec", "tc", corner, "search.sp.log")
+    # the tc bench walks all 64 codes in its one search run
+    search = os.path.join(folder, "spec", "tc", corner, "search1.sp.log")
     if not (os.path.exists(log) and os.path.exists(search)):
         sys.exit(f"plots: no tc run for {corner} in {folder}")
     temps, values, code = [], [], None

@@ -41,40 +41,81 @@ code through 1.8 V logic on a second supply (VCCD). Targets: 0.5 % at 27 C after
 
 ## Results
 
-Every figure below is from the schematic netlists (kit devices with junction areas and estimated
-wire loads; no block is drawn yet). Run A is `signoff run signoff/culvref.toml` at commit d71a74a
-on 2026-12-25; the worst figure over the row's corners, temperatures and seeds is shown.
+Run B is `.ci/run` on a clean clone at commit 07ad671 on 2026-12-25: `signoff run
+signoff/culvref.toml` simulates every whole-circuit bench with the drawn core's C-extracted
+netlist in place of its schematic (the other blocks are schematics with estimated wire loads).
+Run C is `signoff sim signoff/culvref.toml loop --corner X` and `tc --corner X`, with
+`--schematic` for the schematic figures, at commit db6950d, the same circuit. The worst figure
+over the row's corners, temperatures and seeds is shown.
+
+"extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
+C-extracted layout and the other blocks are schematics; tc_box and phase_margin are also given on
+the schematic. signoff's own table (`spec/table.md`, `values.csv`) labels every row of this
+configuration "on the schematic" all the same; the source here is taken from its note, which
+lists every block except culvref_core as "simulated from the SPICE netlist, with no layout
+extracted", and from the run's `netlists/culvref_core.spice`, which is the extraction. That label
+is on `signoff/pending` as a `tool:` row.
 
 | row | limit | figure | corner | source | met | run |
 |---|---|---|---|---|---|---|
-| vref_typical | 1.20 to 1.26 V | 1.2150 V | tt | schematic | yes | A |
-| vref_corners | at most 4 % | 0.63 % | ff_hot (0.08 tt, 0.09 ss_cold) | schematic | yes | A |
-| trim_error | at most 0.5 % | 0.097 % | tt, seed 4 (60 runs: 3 corners, 20 seeds) | schematic | yes | A |
-| trim_pick | at most 1 LSB | not measured | | | pending: the picker is not built | A |
-| tc_box | at most 50 ppm/C | 36.2 ppm/C | ss_cold (31.1 tt, 28.3 ff_hot) | schematic | yes | A |
-| psrr_10k | at least 40 dB | 55.4 dB | ff_hot (63.1 tt, 59.9 ss_cold) | schematic | yes | A |
-| phase_margin | at least 50 deg | 53.5 deg | ss_cold, -40 C, code 63, MP_out gate probe | schematic | yes | A |
-| startup | at most 50 us | 25.7 us | ss_cold, 3.0 V | schematic | yes | A |
-| bias_startup | at most 50 us | 15.1 us | ss_cold | schematic | yes | A |
-| supply_current | at most 60 uA | 18.6 uA | tt | schematic | yes | A |
-| model_agreement | at most 2 mV | not measured | | | pending: the model is not built | A |
-| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.0091 | tt, 20 seeds | schematic | no, listed | A |
-| noise_1k (stretch) | at most 1 uV/rtHz | 1.55 uV/rtHz | ss_cold (1.52 tt, 1.44 ff_hot) | schematic | no, listed | A |
-| logic_bench | 0 failures | not measured | | | pending: not built | A |
-| logic_setup_slack | at least 0 ns | not measured | | | pending: the flow is not built | A |
-| logic_hold_slack | at least 0 ns | not measured | | | pending: the flow is not built | A |
-| logic_route_violations | 0 | not measured | | | pending: the flow is not built | A |
-| vccd_sequencing (own row) | at most 1 % | 0.0009 % | ff_hot | schematic | yes | A |
+| vref_typical | 1.20 to 1.26 V | 1.2150 V | tt | extracted core | yes | B |
+| vref_corners | at most 4 % | 0.62 % | ff_hot (0.08 tt, 0.09 ss_cold) | extracted core | yes | B |
+| trim_error | at most 0.5 % | 0.091 % | ss_cold, seed 13 (60 runs: 3 corners, 20 seeds) | extracted core | yes | B |
+| trim_pick | at most 1 LSB | not measured | | | pending: the picker is not built | B |
+| tc_box | at most 50 ppm/C | 36.3 ppm/C | ss_cold (31.1 tt, 28.1 ff_hot) | extracted | yes | B |
+| tc_box | at most 50 ppm/C | 36.2 ppm/C | ss_cold (31.0 tt, 28.1 ff_hot) | schematic | yes | C |
+| psrr_10k | at least 40 dB | 55.2 dB | ff_hot (65.4 tt, 61.5 ss_cold) | extracted core | yes | B |
+| phase_margin | at least 50 deg | 58.9 deg | ff_hot, 125 C (65.5 tt, 61.4 ss_cold, each at its worse end) | extracted | yes | B |
+| phase_margin | at least 50 deg | 60.3 deg | ff_hot, 125 C (66.7 tt, 61.2 ss_cold) | schematic | yes | C |
+| startup | at most 50 us | 26.3 us | ss_cold, 3.0 V | extracted core | yes | B |
+| bias_startup | at most 50 us | 15.3 us | ss_cold | schematic (bias and start-up only) | yes | B |
+| supply_current | at most 60 uA | 20.7 uA | tt | extracted core | yes | B |
+| model_agreement | at most 2 mV | not measured | | | pending: the model is not built | B |
+| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.0099 | tt, 20 seeds | extracted core | no, listed | B |
+| noise_1k (stretch) | at most 1 uV/rtHz | 1.68 uV/rtHz | ss_cold (1.65 tt, 1.58 ff_hot) | extracted core | no, listed | B |
+| logic_bench | 0 failures | not measured | | | pending: not built | B |
+| logic_setup_slack | at least 0 ns | not measured | | | pending: the flow is not built | B |
+| logic_hold_slack | at least 0 ns | not measured | | | pending: the flow is not built | B |
+| logic_route_violations | 0 | not measured | | | pending: the flow is not built | B |
+| vccd_sequencing (own row) | at most 1 % | 0.0009 % | ff_hot | extracted core | yes | B |
+| startup_level (own row) | at most 4 % | 0.64 % | ff_hot, 3.0 V | extracted core | yes | B |
+| phase_margin_ss_hot (own row) | at least 50 deg | 69.0 deg | ss, 125 C, 5.5 V | extracted core | yes | B |
 
 ![VREF against temperature after trim](doc/vref_temperature.png)
 ![VREF against the trim code](doc/vref_code.png)
 
-The two plots are drawn by `python3 scripts/plots.py --label "run A, schematic"` from the tc
-bench logs of run A: the part trimmed at 27 C and 3.3 V, then swept at the corner's supply, and the
-64 codes of the brute-force search.
+The two plots are drawn by `make plots LABEL="run B, extracted core"` in run B's clone from the tc
+bench logs of run B: the part trimmed at 27 C and 3.3 V, then swept at the corner's supply, and the
+64 codes of the tc bench's walk.
 
 A missed or not yet measured row is on `signoff/pending`, which CI prints, with its reason.
 The stretch rows gate nothing; signoff prints them as notes.
+
+## The drawn core
+
+![culvref_core layout](doc/culvref_core_layout.png)
+
+`layout/culvref_core.tcl` draws culvref_core with Magic in batch on the kit's tech file: devices
+from the kit's Magic device generators, wires painted from coordinates the script computes from
+the unit pitches. The floorplan, bottom to top: the 64-unit Rp string as a serpentine of eight
+rows of eight res_xhigh_po units with end dummies, the tap mux of nfet_g5v0d10v5 switches beside
+it (for each string row, eight LO switches and the group's HI switch in one row), Cff between the string
+and the resistor field, the field with R1 and R2 interleaved and R0 in the same columns (R1 R2
+R0 R2 R1 R1 R2 R0 R2 R1, a dummy column at each side), and the 5 x 5 PNP array in common centroid
+(Q1 in the centre, the eight Q2 units around it, sixteen dummies outside) in a substrate tap
+ring. Every port is labelled on metal.
+
+| figure | value | run |
+|---|---|---|
+| area | 25,981 um2 (125.4 x 207.2 um) | B, signoff's figure |
+| Magic DRC and KLayout deck | 0 errors | B |
+| netgen LVS | match, 194 devices, 20 ports | B |
+| extracted wiring capacitance | 944.4 fF | B |
+| core_balance (balance voltage against VNOM, at most 4 %) | 0.64 % at ff_hot (0.084 tt, 0.094 ss_cold) | B |
+| layout fault e2_ring_side_missing | caught by LVS | B |
+
+`make layout` runs the script and signoff's drawn checks; `make layout-png` redraws the picture
+from the GDS with KLayout's Python module (`scripts/layout_png.py`).
 
 ## Getting started
 
@@ -92,33 +133,55 @@ a virtual environment under `build/venv` with the packages of `requirements.txt`
 missing, so neither needs a system-wide pip. `.ci/run` installs what is missing, builds from
 source and runs `make test`.
 
+## CI
+
+Run B, `.ci/run` on a clean clone with an empty HOME at commit 07ad671, on this machine's 8 cores:
+16 min 30 s of wall time and 106.7 core-minutes of CPU (6323 s user, 76 s system, from
+`/usr/bin/time -v`), against the aims of 30 minutes on 8 cores and 150 core-minutes. The trim
+bench's 60 samples took 59.9 core-minutes of it (about 1 minute each: the walk from code 32 to
+the sign change of VREF - VNOM, then the supply points), the tc bench's three runs 17.7 (the whole
+64-code walk, which also shows VREF monotonic in the code, then twelve temperatures). On a
+2-core machine the same work would take about 55 minutes (the CPU time over two cores; not
+run there).
+
 ## Make targets
 
 | target | does |
 |---|---|
-| `make build` | `gmid`, the trim and core netlists under `build/`, and `nominal` |
+| `make build` | `gmid`, the trim and core netlists under `build/`, `nominal`, and the core's GDS `build/layout/culvref_core.gds` |
 | `make sim CORNER=ss TEMP=-40 VDD=3.0` | the whole-circuit decks at one process corner, temperature and supply, through `signoff sim`; a corner the kit lacks or a point outside -40 to 125 C or 3.0 to 5.5 V stops with what is allowed |
 | `make gmid` | gm/ID, ID/W and intrinsic gain tables of the kit's MOS devices in `build/gmid/` from ngspice sweeps; `python3 scripts/gmid.py --lookup pfet_g5v0d10v5 4 15` reads one point |
 | `make nominal` | the inflection voltages of both PNP sizes and the nominal voltage (see `doc/nominal_voltage.rst`) |
 | `make trim-netlist` | synthesises `rtl/culvref_trim.sv` with Yosys onto sky130_fd_sc_hd and writes `spice/culvref_trim.spice` |
 | `make core-netlist` | writes `spice/culvref_core.spice` from `scripts/core_gen.py` |
+| `make layout` | draws the core (`layout/culvref_core.tcl` in Magic) and runs `signoff run signoff/culvref_core.toml --only drawn`: Magic DRC, the KLayout deck, netgen LVS and C extraction |
+| `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
 | `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
 | `make plots` | the two plots in `doc/` from the last sign-off run's tc logs |
 
-Not built yet, and listed on `signoff/pending`: `make layout`, `make model`, `make trim`,
+Not built yet, and listed on `signoff/pending`: `make model`, `make trim`,
 `make datasheet`, the logic bench and the OpenROAD flow of the trim logic.
 
 ## Sign-off
 
 `signoff/culvref.toml` includes the locked limits of the specification
 (`signoff/culvref.limits.toml`, an equal copy of the lock), lists the blocks, defines the benches
-and adds one row of the project's own (VREF within 1 % while VCCD ramps). Only a last line of
+and adds rows of the project's own: VREF within 1 % while VCCD ramps (vccd_sequencing), the
+start-up's final value within 4 % of VNOM at 3.0 and 5.5 V (startup_level), and the phase margin at
+ss, 125 C, 5.5 V (phase_margin_ss_hot). Its `[[cell]]` entry gives culvref_core's GDS with
+`parasitics = "c"`, so every whole-circuit bench, tc and loop among them, simulates the extracted
+core. `signoff/culvref_core.toml` judges the drawn core alone: its drawn checks and the bench
+`core` (`benches/core.sp`), which sweeps a source at VREF with the reset code on HI4 and LO0
+through 10 kOhm and VA and VS loaded by 1 pF MIM capacitors for the amplifier's inputs, and prints
+the balance voltage's error against VNOM. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on `signoff/pending`; it is not a sign-off.
 
-One planted fault is run by signoff: `tests/faults/amplifier_inputs_swapped.patch` swaps the
-amplifier's inputs at the top level, and the vref_typical row must then fail.
+Two planted faults are run by signoff: `tests/faults/amplifier_inputs_swapped.patch` swaps the
+amplifier's inputs at the top level, and the vref_typical row must then fail;
+`tests/faults/e2_ring_side_missing.patch` leaves one side of the E2 ring through the Q2 emitters
+undrawn in the layout script, and LVS must then fail.
 
 ## Files
 
@@ -126,11 +189,12 @@ amplifier's inputs at the top level, and the vref_typical row must then fail.
 |---|---|
 | `spice/` | one subcircuit a block: culvref_shift, culvref_amp, culvref_bias and culvref_startup written by hand, culvref_core typed out by `scripts/core_gen.py` (which holds its sizes), culvref_trim generated from the RTL, and the top level culvref |
 | `rtl/culvref_trim.sv` | trim decoder |
+| `layout/culvref_core.tcl` | the core's layout script for Magic |
 | `benches/` | whole-circuit decks (vref, idd, psrr, loop, startup, noise, sequencing, bias_startup) and the nominal voltage; `benches/block/` holds the block benches |
-| `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim` |
+| `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim`, the layout picture |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | nominal voltage, design review, design failures |
+| `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, plots and the layout picture |
 
 ## Tools
 
@@ -139,6 +203,8 @@ amplifier's inputs at the top level, and the vref_typical row must then fail.
 | ngspice 45 | every simulation (one thread a run) |
 | SKY130 PDK (sky130A) at `$PDK_ROOT` | device models, sky130_fd_sc_hd cells and Liberty |
 | Yosys with `read_slang` | synthesis of the trim decoder |
+| Magic | the core's layout script; signoff also runs its DRC and extraction |
+| netgen, KLayout | used by signoff for LVS and the DRC deck; KLayout's Python module draws the layout picture |
 | Python 3.11 with NumPy and pytest | scripts and tests |
 | GNU make, patch | build; signoff applies fault patches |
 | signoff | the project's sign-off: runs every bench at the corners and holds each figure to its limit |
