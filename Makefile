@@ -14,7 +14,8 @@ PYTHON = $(VENV)/bin/python
 READY = $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-SIM_BENCHES = vref idd psrr loop startup noise sequencing
+# the vref deck also prints the VDD current, so idd is not run again
+SIM_BENCHES = vref psrr loop startup noise sequencing
 CONFIGS = $(wildcard signoff/*.toml)
 LOCKED = $(wildcard signoff/*.limits.toml)
 
@@ -29,7 +30,8 @@ $(READY): requirements.txt
 
 venv: $(READY)
 
-build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice nominal
+# make test judges the drawn core, so the build makes its GDS
+build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice nominal build/layout/culvref_core.gds
 
 gmid: $(READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -62,7 +64,7 @@ nominal: $(READY)
 sim: $(READY)
 	$(PYTHON) scripts/sim_point.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(SIM_BENCHES)
 
-test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice
+test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/layout/culvref_core.gds
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
@@ -83,9 +85,6 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout layout-png
-
-# make test judges the drawn core, so the build makes its GDS
-build: build/layout/culvref_core.gds
 
 build/layout/culvref_core.gds: layout/culvref_core.tcl
 	rm -f $@

@@ -6,19 +6,7 @@ Rdd vdd_source vdd 1
 Vccd vccd_source 0 {vccd}
 Rccd vccd_source vccd 10
 
-* reset code 32
-Rtrim0 0 trim0 1k
-Rtrim1 0 trim1 1k
-Rtrim2 0 trim2 1k
-Rtrim3 0 trim3 1k
-Rtrim4 0 trim4 1k
-Rtrim5 0 trim5 1k
-Rrst 0 rst_n 1k
-
-Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n culvref
-Cload vref 0 10p
-Rload vref 0 100k
-Vnom nominal 0 {vnom}
+.include culvref_reset.spice
 
 .control
 set num_threads=1

@@ -148,7 +148,10 @@ and the shorter retries started the res_xhigh_po bodies of the tap string from t
 iterate, tens of volts off, where the body resistance goes through zero and a false solution
 exists (VREF at 4.3 V, tap nodes at +-50 V, then the collapsed step). Moving the wire loads had
 only changed which step failed. Each edge is now drawn in 10 segments, every segment end a
-breakpoint, and the trim and tc benches stop with a message when ngspice aborts a run.
+breakpoint, and the trim and tc benches stop with a message when ngspice aborts a run. Two bench
+changes taken back with the wire loads, which had no part in the collapse, are back as well: the
+vref, startup, psrr and noise decks share one reset-code harness, and the idd row reads the
+VDD current from the vref deck.
 
 Bias cascodes starving the pair at low current
 ----------------------------------------------

@@ -8,8 +8,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def joined(path):
-    # fold SPICE continuation lines into the line above
-    return re.sub(r"\n\+", " ", open(path).read())
+    """The deck with its included bench files in place and continuation lines folded."""
+    folder = os.path.dirname(path)
+
+    def include(match):
+        included = os.path.join(folder, match.group(1))
+        return open(included).read() if os.path.exists(included) else match.group(0)
+
+    text = re.sub(r"^\.include (\S+)$", include, open(path).read(), flags=re.M)
+    return re.sub(r"\n\+", " ", text)
 
 
 @pytest.mark.parametrize("bench", ["loop", "psrr", "noise"])

@@ -127,7 +127,7 @@ make test
 ```
 
 The first runs the whole-circuit decks at one point (defaults tt, 27 C, 3.3 V). The second is the
-test command of CI: it builds the trim and core netlists, runs the Python tests, then
+test command of CI: it builds the trim and core netlists and the core's GDS, runs the Python tests, then
 `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. Both make
 a virtual environment under `build/venv` with the packages of `requirements.txt` when it is
 missing, so neither needs a system-wide pip. `.ci/run` installs what is missing, builds from
@@ -190,7 +190,7 @@ undrawn in the layout script, and LVS must then fail.
 | `spice/` | one subcircuit a block: culvref_shift, culvref_amp, culvref_bias and culvref_startup written by hand, culvref_core typed out by `scripts/core_gen.py` (which holds its sizes), culvref_trim generated from the RTL, and the top level culvref |
 | `rtl/culvref_trim.sv` | trim decoder |
 | `layout/culvref_core.tcl` | the core's layout script for Magic |
-| `benches/` | whole-circuit decks (vref, idd, psrr, loop, startup, noise, sequencing, bias_startup) and the nominal voltage; `benches/block/` holds the block benches |
+| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches |
 | `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim`, the layout picture |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
