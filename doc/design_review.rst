@@ -8,7 +8,7 @@ The plan was fixed for every case below and no limit was eased. A second reading
 added two cases (S1 and S2), and the review of the first whole circuit seven more (C1 to C7). The
 table keeps each case with the fix and the run that covers it. Run A is ``signoff run
 signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
-clean clone at commit 07ad671, with the extracted core in every whole-circuit bench. Run C, at
+clean clone at commit 0ad797b, with the extracted core in every whole-circuit bench. Run C, at
 commit db6950d (the same circuit), is ``signoff sim signoff/culvref.toml loop`` at every corner
 with and without ``--schematic``, ``tc`` at every corner with ``--schematic``, and ``make sim
 SIM_BENCHES="loop psrr"`` at ss and ff, each at -40 and 125 C and at 3.0 and 5.5 V, and at tt, 27
@@ -152,9 +152,9 @@ C, 3.3 V.
        command ran pip on the system Python.
      - minor (a fresh machine)
      - The cell library through the configuration's ``$PDK_ROOT``; make makes ``build/venv``.
-     - Run B, on a clean clone with an empty HOME: ``.ci/run`` (``make test``) and ``make sim
-       CORNER=ss TEMP=-40 VDD=3.0``, green; ``make sim`` from a second clean clone with an empty HOME made ``build/venv`` and
-       ran its decks.
+     - Run B, on a clean clone with an empty HOME: ``.ci/run`` (``make test``), green. ``make sim
+       CORNER=ss TEMP=-40 VDD=3.0`` on another clean clone with an empty HOME, at commit 07ad671,
+       made ``build/venv`` and ran its seven decks.
    * - C7
      - The crossings (ff at -40 C, ss at 125 C, 3.0 and 5.5 V) had not been run.
      - minor
@@ -173,5 +173,5 @@ the flicker noise of Q1 (0.86 uV/rtHz at VREF) and the amplifier's six folding s
 the pending list. Run A took 21 minutes on 8 cores against the 30-minute aim, with the model,
 the flow and the layout still to come.
 
-Run B, the whole of CI with the drawn core, took 16 min 30 s on 8 cores and 106.7 core-minutes
-of CPU, 59.9 of them in the trim bench's walks from code 32.
+Run B, the whole of CI with the drawn core, took 14 min 11 s on 8 cores and 89.8 core-minutes
+of CPU, 50.6 of them in the trim bench's walks from code 32.

@@ -41,7 +41,7 @@ code through 1.8 V logic on a second supply (VCCD). Targets: 0.5 % at 27 C after
 
 ## Results
 
-Run B is `.ci/run` on a clean clone at commit 07ad671 on 2026-12-25: `signoff run
+Run B is `.ci/run` on a clean clone at commit 0ad797b on 2026-12-25: `signoff run
 signoff/culvref.toml` simulates every whole-circuit bench with the drawn core's C-extracted
 netlist in place of its schematic (the other blocks are schematics with estimated wire loads).
 Run C is `signoff sim signoff/culvref.toml loop --corner X` and `tc --corner X`, with
@@ -135,13 +135,13 @@ source and runs `make test`.
 
 ## CI
 
-Run B, `.ci/run` on a clean clone with an empty HOME at commit 07ad671, on this machine's 8 cores:
-16 min 30 s of wall time and 106.7 core-minutes of CPU (6323 s user, 76 s system, from
+Run B, `.ci/run` on a clean clone with an empty HOME at commit 0ad797b, on this machine's 8 cores:
+14 min 11 s of wall time and 89.8 core-minutes of CPU (5319 s user, 67 s system, from
 `/usr/bin/time -v`), against the aims of 30 minutes on 8 cores and 150 core-minutes. The trim
-bench's 60 samples took 59.9 core-minutes of it (about 1 minute each: the walk from code 32 to
-the sign change of VREF - VNOM, then the supply points), the tc bench's three runs 17.7 (the whole
+bench's 60 samples took 50.6 core-minutes of it (under 1 minute each: the walk from code 32 to
+the sign change of VREF - VNOM, then the supply points), the tc bench's three runs 15.5 (the whole
 64-code walk, which also shows VREF monotonic in the code, then twelve temperatures). On a
-2-core machine the same work would take about 55 minutes (the CPU time over two cores; not
+2-core machine the same work would take about 45 minutes (the CPU time over two cores; not
 run there).
 
 ## Make targets
