@@ -97,3 +97,12 @@ layout: build/layout/culvref_core.gds
 
 layout-png: build/layout/culvref_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/culvref_core_layout.png
+
+# trim logic: Icarus testbench and the OpenROAD flow (its run folders are under build/flow)
+.PHONY: logic flow
+
+logic:
+	signoff sim signoff/culvref.toml logic
+
+flow:
+	signoff sim signoff/culvref.toml flow

@@ -270,3 +270,14 @@ degrees on the schematic and 58.9 degrees with the extracted core, both at ff_ho
 commit db6950d). The fourth sink raised the output noise at 1 kHz and tt from 1.52 uV/rtHz
 (``signoff sim signoff/culvref.toml noise`` at commit cd3cf5b) to 1.65 (run B of the design
 review), both with the extracted core. noise_1k is a stretch row and on the pending list.
+
+Unknown outputs reported where there were none
+----------------------------------------------
+
+The first logic testbench flagged 129 of its 131 checks as unknown outputs on the unchanged
+decoder, while the values it printed beside each flag were clean one-hot codes. Icarus 13 can
+return 1 from ``$isunknown`` of a concatenation whose bits are all 0 or 1: in a short test it
+still read 1 after one operand had gone from x to a known value, while ``$isunknown`` of a plain
+vector read correctly. The testbench now tests each output bit against 0 and 1 itself, and reads
+0 failures on the decoder and 67 with the reset code written as 6'h32 (``python3
+scripts/logic_bench.py`` on a patched copy, uncommitted tree of branch logic).
