@@ -88,6 +88,10 @@ set nodes = ( vref va vs out1 ibias biasp biasn
 
 * Results are carried in variables, because vectors of one plot are gone once the next analysis runs.
 set pm_worst = 360
+
+* loop gain and phase of both probes at every code, for the datasheet
+set wr_singlescale
+set wr_vecnames
 foreach code 0 32 63
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
@@ -145,6 +149,7 @@ foreach code 0 32 63
     let pm_main = main_phase - phase_deg[0]
   end
 * tian end
+  wrdata loop_vref_{$code}.txt gain_db phase_deg
   set runs = ( $voltage_run $curplot )
   set main_result = "$&pm_main deg at $&main_crossover Hz"
   set pm_main_value = "$&pm_main"
@@ -161,6 +166,7 @@ foreach code 0 32 63
   let loopgain = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loopgain)
   let phase_deg = 180 / pi * cph(loopgain)
+  wrdata loop_gate_{$code}.txt gain_db phase_deg
   meas ac gate_crossover when gain_db=0 fall=1
   meas ac gate_phase find phase_deg at=gate_crossover
   let pm_gate = 180 + gate_phase

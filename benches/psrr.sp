@@ -68,5 +68,10 @@ meas ac psrr_10k_db find rejection_db at=10k
 meas ac out1_ratio_10k find out1_ratio at=10k
 meas ac psrr_100_db find rejection_db at=100
 print psrr_10k_db out1_ratio_10k psrr_100_db
+
+* rejection over frequency for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rejection_db
 .endc
 .end

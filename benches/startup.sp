@@ -10,7 +10,7 @@ Rccd vccd_source vccd 10
 
 .control
 set num_threads=1
-save v(vref) v(nominal)
+save v(vref) v(nominal) v(vdd)
 tran 0.1u 200u
 meas tran vfinal avg v(vref) from=180u to=200u
 meas tran vnom_v avg v(nominal) from=180u to=200u
@@ -22,5 +22,10 @@ let settle_us = settle * 1e6
 * would pass it. The final value's distance from VNOM shows that.
 let final_error_pct = 100 * abs(vfinal - vnom_v) / vnom_v
 print vfinal settle_us final_error_pct
+
+* the ramp for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curve.txt v(vref) v(vdd)
 .endc
 .end
