@@ -5,7 +5,6 @@ PDK ?= sky130A
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
-LABEL ?= last sign-off run, schematic
 
 # Python packages live in a virtual environment of the project's own, made on first use,
 # because a distribution's Python may refuse a system-wide pip install.
@@ -19,7 +18,7 @@ SIM_BENCHES = vref psrr loop startup noise sequencing
 CONFIGS = $(wildcard signoff/*.toml)
 LOCKED = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv build gmid trim-netlist core-netlist nominal sim test plots clean
+.PHONY: all venv build gmid trim-netlist core-netlist nominal sim test clean
 
 all: build
 
@@ -74,9 +73,6 @@ test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-plots: $(READY)
-	$(PYTHON) scripts/plots.py --run build/signoff/culvref --out doc --label "$(LABEL)"
-
 clean:
 	rm -rf build
 
@@ -97,3 +93,14 @@ layout: build/layout/culvref_core.gds
 
 layout-png: build/layout/culvref_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/culvref_core_layout.png
+
+# datasheet: doc/datasheet.rst and its plots from the last sign-off runs and the model's seed run
+RUN ?= build/signoff
+SEEDS ?= build/model/seeds
+LABEL ?= last sign-off run
+DATASHEET_OPTIONS ?=
+
+.PHONY: datasheet
+
+datasheet: $(READY)
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --seeds $(SEEDS) --label "$(LABEL)" $(DATASHEET_OPTIONS)

@@ -80,13 +80,19 @@ is on `signoff/pending` as a `tool:` row.
 | vccd_sequencing (own row) | at most 1 % | 0.0009 % | ff_hot | extracted core | yes | B |
 | startup_level (own row) | at most 4 % | 0.64 % | ff_hot, 3.0 V | extracted core | yes | B |
 | phase_margin_ss_hot (own row) | at least 50 deg | 69.0 deg | ss, 125 C, 5.5 V | extracted core | yes | B |
+| line_recovery (own row) | at most 20 us | 6.2 us | ss_cold (5.6 tt, 5.4 ff_hot) | extracted core | yes | S |
+
+Run S is `signoff sim signoff/culvref.toml psrr loop startup line` at commit 46d0c42 of branch
+sheet, the circuit of run B: its psrr, loop and startup figures equal run B's, and its decks also
+write the curves that the datasheet plots.
 
 ![VREF against temperature after trim](doc/vref_temperature.png)
 ![VREF against the trim code](doc/vref_code.png)
 
-The two plots are drawn by `make plots LABEL="run B, extracted core"` in run B's clone from the tc
-bench logs of run B: the part trimmed at 27 C and 3.3 V, then swept at the corner's supply, and the
-64 codes of the tc bench's walk.
+The two plots are drawn by `make datasheet` from the tc bench logs of run B: the part trimmed at
+27 C and 3.3 V, then swept at the corner's supply, and the 64 codes of the tc bench's walk. The
+datasheet, `doc/datasheet.rst`, collects every figure with its source and run, and the plots of
+supply rejection, loop gain, start-up and line transient beside them.
 
 A missed or not yet measured row is on `signoff/pending`, which CI prints, with its reason.
 The stretch rows gate nothing; signoff prints them as notes.
@@ -158,10 +164,10 @@ run there).
 | `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
 | `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
-| `make plots` | the two plots in `doc/` from the last sign-off run's tc logs |
+| `make datasheet LABEL="run X, what it was"` | `doc/datasheet.rst` and its plots in `doc/` from the sign-off runs in `build/signoff/` (`RUN=` for another folder) and the model's seed run in `build/model/seeds/` (`SEEDS=`); it needs `make test` run first, and the model's seed run, and stops with what is missing otherwise (`DATASHEET_OPTIONS=--no-model` leaves the model's section out and says so) |
 
 Not built yet, and listed on `signoff/pending`: `make model`, `make trim`,
-`make datasheet`, the logic bench and the OpenROAD flow of the trim logic.
+the logic bench and the OpenROAD flow of the trim logic.
 
 ## Sign-off
 
@@ -169,7 +175,8 @@ Not built yet, and listed on `signoff/pending`: `make model`, `make trim`,
 (`signoff/culvref.limits.toml`, an equal copy of the lock), lists the blocks, defines the benches
 and adds rows of the project's own: VREF within 1 % while VCCD ramps (vccd_sequencing), the
 start-up's final value within 4 % of VNOM at 3.0 and 5.5 V (startup_level), and the phase margin at
-ss, 125 C, 5.5 V (phase_margin_ss_hot). Its `[[cell]]` entry gives culvref_core's GDS with
+ss, 125 C, 5.5 V (phase_margin_ss_hot). The row line_recovery holds VREF's return to within
+0.1 % after 1 us VDD steps between 3.0 and 5.5 V (`benches/line.sp`) to 20 us. Its `[[cell]]` entry gives culvref_core's GDS with
 `parasitics = "c"`, so every whole-circuit bench, tc and loop among them, simulates the extracted
 core. `signoff/culvref_core.toml` judges the drawn core alone: its drawn checks and the bench
 `core` (`benches/core.sp`), which sweeps a source at VREF with the reset code on HI4 and LO0
@@ -190,11 +197,11 @@ undrawn in the layout script, and LVS must then fail.
 | `spice/` | one subcircuit a block: culvref_shift, culvref_amp, culvref_bias and culvref_startup written by hand, culvref_core typed out by `scripts/core_gen.py` (which holds its sizes), culvref_trim generated from the RTL, and the top level culvref |
 | `rtl/culvref_trim.sv` | trim decoder |
 | `layout/culvref_core.tcl` | the core's layout script for Magic |
-| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches |
-| `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim`, the layout picture |
+| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches |
+| `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim`, the layout picture, the datasheet |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, plots and the layout picture |
+| `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, the generated datasheet with its plots, and the layout picture |
 
 ## Tools
 
