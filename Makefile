@@ -60,7 +60,7 @@ core-netlist: build/core/culvref_core.spice
 nominal: $(READY)
 	$(PYTHON) scripts/inflection.py --corner tt --out build/inflection
 
-sim: $(READY)
+sim: $(READY) build/layout/culvref_core.gds
 	$(PYTHON) scripts/sim_point.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(SIM_BENCHES)
 
 test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/layout/culvref_core.gds

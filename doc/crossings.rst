@@ -14,9 +14,10 @@ from a power-up transient and stop if VREF or VA is off the regulating state.
 Whole circuit
 -------------
 
-Each crossing was run twice. ``make sim`` simulates every block from its schematic, the core
-included, because it writes a point configuration of its own without the core's layout key.
-signoff's note for each of those runs reads "Schematic of culvref_trim, culvref_shift,
+Each crossing was run twice. At commit a0c97d3 ``make sim`` simulated every block from its
+schematic, the core included, because it wrote a point configuration of its own without the
+core's layout key (it now carries that key, so ``make sim`` simulates the
+extracted core as sign-off does). signoff's note for each of those runs reads "Schematic of culvref_trim, culvref_shift,
 culvref_core, ..." and the run's ``netlists/`` holds ``culvref_core.schematic.spice``. The same
 decks were then run through ``signoff/culvref.toml`` at the crossing, which simulates the
 C-extracted core (``netlists/culvref_core.spice``, "extracted by Magic") with the other blocks as

@@ -58,8 +58,11 @@ def write_point(args):
     lines += ["", "[models]", f'no_liberty = "{config["models"]["no_liberty"]}"', "", "[library]",
               "cells = [" + ", ".join(f'"{cell}"' for cell in config["library"]["cells"]) + "]",
               f'schematic = "{config["library"]["schematic"]}"']
-    if "spice" in config and "options" in config["spice"]:
-        lines += ["", "[spice]", f'options = "{config["spice"]["options"]}"']
+    # the drawn core's layout key comes along, so the point simulates what sign-off does
+    for cell in config.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+    if "spice" in config:
+        lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in config["spice"].items()]
     for name in args.benches:
         lines += ["", "[[bench]]", f'name = "{name}"']
         lines += [f"{key} = {toml_value(decks[name][key])}" for key in CARRIED if key in decks[name]]
@@ -86,7 +89,10 @@ def main():
     args = parser.parse_args()
     check(args)
     point = write_point(args)
-    print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V (schematic)")
+    config = tomllib.load(open(CONFIG, "rb"))
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    netlists = f"{', '.join(drawn)} extracted, other blocks schematic" if drawn else "schematic"
+    print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V ({netlists})")
     failed = []
     for name in args.benches:
         result = subprocess.run(["signoff", "sim", point, name, "--corner", "point"])
