@@ -2,9 +2,12 @@
 """Trim of culvref at 27 C and 3.3 V, then the error over supply (trim) or the box temperature
 coefficient over -40 to 125 C at the corner's supply (tc).
 
-The trim bench walks out from the start code until VREF - VNOM changes sign, which gives the
-brute-force best code because VREF is monotonic in the code. The tc bench walks all 64 codes
-and fails unless VREF rises with every code, which is what the shorter walk relies on.
+The trim bench trims as in production: one reading at code 32, then the code that the picker
+(scripts/trim_pick.py) gives for it from the model's tt law, built in the same run. The error is
+taken at that code. Beside it, the bench walks out from the picked code until VREF - VNOM changes
+sign, which gives the brute-force best code because VREF is monotonic in the code, and prints how
+far the pick was from it. The tc bench walks all 64 codes and fails unless VREF rises with every
+code, which is what the shorter walk relies on.
 
 Every reading comes from a transient from power-up: operating points of the whole circuit can
 land on false solutions of the res_xhigh_po body model (VREF at -2 V or 4.7 V was seen).
@@ -183,17 +186,26 @@ def require(values, keys, what):
         sys.exit(f"trim_search: {len(missing)} of {len(keys)} {what} gave no reading")
 
 
-def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP):
+def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0):
     """Readings from the start code out to the first code where VREF - vnom has changed sign.
 
     read(list of codes) returns {code: VREF}. Each call is one transient from power-up, so
-    each is asked for enough codes to reach the sign change at the smallest step a code."""
-    found = read([start])
-    require(found, [start], "codes")
-    first = found[start] - vnom
-    direction = 1 if first < 0 else -1
-    code = start
-    while first != 0:
+    each is asked for enough codes to reach the sign change at the smallest step a code. The
+    first call reads the start code and `around` codes on each side of it."""
+    first_codes = [code for code in range(start - around, start + around + 1) if 0 <= code < codes]
+    found = read(first_codes)
+    require(found, first_codes, "codes")
+    for low, high in zip(first_codes, first_codes[1:]):
+        if found[high] <= found[low]:
+            sys.exit(f"trim_search: VREF does not rise with the code from code {low} to {high} "
+                     f"({found[low]:.5f} V, {found[high]:.5f} V)")
+    distances = [found[code] - vnom for code in first_codes]
+    if min(distances) <= 0 <= max(distances):
+        return found
+    direction = 1 if distances[0] < 0 else -1
+    code = first_codes[-1] if direction > 0 else first_codes[0]
+    first = found[code] - vnom
+    while True:
         count = max(1, math.ceil(abs(found[code] - vnom) / step))
         batch = [code + direction * k for k in range(1, count + 1) if 0 <= code + direction * k < codes]
         if not batch:
@@ -209,7 +221,6 @@ def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP):
             code = next_code
             if (found[code] - vnom) * first <= 0:
                 return found
-    return found
 
 
 def check_monotonic(found):
@@ -224,6 +235,19 @@ def check_monotonic(found):
 def pick(readings, vnom):
     """Code whose output lies nearest the nominal voltage."""
     return int(min(readings, key=lambda code: abs(readings[code] - vnom)))
+
+
+def picked_code(reading, vnom, workdir):
+    """The production picker's code for one reading at code 32, from the tt law built in this run."""
+    import model
+    import trim_pick
+    try:
+        law = model.tt_law(os.path.join(workdir, "law"))
+        code = trim_pick.pick(reading, law, vnom)
+    except (model.ModelError, trim_pick.ReadingError) as error:
+        sys.exit(f"trim_search: no code picked: {error}")
+    print(f"picked code {code} from the model's tt law at 27 C ({law['cpu_s']:.1f} s of CPU)")
+    return code
 
 
 def error_pct(values, vnom):
@@ -251,14 +275,20 @@ def main():
     read.runs = 0
 
     if args.mode == "trim":
-        readings_by_code = walk(read, START_CODE, vnom)
-        print("walk: " + ", ".join(f"code {code} {volts:.5f} V" for code, volts in readings_by_code.items()))
+        reading = read([START_CODE])[START_CODE]
+        print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
+        code = picked_code(reading, vnom, workdir)
+        readings_by_code = walk(read, code, vnom, around=1)
+        print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
+        best = pick(readings_by_code, vnom)
+        print(f"brute-force best code {best}: {readings_by_code[best]:.5f} V")
+        print(f"pick_miss_lsb = {abs(code - best)}")
     else:
         readings_by_code = read(list(range(CODES)))
         check_monotonic(readings_by_code)
         print(f"VREF rises with every code, from {readings_by_code[0]:.5f} V at code 0 "
               f"to {readings_by_code[CODES - 1]:.5f} V at code {CODES - 1}")
-    code = pick(readings_by_code, vnom)
+        code = pick(readings_by_code, vnom)
     print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
 
     values = run(after_deck(vccd, code, args.mode, corner_vdd), "after.sp", workdir)

@@ -1,0 +1,597 @@
+#!/usr/bin/env python3
+"""VREF of culvref against temperature and trim code, built from block simulations at one corner.
+
+Runs as the signoff command bench `model`: the blocks are simulated through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, then the whole circuit at the predicted code over temperature, and agree_mv is
+the worst distance between the two. --model-only leaves the transistor run out."""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import trim_search  # noqa: E402
+
+# constants
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+RATIO = 8
+CODES = 64
+START_CODE = 32
+TRIM_TEMP = 27.0
+T1 = TRIM_TEMP + KELVIN
+TEMPS = sorted(set(trim_search.TEMPS) | {TRIM_TEMP})
+SPAN = max(TEMPS) - min(TEMPS)
+BOX_LIMIT = 50.0
+NOISE_FREQUENCY = 1e3
+MIN_BIAS = 0.3e-6
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58"
+
+# emitter currents of the PNP sweeps, one unit and the eight in parallel each carry one branch
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.5e-6, 8.0e-6, 0.05e-6
+
+# res_xhigh_po body coefficient that ngspice drops, from the kit's card at 2 kOhm/sq
+RSHEET = 2000.0
+TC1 = -1.47e-3 - 5e-7 * RSHEET
+TC2 = 2.7e-6
+TNOM_RES = 25.0
+
+# kit models of the nominal tt corner, for the picker's law outside signoff
+KIT = "sky130A/libs.tech/combined"
+TT_MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice",
+             "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", "corners/tt.spice",
+             "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+             "rescap/res_typical__cap_typical__lin.spice"]
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa"]
+SCHEMATIC_CELLS = ["culvref_core", "culvref_amp", "culvref_bias", "culvref_startup"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+# simulation plumbing
+
+class Simulator:
+    """Runs ngspice decks in one folder, one process at a time, on one header and cell netlist."""
+
+    def __init__(self, workdir, header, cells, vdd):
+        self.workdir, self.header, self.cells, self.vdd = workdir, header, cells, vdd
+        self.cpu = 0.0
+        os.makedirs(workdir, exist_ok=True)
+
+    def run(self, name, body):
+        deck = [f"* culvref model: {name}", f".include {self.header}", f".include {self.cells}"]
+        path = os.path.join(self.workdir, f"{name}.sp")
+        open(path, "w").write("\n".join(deck + body + [".end"]) + "\n")
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=self.workdir,
+                                capture_output=True, text=True)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user
+                     + after.children_system - before.children_system)
+        open(path + ".log", "w").write(result.stdout + result.stderr)
+        if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+            raise ModelError(f"ngspice failed in {name}, see {path}.log")
+        return result.stdout
+
+    def table(self, name, columns):
+        """Columns of a wrdata file, every other column being the scale."""
+        path = os.path.join(self.workdir, name)
+        if not os.path.exists(path):
+            raise ModelError(f"{path} was not written")
+        data = np.atleast_2d(np.loadtxt(path))
+        if data.shape[1] != 2 * columns:
+            raise ModelError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
+        return data[:, 0], data[:, 1::2]
+
+
+def temp_loop(temps, analysis, output):
+    """Control lines repeating an analysis at each temperature, appending to one wrdata file."""
+    lines = ["set appendwrite"]
+    for temp in temps:
+        lines += [f"option temp={temp:g}", analysis(temp), output]
+    return lines
+
+
+def tt_header(workdir, pdk_root):
+    path = os.path.join(workdir, "tt_header.spice")
+    lines = ["* kit models, nominal tt, no mismatch", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {os.path.join(pdk_root, KIT, name)}" for name in TT_MODELS]
+    lines += [".option reltol=1e-4 noopiter method=gear", ".temp 27"]
+    open(path, "w").write("\n".join(lines) + "\n")
+    return path
+
+
+def schematic_cells(workdir):
+    path = os.path.join(workdir, "cells.spice")
+    open(path, "w").write("".join(open(os.path.join(ROOT, "spice", cell + ".spice")).read() + "\n"
+                                  for cell in SCHEMATIC_CELLS))
+    return path
+
+
+def spice_init(workdir):
+    """signoff's start-up lines for ngspice, for runs made outside signoff."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    folder = os.path.join(workdir, "spice")
+    os.makedirs(folder, exist_ok=True)
+    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(SPICE_INIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = folder
+
+
+# core netlist
+
+def core_lines(netlist):
+    text = open(netlist).read()
+    match = re.search(r"^\.subckt\s+culvref_core\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ModelError(f"no culvref_core in {netlist}")
+    return match.group(0).splitlines()
+
+
+def end_units(netlist):
+    """Instances of R1's unit at VA and of R2's unit at TOP, where the branch currents are read."""
+    r1, r2 = [], []
+    for line in core_lines(netlist):
+        fields = line.split()
+        if len(fields) < 5 or "res_xhigh_po" not in fields[4].lower():
+            continue
+        name, ends = fields[0].lower(), {fields[1].lower(), fields[2].lower()}
+        if "va" in ends:
+            r1.append(name)
+        elif "top" in ends and not ends & {"bot", "tap1"}:
+            r2.append(name)
+    if len(r1) != 1 or len(r2) != 1:
+        raise ModelError(f"found {len(r1)} R1 units at VA and {len(r2)} R2 units at TOP in {netlist}")
+    return [f"@r.xcore.{name}.x0.rend1[i]" for name in (r1[0], r2[0])]
+
+
+# block simulations
+
+def pnp_sweeps(sim, temps):
+    """VEB and IB of one unit and of eight units in parallel, at forced emitter currents."""
+    eight = "\n".join(f"XQ2_{k} 0 b8 e8 {PNP}" for k in range(RATIO))
+    body = ["Ie1 0 s1 0", "Vs1 s1 e1 0", "Vb1 b1 0 0", f"XQ1 0 b1 e1 {PNP}",
+            "Fe8 0 e8 Vs1 1", "Vb8 b8 0 0", eight, ".control", "set num_threads=1"]
+    sweep = f"dc Ie1 {SWEEP_START:g} {SWEEP_STOP + SWEEP_STEP / 2:g} {SWEEP_STEP:g}"
+    body += temp_loop(temps, lambda temp: sweep, "wrdata pnp.txt v(e1) i(Vb1) v(e8) i(Vb8)")
+    body += ["quit", ".endc"]
+    path = os.path.join(sim.workdir, "pnp.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    sim.run("pnp", body)
+    currents, data = sim.table("pnp.txt", 4)
+    points = int(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP)) + 1
+    if len(currents) != points * len(temps):
+        raise ModelError(f"PNP sweep has {len(currents)} points, {points * len(temps)} expected")
+    shape = (len(temps), points)
+    return {"current": currents[:points], "veb1": data[:, 0].reshape(shape), "ib1": data[:, 1].reshape(shape),
+            "veb8": data[:, 2].reshape(shape), "ib8": data[:, 3].reshape(shape)}
+
+
+def card_rb(sim):
+    """Base resistance of the unit's card at this corner, read by showmod."""
+    body = ["Ie 0 e 3u", f"XQ 0 0 e {PNP}", ".control", "set num_threads=1", "op",
+            f"showmod q.xq.q{PNP} : rb", "quit", ".endc"]
+    text = sim.run("rb", body)
+    match = re.search(r"^\s*rb\s+([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise ModelError("showmod printed no rb for the PNP card")
+    return float(match.group(1))
+
+
+def network(sim, temps, vref):
+    """The core's resistors at its operating point: VREF held, both PNPs carrying their branches.
+
+    The tap mux carries no DC current, so each code's sense voltage is read at its tap."""
+    probes = end_units(sim.cells)
+    taps = [f"v(xcore.tap{k})" for k in range(1, CODES)] + ["v(xcore.bot)"]
+    gates = " ".join(["0"] * 16)
+    body = [f"Vref vref 0 {vref:.6g}", f"Xcore vref va vs {gates} 0 culvref_core",
+            ".nodeset v(va)=0.7 v(xcore.e2)=0.65", ".control", "set num_threads=1",
+            "save v(vref) v(va) v(xcore.top) v(xcore.e2) " + " ".join(taps + probes)]
+    columns = ["v(vref)", "v(va)", "v(xcore.top)", "v(xcore.e2)"] + probes + taps
+    body += temp_loop(temps, lambda temp: f"dc temp {temp:g} {temp:g} 1",
+                      "wrdata network.txt " + " ".join(columns))
+    body += ["quit", ".endc"]
+    path = os.path.join(sim.workdir, "network.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    sim.run("network", body)
+    read_temps, data = sim.table("network.txt", len(columns))
+    if not np.allclose(read_temps, temps):
+        raise ModelError("network sweep temperatures do not match")
+    v_ref, v_a, v_top, v_e2 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    i1, i2 = np.abs(data[:, 4]), np.abs(data[:, 5])
+    v_taps = np.column_stack([v_top, data[:, 6:]])
+    result = {"i1": i1, "i2": i2, "r1": (v_ref - v_a) / i1, "r2": (v_ref - v_top) / i2,
+              "x": (v_top[:, None] - v_taps[:, :CODES]) / i2[:, None], "r0": (v_top - v_e2) / i2}
+    result["rt"] = (v_top - v_taps[:, CODES]) / i2
+    if np.any(np.diff(result["x"], axis=1) <= 0):
+        raise ModelError("the tap voltages do not fall with the code")
+    return result
+
+
+def amplifier(sim, temps, va, vnom, noise_temp=None):
+    """Offset of culvref_amp in a stand-in loop: VS follows VREF shifted down to VA, so the amplifier
+    balances its inputs as in the core, and VREF - VNOM is the offset VS - VA. The bias block and
+    the start-up feed and load it as in the macro, and the core is a resistor at VREF."""
+    body = [f"Vdd vdd 0 {sim.vdd:g}", "Vbias ibias ibias_sink 0",
+            "Xbias vdd 0 ibias_sink biasp biasn culvref_bias",
+            "Xstartup vdd 0 vref biasp biasn culvref_startup",
+            "Va va 0 0.7 AC 1", "Vshift shift 0 0.5", "Evs vs 0 vref shift 1",
+            "Xamp vdd 0 vs va ibias out1 out1 vref culvref_amp",
+            f"Rcore vref 0 {vnom / 6e-6:.6g}", "Rload vref 0 100k", "Cload vref 0 10p",
+            ".nodeset v(vref)=1.2 v(vs)=0.7",
+            f".nodeset v(biasn)=0.8 v(biasp)={sim.vdd - 1.2:g} v(ibias)={sim.vdd - 1.2:g}",
+            ".control", "set num_threads=1"]
+    body.append("set appendwrite")
+    for temp, level in zip(temps, va):
+        body += [f"option temp={temp:g}", f"alter Va dc = {level:.6g}",
+                 f"alter Vshift dc = {vnom - level:.6g}", f"dc temp {temp:g} {temp:g} 1",
+                 "let vos = v(vs) - v(va)", "wrdata amp.txt vos v(out1) i(Vbias)"]
+    if noise_temp is not None:
+        level = float(np.interp(noise_temp, temps, va))
+        body += [f"option temp={noise_temp:g}", f"alter Va dc = {level:.6g}",
+                 f"alter Vshift dc = {vnom - level:.6g}",
+                 f"noise v(vref) Va lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+                 "setplot noise1", "print inoise_spectrum onoise_spectrum"]
+    body += ["quit", ".endc"]
+    path = os.path.join(sim.workdir, "amp.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    text = sim.run("amp", body)
+    read_temps, data = sim.table("amp.txt", 3)
+    if not np.allclose(read_temps, temps):
+        raise ModelError("amplifier sweep temperatures do not match")
+    if np.any(data[:, 2] < MIN_BIAS):
+        raise ModelError(f"the bias current fell to {data[:, 2].min() * 1e6:.3f} uA: a zero-current state")
+    result = {"vos": data[:, 0], "out1": data[:, 1], "bias": data[:, 2], "vn": None}
+    if noise_temp is not None:
+        match = re.search(r"^inoise_spectrum\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match:
+            raise ModelError("the amplifier's noise run printed no inoise_spectrum")
+        result["vn"] = float(match.group(1))
+    return result
+
+
+def core_noise(sim, temp, code=START_CODE):
+    """Output noise of the core at 1 kHz with its loop closed by a noiseless ideal amplifier.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so every switch channel of the
+    core is left out of the sum, and the two on switches between the tap and VS get a resistor of
+    their own on-resistance with a negative conductance across it (thermal noise, no load)."""
+    group, low = divmod(code, 8)
+    gates = [f"V{kind}{k} {kind.lower()}{k} 0 {sim.vdd if k == on else 0:g}"
+             for kind, on in (("HI", group), ("LO", low)) for k in range(8)]
+    tap = "xcore.top" if code == 0 else f"xcore.tap{code}"
+    body = gates + [
+        "Bamp drive 0 v = max(0.9, 1.2 + 1e5*(v(va) - v(vs)))",
+        "Vin drive vref DC 0 AC 1",
+        "Xcore vref va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core",
+        ".param ron_h=1k ron_l=1k",
+        f"Rsw_h vs xcore.g{group} {{ron_h}}", f"Gsw_h vs xcore.g{group} vs xcore.g{group} {{-1/ron_h}}",
+        f"Rsw_l xcore.g{group} {tap} {{ron_l}}", f"Gsw_l xcore.g{group} {tap} xcore.g{group} {tap} {{-1/ron_l}}",
+        "Erep_h rep_h 0 vs 0 1", f"Xrep_h rep_h hi{group} rep_h 0 {SWITCH}",
+        f"Erep_l rep_l 0 {tap} 0 1", f"Xrep_l rep_l lo{low} rep_l 0 {SWITCH}",
+        ".nodeset v(vref)=1.2 v(va)=0.7 v(vs)=0.7",
+        ".control", "set num_threads=1", "set sqrnoise", f"option temp={temp:g}", "op",
+        "print v(vref) v(va) v(vs)",
+        "let ron = 1 / @m.xrep_h.msky130_fd_pr__nfet_g5v0d10v5[gds]", "alterparam ron_h = $&ron",
+        "let ron = 1 / @m.xrep_l.msky130_fd_pr__nfet_g5v0d10v5[gds]", "alterparam ron_l = $&ron",
+        "reset", f"noise v(vref) Vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
+        "setplot noise1", "print all > core_noise.txt", "quit", ".endc"]
+    sim.run("core_noise", body)
+    powers = {}
+    for line in open(os.path.join(sim.workdir, "core_noise.txt")):
+        match = re.match(r"^(onoise\S+)\s*=\s*(\S+)", line)
+        if match:
+            powers[match.group(1)] = float(match.group(2))
+    spectrum = powers.pop("onoise_spectrum", None)
+    if spectrum is None or not powers or any(value != value for value in powers.values()):
+        raise ModelError("the core's noise list has no total, no devices or a nan")
+    channels = [name for name in powers
+                if re.search(r"\.xcore\.[^.]+\.msky130_fd_pr__nfet_g5v0d10v5\.id$", name)]
+    if len(channels) != 72:
+        raise ModelError(f"{len(channels)} switch channel sources in the core, 72 expected")
+    if not all(name in powers for name in ("onoise_rsw_h", "onoise_rsw_l")):
+        raise ModelError("the on-switch resistors are not in the core's noise list")
+    dropped = sum(powers[name] for name in channels)
+    return math.sqrt(spectrum - dropped)
+
+
+# branch equations
+
+def veb_at(current, sweep_currents, veb):
+    """VEB at an emitter current, interpolated in ln I."""
+    if not sweep_currents[0] <= current <= sweep_currents[-1]:
+        raise ModelError(f"branch current {current * 1e6:.3f} uA is outside the PNP sweep")
+    return float(np.interp(math.log(current), np.log(sweep_currents), veb))
+
+
+def solve_branches(r1, r2, x, r0, vos, veb1_of, veb8_of, low=SWEEP_START, high=SWEEP_STOP):
+    """Both branch equations of the core with VS = VA + Vos:
+
+        I1·R1 = I2·(R2 + x) + Vos                 (VA = VS - Vos, VREF shared)
+        VEB1(I1) + Vos = VEB8(I2) + I2·(R0 - x)   (the tap voltage from both sides)
+
+    solved for I2 by bisection. Returns I1, I2, VEB1, the PNP pair's delta VEB and G."""
+    def current1(i2):
+        return (i2 * (r2 + x) + vos) / r1
+
+    def mismatch(i2):
+        return veb1_of(current1(i2)) + vos - veb8_of(i2) - i2 * (r0 - x)
+
+    low = max(low, (low * r1 - vos) / (r2 + x))
+    high = min(high, (high * r1 - vos) / (r2 + x))
+    if not mismatch(low) > 0 > mismatch(high):
+        raise ModelError("no branch solution inside the PNP sweep")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mismatch(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    i2 = 0.5 * (low + high)
+    i1 = current1(i2)
+    veb1 = veb1_of(i1)
+    return i1, i2, veb1, veb1 - veb8_of(i2), (r2 + x) / (r0 - x)
+
+
+def vref_of(veb1, vos, gain, delta_veb):
+    """VREF = VEB1 + Vos + G·(delta VEB + Vos)."""
+    return veb1 + vos + gain * (delta_veb + vos)
+
+
+def resistor_factor(temp, restored):
+    """The card's body coefficient, restored on every resistor alike, or none as simulated."""
+    if not restored:
+        return 1.0
+    dt = temp - TNOM_RES
+    return 1.0 + TC1 * dt + TC2 * dt * dt
+
+
+def compose(temps, pnp, net, vos, restored=False):
+    """VREF(T, code) and its parts from the branch equations at every temperature and code."""
+    shape = (len(temps), CODES)
+    out = {name: np.zeros(shape) for name in ("vref", "veb1", "delta_veb", "gain", "i1", "i2")}
+    for t, temp in enumerate(temps):
+        def veb1_of(current, t=t):
+            return veb_at(current, pnp["current"], pnp["veb1"][t])
+
+        def veb8_of(current, t=t):
+            return veb_at(current, pnp["current"], pnp["veb8"][t])
+        scale = resistor_factor(temp, restored)
+        for code in range(CODES):
+            i1, i2, veb1, delta_veb, gain = solve_branches(
+                net["r1"][t] * scale, net["r2"][t] * scale, net["x"][t][code] * scale,
+                net["r0"][t] * scale, vos[t], veb1_of, veb8_of,
+                low=pnp["current"][0] * 1.001, high=pnp["current"][-1] * 0.999)
+            out["vref"][t, code] = vref_of(veb1, vos[t], gain, delta_veb)
+            out["veb1"][t, code], out["delta_veb"][t, code], out["gain"][t, code] = veb1, delta_veb, gain
+            out["i1"][t, code], out["i2"][t, code] = i1, i2
+    return out
+
+
+# figures of the composed VREF
+
+def beta_fit(temps, pnp, current):
+    """beta(T) = beta(T1)·(T/T1)^XTB fitted to the unit's IB(T) at its branch current."""
+    betas = []
+    for t in range(len(temps)):
+        ib = float(np.interp(math.log(current[t]), np.log(pnp["current"]), pnp["ib1"][t]))
+        betas.append((current[t] - ib) / ib)
+    kelvin = np.array(temps) + KELVIN
+    xtb, intercept = np.polyfit(np.log(kelvin / T1), np.log(betas), 1)
+    return math.exp(intercept), xtb, betas
+
+
+def fit_curve(temps_c, vref):
+    """a, b, c of VREF = a + b·T + c·T·ln T, T in kelvin, by least squares."""
+    kelvin = np.asarray(temps_c, dtype=float) + KELVIN
+    basis = np.column_stack([np.ones_like(kelvin), kelvin, kelvin * np.log(kelvin)])
+    scale = np.abs(basis).max(axis=0)
+    solution = np.linalg.lstsq(basis / scale, np.asarray(vref, dtype=float), rcond=None)[0] / scale
+    return tuple(float(value) for value in solution)
+
+
+def box_ppm(values, vnom):
+    return (max(values) - min(values)) / vnom / SPAN * 1e6
+
+
+def nearest_code(vref_27c, vnom):
+    return int(np.argmin(np.abs(np.asarray(vref_27c) - vnom)))
+
+
+def inflection(temps, vref, vnom):
+    """VREF at 27 C on the trim setting, between codes, with the smallest box."""
+    fine = np.linspace(0, CODES - 1, 20 * (CODES - 1) + 1)
+    curves = np.array([np.interp(fine, np.arange(CODES), vref[t]) for t in range(len(temps))])
+    boxes = (curves.max(axis=0) - curves.min(axis=0)) / vnom / SPAN * 1e6
+    best = int(np.argmin(boxes))
+    return float(curves[temps.index(TRIM_TEMP), best]), float(fine[best])
+
+
+# the law that the picker inverts
+
+def tt_law(workdir, pdk_root=None):
+    """VEB1 and the PTAT part of VREF at 27 C for every code, nominal tt, schematic core.
+
+    The core's C-only extraction changes nothing at DC, so the schematic serves."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    os.makedirs(workdir, exist_ok=True)
+    spice_init(workdir)
+    sim = Simulator(workdir, tt_header(workdir, pdk_root), schematic_cells(workdir), 3.3)
+    vnom = trim_search.nominal_voltage()
+    temps = [TRIM_TEMP]
+    pnp = pnp_sweeps(sim, temps)
+    net = network(sim, temps, vnom)
+    first = compose(temps, pnp, net, [0.0])
+    amp = amplifier(sim, temps, [first["veb1"][0, START_CODE]], vnom)
+    law = compose(temps, pnp, net, amp["vos"])
+    return {"source": "model, tt, 27 C, schematic core", "vnom": vnom, "cpu_s": sim.cpu,
+            "veb1_v": law["veb1"][0].tolist(),
+            "ptat_v": (law["vref"][0] - law["veb1"][0]).tolist()}
+
+
+# bench
+
+def commit():
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "unknown"
+    return head + ("+dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def transistor_run(corner_vdd, vccd, code, workdir):
+    """The whole circuit at one code over the model's temperatures, each from power-up."""
+    lines = trim_search.netlist(vccd, [(0, 0), (10e-6, corner_vdd)], [code], 0, trim_search.SLOT)
+    lines += [".control", "set num_threads=1", "save v(vref)"]
+    for temp in TEMPS:
+        lines += [f"option temp={temp:g}", f"tran 0.2u {trim_search.POWER_UP:.9g}"]
+        lines += trim_search.readings("temp", [temp], [trim_search.POWER_UP])
+    lines += [".endc", ".end"]
+    values = trim_search.run("\n".join(lines) + "\n", "transistors.sp", workdir)
+    trim_search.require(values, TEMPS, "temperatures")
+    return [values[temp] for temp in TEMPS]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-only", action="store_true", help="leave out the transistor run")
+    args = parser.parse_args()
+    workdir = trim_search.environment("SIGNOFF_DIR")
+    corner = trim_search.environment("SIGNOFF_CORNER")
+    corner_vdd = float(trim_search.environment("SIGNOFF_VDD"))
+    corner_temp = float(trim_search.environment("SIGNOFF_TEMP"))
+    vccd = float(trim_search.environment("SIGNOFF_VCCD"))
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    sim = Simulator(os.path.join(workdir, "blocks"), trim_search.environment("SIGNOFF_HEADER"),
+                    trim_search.environment("SIGNOFF_NETLIST"), corner_vdd)
+    vnom = trim_search.nominal_voltage()
+
+    try:
+        # PNP sweeps, base resistance and beta
+        pnp = pnp_sweeps(sim, TEMPS)
+        rb, rb_source = card_rb(sim), "card"
+
+        # resistor network and tap law
+        net = network(sim, TEMPS, vnom)
+
+        # branch currents without offset, which set the amplifier's input level
+        first = compose(TEMPS, pnp, net, np.zeros(len(TEMPS)))
+        amp = amplifier(sim, TEMPS, first["veb1"][:, START_CODE], vnom, noise_temp=corner_temp)
+
+        # VREF(T, code) as simulated and with the body coefficient restored
+        simulated = compose(TEMPS, pnp, net, amp["vos"])
+        restored = compose(TEMPS, pnp, net, amp["vos"], restored=True)
+        noise_core = core_noise(sim, corner_temp)
+    except ModelError as error:
+        sys.exit(f"model: {error}")
+
+    trim_index = TEMPS.index(TRIM_TEMP)
+    corner_index = int(np.argmin(np.abs(np.array(TEMPS) - corner_temp)))
+    code = nearest_code(simulated["vref"][trim_index], vnom)
+    restored_code = nearest_code(restored["vref"][trim_index], vnom)
+    beta_27c, xtb, betas = beta_fit(TEMPS, pnp, simulated["i1"][:, code])
+    fit = fit_curve(TEMPS, simulated["vref"][:, code])
+    inflection_simulated = inflection(TEMPS, simulated["vref"], vnom)
+    inflection_restored = inflection(TEMPS, restored["vref"], vnom)
+    box_simulated = box_ppm(simulated["vref"][:, code], vnom)
+    box_restored = box_ppm(restored["vref"][:, restored_code], vnom)
+    gain = simulated["gain"][corner_index, START_CODE]
+    noise = math.sqrt(noise_core ** 2 + ((1 + gain) * amp["vn"]) ** 2)
+    ib_rb = rb * float(np.interp(math.log(simulated["i1"][trim_index, code]), np.log(pnp["current"]),
+                                 pnp["ib1"][trim_index]))
+
+    print(f"corner {corner}, seed {seed or 'none'}, VNOM {vnom:.3f} V, {len(TEMPS)} temperatures")
+    print(f"rb_ohm = {rb:.4g}")
+    print(f"RB from the {rb_source}; VEB is swept at forced emitter current, so IB·RB is inside it "
+          f"({ib_rb * 1e6:.2f} uV at 27 C)")
+    print(f"beta_27c = {beta_27c:.4g}")
+    print(f"xtb = {xtb:.4g}")
+    print(f"R1 {net['r1'][trim_index] / 1e3:.3f} kOhm, R2 {net['r2'][trim_index] / 1e3:.3f} kOhm, "
+          f"R0 {net['r0'][trim_index] / 1e3:.3f} kOhm, Rt loaded {net['rt'][trim_index] / 1e3:.4f} kOhm, "
+          f"x at code 63 {net['x'][trim_index][CODES - 1] / 1e3:.4f} kOhm at 27 C")
+    print(f"G from {simulated['gain'][trim_index, 0]:.4f} at code 0 to "
+          f"{simulated['gain'][trim_index, CODES - 1]:.4f} at code 63, 27 C")
+    print("| temp (C) | bias (uA) | Vos (uV) | I1 (uA) | I2 (uA) | VEB1 (V) | delta VEB (mV) | "
+          "Vt ln(8(R2+x)/R1) (mV) | VREF (V) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for t, temp in enumerate(TEMPS):
+        ideal = thermal_voltage(temp) * math.log(RATIO * (net["r2"][t] + net["x"][t][code]) / net["r1"][t])
+        print(f"| {temp:g} | {amp['bias'][t] * 1e6:.3f} | {amp['vos'][t] * 1e6:.1f} | {simulated['i1'][t, code] * 1e6:.4f} | "
+              f"{simulated['i2'][t, code] * 1e6:.4f} | {simulated['veb1'][t, code]:.5f} | "
+              f"{simulated['delta_veb'][t, code] * 1e3:.4f} | {ideal * 1e3:.4f} | "
+              f"{simulated['vref'][t, code]:.5f} |")
+    print(f"predicted_code = {code}")
+    print(f"vref_predicted_27c_v = {simulated['vref'][trim_index, code]:.5f}")
+    print(f"fit at code {code}: a = {fit[0]:.6g} V, b = {fit[1]:.6g} V/K, c = {fit[2]:.6g} V/K")
+    print(f"inflection_simulated_v = {inflection_simulated[0]:.4f}")
+    print(f"inflection_restored_v = {inflection_restored[0]:.4f}")
+    print(f"box_simulated_ppm = {box_simulated:.2f}")
+    print(f"box_restored_ppm = {box_restored:.2f}")
+    print(f"restored box at code {restored_code}, the silicon estimate: "
+          f"{'met' if box_restored <= BOX_LIMIT else 'UNMET'} against {BOX_LIMIT:g} ppm/C")
+    print(f"vos_mv = {amp['vos'][corner_index] * 1e3:.4f}")
+    print(f"noise_core_uv = {noise_core * 1e6:.4f}")
+    print(f"noise_amp_input_uv = {amp['vn'] * 1e6:.4f}")
+    print(f"noise_1k_uv = {noise * 1e6:.4f}")
+    print(f"block simulations: {sim.cpu:.1f} s of CPU")
+
+    transistor, agree = None, None
+    if not args.model_only:
+        transistor = transistor_run(corner_vdd, vccd, code, workdir)
+        distances = [abs(model - measured) for model, measured in zip(simulated["vref"][:, code], transistor)]
+        agree = max(distances) * 1e3
+        print("| temp (C) | model (V) | transistors (V) | distance (mV) |")
+        print("|---|---|---|---|")
+        for temp, model_value, measured in zip(TEMPS, simulated["vref"][:, code], transistor):
+            print(f"| {temp:g} | {model_value:.5f} | {measured:.5f} | {(model_value - measured) * 1e3:+.3f} |")
+        print(f"agree_mv = {agree:.4f}")
+
+    record = {
+        "corner": corner, "seed": int(seed) if seed else None, "source": "model", "commit": commit(),
+        "temps_c": TEMPS, "vnom_v": vnom, "predicted_code": code,
+        "vref_code_27c_v": simulated["vref"][trim_index].tolist(),
+        "vref_trimmed_v": simulated["vref"][:, code].tolist(),
+        "transistor_vref_v": transistor, "agree_mv": agree,
+        "fit": {"a": fit[0], "b": fit[1], "c": fit[2]},
+        "inflection_v": {"simulated": inflection_simulated[0], "restored": inflection_restored[0]},
+        "box_ppm": {"simulated": box_simulated, "restored": box_restored},
+        "restored_code": restored_code,
+        "vos_mv": float(amp["vos"][corner_index] * 1e3), "noise_1k_uv": noise * 1e6,
+        "beta_27c": beta_27c, "xtb": xtb, "rb_ohm": rb, "rb_source": rb_source,
+        "constants": {"r1_ohm": net["r1"].tolist(), "r2_ohm": net["r2"].tolist(),
+                      "r0_ohm": net["r0"].tolist(), "x_ohm": net["x"].tolist(),
+                      "vos_v": amp["vos"].tolist(), "beta": betas},
+    }
+    folder = os.path.join(ROOT, "build", "model", "seeds" if seed else corner)
+    if seed:
+        folder = os.path.join(folder, f"seed{int(seed):02d}")
+    for place in (workdir, folder):
+        os.makedirs(place, exist_ok=True)
+        json.dump(record, open(os.path.join(place, "model.json"), "w"), indent=1)
+    print(f"model.json in {folder}")
+
+
+if __name__ == "__main__":
+    main()

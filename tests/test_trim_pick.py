@@ -1,0 +1,109 @@
+"""The trim picker on typed-in laws, without ngspice."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import trim_pick  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "trim_law_tt.csv")
+VNOM = 1.216
+
+
+def linear_law():
+    """VEB1 0.7 V at every code and a PTAT part of 0.5 V rising 0.2 % a code: by hand, a reading r
+    at code 32 gives VREF(c) = 0.7 + (r - 0.7) / 0.532 * 0.5 * (1 + 0.002 c)."""
+    return {"vnom": VNOM, "veb1_v": [0.7] * 64, "ptat_v": [0.5 * (1 + 0.002 * code) for code in range(64)]}
+
+
+def reading_for(law, code, fraction=0.0):
+    """The reading at code 32 of a part whose scaled law puts VNOM at code + fraction."""
+    low, high = law["veb1_v"][code], law["ptat_v"][code]
+    if fraction:
+        low += fraction * (law["veb1_v"][code + 1] - low)
+        high += fraction * (law["ptat_v"][code + 1] - high)
+    scale = (VNOM - low) / high
+    return law["veb1_v"][32] + scale * law["ptat_v"][32]
+
+
+def test_linear_law_by_hand():
+    # VNOM at code c needs (r - 0.7) / 0.532 * 0.5 * (1 + 0.002 c) = 0.516
+    for code in (0, 10, 32, 47, 63):
+        reading = 0.7 + 0.516 * 0.532 / (0.5 * (1 + 0.002 * code))
+        assert trim_pick.pick(reading, linear_law(), VNOM) == code
+
+
+def test_higher_reading_gives_lower_code():
+    law = trim_pick.read_law(CASE)
+    assert trim_pick.pick(1.2250, law, VNOM) < trim_pick.pick(1.2100, law, VNOM)
+
+
+@pytest.mark.parametrize("code", [5, 31, 58])
+def test_nearest_side_in_both_orders(code):
+    law = trim_pick.read_law(CASE)
+    assert trim_pick.pick(reading_for(law, code, 0.4), law, VNOM) == code
+    assert trim_pick.pick(reading_for(law, code, 0.6), law, VNOM) == code + 1
+    assert trim_pick.pick(reading_for(law, code + 1), law, VNOM) == code + 1
+
+
+def test_unequal_readings_either_order():
+    law = trim_pick.read_law(CASE)
+    readings = {reading_for(law, 12): 12, reading_for(law, 44): 44}
+    for order in (list(readings), list(readings)[::-1]):
+        assert [trim_pick.pick(reading, law, VNOM) for reading in order] == [readings[r] for r in order]
+
+
+@pytest.mark.parametrize("code", [2, 53])
+def test_ends_of_the_range_with_unequal_steps(code):
+    # A picker with one fixed step would land 2 to 3 codes off here.
+    law = trim_pick.read_law(CASE)
+    assert trim_pick.pick(reading_for(law, code), law, VNOM) == code
+
+
+def test_readings_near_four_percent_either_way():
+    law = trim_pick.read_law(CASE)
+    vref32 = law["veb1_v"][32] + law["ptat_v"][32]
+    high, low = vref32 * 1.04, vref32 * 0.96
+    assert trim_pick.pick(high, law, VNOM) == 5
+    assert trim_pick.pick(low, law, VNOM) == 60
+    for reading, code in ((high, 5), (low, 60)):
+        vref = trim_pick.predicted(reading, law)
+        assert abs(vref[code] - VNOM) <= min(abs(vref[c] - VNOM) for c in range(64))
+
+
+@pytest.mark.parametrize("reading", [1.30, 1.10, 0.5])
+def test_readings_no_code_can_trim_fail(reading):
+    with pytest.raises(trim_pick.ReadingError):
+        trim_pick.pick(reading, trim_pick.read_law(CASE), VNOM)
+
+
+@pytest.mark.parametrize("reading", [None, "", "   ", "abc", "1.2.2", "1,2213", "-1.2213", "0", "nan", "inf"])
+def test_bad_readings_fail(reading):
+    with pytest.raises(trim_pick.ReadingError):
+        trim_pick.pick(reading, trim_pick.read_law(CASE), VNOM)
+
+
+def test_short_law_fails():
+    law = trim_pick.read_law(CASE)
+    law["ptat_v"] = law["ptat_v"][:63]
+    with pytest.raises(trim_pick.ReadingError):
+        trim_pick.pick(1.2213, law, VNOM)
+
+
+@pytest.mark.parametrize("arguments", [[], [""], ["abc"], ["--", "-1.2"], ["1.40"]])
+def test_command_stops_with_no_code(arguments):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim_pick.py"), "--law", CASE,
+                             *arguments], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not any(line.startswith("code ") for line in result.stdout.splitlines())
+    assert "trim_pick:" in result.stderr
+
+
+def test_command_prints_the_code():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim_pick.py"), "--law", CASE,
+                             "1.2213"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.strip().splitlines()[-1] == f"code {trim_pick.pick(1.2213, trim_pick.read_law(CASE), VNOM)}"
