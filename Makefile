@@ -97,3 +97,22 @@ layout: build/layout/culvref_core.gds
 
 layout-png: build/layout/culvref_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/culvref_core_layout.png
+
+# VREF model at each corner (with its agreement run), the model over mismatch seeds, and the
+# trim picker on the model's tt law
+MODEL_CORNERS = tt ss_cold ff_hot
+MEAS ?=
+
+.PHONY: model model-seeds trim
+
+model: $(READY) build/layout/culvref_core.gds
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/culvref.toml model --corner $$corner --out build/signoff/model_$$corner; \
+	done
+
+model-seeds: $(READY)
+	rm -rf build/model/seeds
+	signoff sim benches/model/seeds.toml model_seeds --corner tt --samples 20 -j 4 --out build/signoff/model_seeds
+
+trim: $(READY)
+	$(PYTHON) scripts/trim_pick.py "$(MEAS)"

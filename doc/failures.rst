@@ -270,3 +270,26 @@ degrees on the schematic and 58.9 degrees with the extracted core, both at ff_ho
 commit db6950d). The fourth sink raised the output noise at 1 kHz and tt from 1.52 uV/rtHz
 (``signoff sim signoff/culvref.toml noise`` at commit cd3cf5b) to 1.65 (run B of the design
 review), both with the extracted core. noise_1k is a stretch row and on the pending list.
+
+Ideal delta VEB in the model
+----------------------------
+
+The model's equation writes the PNP pair's delta VEB as Vt ln(8 (R2 + x) / R1), the ideal law.
+Beside the swept delta VEB of one unit at I1 and eight units at I2, that ideal term is 0.49 mV
+low at -40 C and 1.22 mV low at 125 C (tt, code 33, first ``make model`` run), which the gain G of
+about 9.3 would turn into 4.5 to 11 mV of VREF, far outside the 2 mV agreement row. So the model
+takes VEB1 and VEB8 from the two sweeps at the solved branch currents, which holds the pair's
+departure from the ideal law (the unit runs at eight times the current density of each Q2 unit),
+and prints the ideal term beside it at each temperature.
+
+False operating point in the model's noise run
+----------------------------------------------
+
+Over 20 mismatch seeds at tt (``make model-seeds``), seed 4 gave an output noise of zero from
+the core: the .noise run of the core, closed by an ideal amplifier, had its operating point at
+VREF = 0.9 V (the amplifier's floor) with VA at -1e10 V, a false solution of the res_xhigh_po
+body. Nodesets alone did not help, because the sign-off options start every operating point in
+gmin stepping. The run now takes the model's own node voltages as nodesets, puts Newton
+iteration first with ``optran`` before the operating point and again before the noise analysis,
+and stops unless VREF and VA of both operating points lie within 2 % of the model's values. The
+network and amplifier runs of the model check their operating points as well.

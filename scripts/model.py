@@ -32,11 +32,12 @@ SPAN = max(TEMPS) - min(TEMPS)
 BOX_LIMIT = 50.0
 NOISE_FREQUENCY = 1e3
 MIN_BIAS = 0.3e-6
+MAX_OFFSET = 50e-3
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58"
 
 # emitter currents of the PNP sweeps, one unit and the eight in parallel each carry one branch
-SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.5e-6, 8.0e-6, 0.05e-6
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.5e-6, 12.0e-6, 0.05e-6
 
 # res_xhigh_po body coefficient that ngspice drops, from the kit's card at 2 kOhm/sq
 RSHEET = 2000.0
@@ -225,6 +226,10 @@ def network(sim, temps, vref):
     result = {"i1": i1, "i2": i2, "r1": (v_ref - v_a) / i1, "r2": (v_ref - v_top) / i2,
               "x": (v_top[:, None] - v_taps[:, :CODES]) / i2[:, None], "r0": (v_top - v_e2) / i2}
     result["rt"] = (v_top - v_taps[:, CODES]) / i2
+    if not (np.all((v_a > 0.3) & (v_a < 1.0)) and np.all((v_e2 > 0) & (v_e2 < v_top) & (v_top < v_ref))
+            and np.all((i1 > SWEEP_START) & (i1 < SWEEP_STOP) & (i2 > SWEEP_START) & (i2 < SWEEP_STOP))):
+        raise ModelError("the network's operating point is not the core's (VA "
+                         f"{v_a.min():.4g} to {v_a.max():.4g} V, I1 {i1.min() * 1e6:.4g} to {i1.max() * 1e6:.4g} uA)")
     if np.any(np.diff(result["x"], axis=1) <= 0):
         raise ModelError("the tap voltages do not fall with the code")
     return result
@@ -264,6 +269,9 @@ def amplifier(sim, temps, va, vnom, noise_temp=None):
         raise ModelError("amplifier sweep temperatures do not match")
     if np.any(data[:, 2] < MIN_BIAS):
         raise ModelError(f"the bias current fell to {data[:, 2].min() * 1e6:.3f} uA: a zero-current state")
+    if np.any(np.abs(data[:, 0]) > MAX_OFFSET):
+        raise ModelError(f"the amplifier's offset reached {np.abs(data[:, 0]).max() * 1e3:.1f} mV: "
+                         "not a regulating operating point")
     result = {"vos": data[:, 0], "out1": data[:, 1], "bias": data[:, 2], "vn": None}
     if noise_temp is not None:
         match = re.search(r"^inoise_spectrum\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -273,7 +281,7 @@ def amplifier(sim, temps, va, vnom, noise_temp=None):
     return result
 
 
-def core_noise(sim, temp, code=START_CODE):
+def core_noise(sim, temp, guess, code=START_CODE):
     """Output noise of the core at 1 kHz with its loop closed by a noiseless ideal amplifier.
 
     The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so every switch channel of the
@@ -292,14 +300,22 @@ def core_noise(sim, temp, code=START_CODE):
         f"Rsw_l xcore.g{group} {tap} {{ron_l}}", f"Gsw_l xcore.g{group} {tap} xcore.g{group} {tap} {{-1/ron_l}}",
         "Erep_h rep_h 0 vs 0 1", f"Xrep_h rep_h hi{group} rep_h 0 {SWITCH}",
         f"Erep_l rep_l 0 {tap} 0 1", f"Xrep_l rep_l lo{low} rep_l 0 {SWITCH}",
-        ".nodeset v(vref)=1.2 v(va)=0.7 v(vs)=0.7",
-        ".control", "set num_threads=1", "set sqrnoise", f"option temp={temp:g}", "op",
+        ".option keepopinfo",
+        ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()),
+        ".control", "set num_threads=1", "set sqrnoise", f"option temp={temp:g}",
+        "optran 1 1 0 1n 1n 0", "op",
         "print v(vref) v(va) v(vs)",
         "let ron = 1 / @m.xrep_h.msky130_fd_pr__nfet_g5v0d10v5[gds]", "alterparam ron_h = $&ron",
         "let ron = 1 / @m.xrep_l.msky130_fd_pr__nfet_g5v0d10v5[gds]", "alterparam ron_l = $&ron",
-        "reset", f"noise v(vref) Vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
-        "setplot noise1", "print all > core_noise.txt", "quit", ".endc"]
-    sim.run("core_noise", body)
+        "reset", "optran 1 1 0 1n 1n 0", f"noise v(vref) Vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
+        "set noise_plot = $curplot", "setplot previous", "print v(vref) v(va) v(vs)",
+        "setplot $noise_plot", "print all > core_noise.txt", "quit", ".endc"]
+    text = sim.run("core_noise", body)
+    for node in ("vref", "va"):
+        values = [float(value) for value in re.findall(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)]
+        if len(values) != 2 or any(abs(value - guess[node]) > 0.02 * guess["vref"] for value in values):
+            raise ModelError(f"the core's noise run took a false operating point: v({node}) = "
+                             f"{values} V against {guess[node]:.4f} V")
     powers = {}
     for line in open(os.path.join(sim.workdir, "core_noise.txt")):
         match = re.match(r"^(onoise\S+)\s*=\s*(\S+)", line)
@@ -316,6 +332,17 @@ def core_noise(sim, temp, code=START_CODE):
         raise ModelError("the on-switch resistors are not in the core's noise list")
     dropped = sum(powers[name] for name in channels)
     return math.sqrt(spectrum - dropped)
+
+
+def operating_point(temps, temp, solution, net, code=START_CODE):
+    """Node voltages of the core from the model's solution without offset, as nodesets for its
+    noise run, where an ideal amplifier closes the loop."""
+    t = int(np.argmin(np.abs(np.array(temps) - temp)))
+    vref, va, i2 = solution["vref"][t, code], solution["veb1"][t, code], solution["i2"][t, code]
+    top = vref - i2 * net["r2"][t]
+    tap = top - i2 * net["x"][t][code]
+    return {"vref": vref, "va": va, "vs": tap, f"xcore.tap{code}" if code else "xcore.top": tap,
+            "xcore.top": top, "xcore.bot": top - i2 * net["rt"][t], "xcore.e2": top - i2 * net["r0"][t]}
 
 
 # branch equations
@@ -503,7 +530,7 @@ def main():
         # VREF(T, code) as simulated and with the body coefficient restored
         simulated = compose(TEMPS, pnp, net, amp["vos"])
         restored = compose(TEMPS, pnp, net, amp["vos"], restored=True)
-        noise_core = core_noise(sim, corner_temp)
+        noise_core = core_noise(sim, corner_temp, operating_point(TEMPS, corner_temp, first, net))
     except ModelError as error:
         sys.exit(f"model: {error}")
 
@@ -547,6 +574,9 @@ def main():
     print(f"fit at code {code}: a = {fit[0]:.6g} V, b = {fit[1]:.6g} V/K, c = {fit[2]:.6g} V/K")
     print(f"inflection_simulated_v = {inflection_simulated[0]:.4f}")
     print(f"inflection_restored_v = {inflection_restored[0]:.4f}")
+    for name, (volts, place) in (("simulated", inflection_simulated), ("restored", inflection_restored)):
+        if place in (0, CODES - 1):
+            print(f"the {name} inflection lies at or beyond code {place:g}, the end of the trim range")
     print(f"box_simulated_ppm = {box_simulated:.2f}")
     print(f"box_restored_ppm = {box_restored:.2f}")
     print(f"restored box at code {restored_code}, the silicon estimate: "
