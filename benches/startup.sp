@@ -23,6 +23,18 @@ let settle_us = settle * 1e6
 let final_error_pct = 100 * abs(vfinal - vnom_v) / vnom_v
 print vfinal settle_us final_error_pct
 
+* peak during power-up, and the time spent more than 5 % above the final value
+let peak_v = vecmax(v(vref))
+let over = -1
+let high = v(vref) gt 1.05 * vfinal
+meas tran over integ high from=0 to=200u
+if over < 0
+  echo "error: time above the final value not measured"
+  quit 1
+end
+let over_us = over * 1e6
+print peak_v over_us
+
 * the ramp for the datasheet
 set wr_singlescale
 set wr_vecnames

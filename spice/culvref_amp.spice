@@ -62,6 +62,19 @@ XMP6 OUT1 vbpc p2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 as=23.2 ad=23.2 ps=1
 XMP3 p1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=20 as=16.24 ad=16.24 ps=112.6 pd=112.6
 XMP4 p2 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=20 as=16.24 ad=16.24 ps=112.6 pd=112.6
 
+* power-up hold of MP_out's gate
+* The folding sinks turn on 1 to 2 us before vbpc and d1 settle, and until then the PMOS loads
+* carry nothing, so the sinks pull OUT1 down unopposed and MP_out drives VREF towards VDD. We
+* hold OUT1 at VDD until d1, the load mirror's gate, is near its level.
+* release detector, a 4/56 copy of a load (0.21 uA) against a 0.04 uA sink
+XMPD hold_n d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMND hold_n vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* hold, several times the 4 uA of the sinks at full gate drive
+XMPH OUT1 hold_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* About 35 fF against the 10 fF that couples hold_n to VDD, so the hold is on from the first
+* volts of the ramp instead of waiting for XMND.
+XCH hold_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 * pass device, 4 x 20/3, gm/ID 9 at 21 uA: pole near 3 MHz, gate capacitance sets the Cc loop
 XMPO0 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO1 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
@@ -83,5 +96,6 @@ Cw_p2 p2 VSS 2f
 Cw_vbn vbn VSS 5f
 Cw_vbnc vbnc VSS 3f
 Cw_vbpc vbpc VSS 3f
+Cw_hold_n hold_n VSS 1f
 
 .ends culvref_amp
