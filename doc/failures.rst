@@ -281,3 +281,41 @@ still read 1 after one operand had gone from x to a known value, while ``$isunkn
 vector read correctly. The testbench now tests each output bit against 0 and 1 itself, and reads
 0 failures on the decoder and 67 with the reset code written as 6'h32 (``python3
 scripts/logic_bench.py`` on a patched copy, uncommitted tree of branch logic).
+
+VREF overshooting towards VDD at power-up
+------------------------------------------
+
+Once the startup deck wrote its curve, VREF was seen to sit at the pre-charge level for several
+microseconds after VDD was up and then shoot towards VDD as the loop took over: 2.93 V at tt and
+3.0 V, 3.70 V at tt and 5.5 V, 4.60 V at ff_hot and 5.5 V, and more than 5 % above its final value
+for up to 2.3 us. The amplifier's bias comes up in steps. The folding sinks follow vbn as soon as
+the bias current flows, but vbpc is pulled down from VDD by a 0.5 uA sink through the gates of the
+PMOS cascodes, and the load mirror's gate d1 can only follow once those cascodes conduct. For 1 to 2
+us the PMOS loads carry nothing, so the sinks pull OUT1 down unopposed, MP_out turns fully on, and
+the amplifier cannot pull OUT1 back until vbpc and d1 have settled. The kick and the pre-charge had
+already let go and played no part.
+
+culvref_amp now holds OUT1 at VDD through a PMOS until d1 is near its level. A 4/56 copy of a load
+on d1, working against a 0.04 uA sink, releases the hold, and a 35 fF MIM capacitor keeps the hold
+on from the first volts of the ramp. The startup deck now prints the peak and the time spent more
+than 5 % above the final value, and the project's row startup_peak holds the peak to 1.34 V.
+
+======== ===== ============================ ============================
+corner   VDD   peak, time above 5 %, before peak, time above 5 %, after
+======== ===== ============================ ============================
+tt       3.0 V 2.93 V, 1.75 us              1.219 V, 0 us
+tt       5.5 V 3.70 V, 1.70 us              1.223 V, 0 us
+ss_cold  3.0 V 2.92 V, 2.31 us              1.215 V, 0 us
+ss_cold  5.5 V 3.35 V, 2.11 us              1.215 V, 0 us
+ff_hot   3.0 V 2.93 V, 1.41 us              1.232 V, 0 us
+ff_hot   5.5 V 4.60 V, 1.24 us              1.218 V, 0 us
+======== ===== ============================ ============================
+
+The hold costs a little start-up time, 28.8 us instead of 26.3 us at ss_cold and 3.0 V. VREF at
+tt, 27 C and 3.3 V moved by 1 uV, the worst phase margin fell from 58.9 to 58.5 degrees and the
+worst rejection at 10 kHz from 55.2 to 54.9 dB (both ff_hot), the noise did not change, and the
+supply current at tt rose from 20.73 to 20.77 uA. The hold device leaks 0.3 pA into OUT1 in
+regulation at ff_hot, 125 C. The figures after are from ``signoff sim signoff/culvref.toml startup
+bias_startup vref psrr loop noise line --corner tt,ss_cold,ff_hot --samples 0`` at commit 5b8e8a7,
+the ones before from the same command on commit 77fb202 (the peaks with the startup deck of
+5b8e8a7 on the amplifier of 77fb202).

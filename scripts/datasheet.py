@@ -315,6 +315,14 @@ def peak(time, values, margin=0.05):
     return values[index], time[index], above
 
 
+def overshoot_note(peaks):
+    above = max(entry[2] for entry in peaks.values())
+    if above > 0:
+        return (f"VREF overshoots while the loop closes and stays more than 5 % above its final value for at "
+                f"most {1e6 * above:.1f} us (the peak column and this time are read from the plot's run).")
+    return "VREF never rises more than 5 % above its final value (the peak column is read from the plot's run)."
+
+
 def spread(values):
     mean = statistics.fmean(values)
     return {"mean": mean, "sigma_pct": 100 * statistics.stdev(values) / mean,
@@ -612,6 +620,7 @@ ENTRIES = [
     ("phase margin, ss at 125 C", "phase_margin_ss_hot", "deg", "ss, 125 C, 5.5 V"),
     ("start-up time to 1 %", "startup", "us", "10 us VDD ramp from zero to 3.0 and to 5.5 V"),
     ("start-up final value against VNOM", "startup_level", "%", "as start-up"),
+    ("VREF peak during start-up", "startup_peak", "V", "as start-up"),
     ("bias start-up to 2 %", "bias_startup", "us", "10 us VDD ramp, bias and start-up blocks"),
     ("VREF shift while VCCD ramps", "vccd_sequencing", "%", "VCCD from zero in 10 us and 1 ms, VDD up"),
     ("untrimmed spread, sigma/mean", "untrimmed_spread", "", "tt, 20 seeds"),
@@ -1000,9 +1009,7 @@ def render(sheet, data, model):
     add(f"Source: startup bench, {tagged(rows['startup'])}. VDD ramps from zero in 10 us with VCCD up. "
         f"The bias alone settles within 2 % in at most {fmt(rows['bias_startup']['worst']['value'], 'us')} "
         f"({tagged(rows['bias_startup'])}).{plot_note(sheet, 'startup', rows['startup']['run'], run, source)} "
-        "VREF overshoots towards VDD while the loop closes, and stays more than 5 % above its final value "
-        f"for at most {1e6 * max(p[2] for p in data['startup_peak'].values()):.1f} us (the peak column and "
-        "this time are read from the plot's run), so a load on VREF must withstand VDD during power-up.\n")
+        f"{overshoot_note(data['startup_peak'])}\n")
     add(".. image:: startup.png\n")
 
     add(heading("Supply sequencing", "~"))
