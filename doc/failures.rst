@@ -296,7 +296,7 @@ the amplifier cannot pull OUT1 back until vbpc and d1 have settled. The kick and
 already let go and played no part.
 
 culvref_amp now holds OUT1 at VDD through a PMOS until d1 is near its level. A 4/56 copy of a load
-on d1, working against a 0.04 uA sink, releases the hold, and a 35 fF MIM capacitor keeps the hold
+on d1, working against a 0.04 uA sink, releases the hold, and a 32 fF MIM capacitor keeps the hold
 on from the first volts of the ramp. The startup deck now prints the peak and the time spent more
 than 5 % above the final value, and the project's row startup_peak holds the peak to 1.34 V.
 
@@ -317,5 +317,5 @@ worst rejection at 10 kHz from 55.2 to 54.9 dB (both ff_hot), the noise did not 
 supply current at tt rose from 20.73 to 20.77 uA. The hold device leaks 0.3 pA into OUT1 in
 regulation at ff_hot, 125 C. The figures after are from ``signoff sim signoff/culvref.toml startup
 bias_startup vref psrr loop noise line --corner tt,ss_cold,ff_hot --samples 0`` at commit 5b8e8a7,
-the ones before from the same command on commit 77fb202 (the peaks with the startup deck of
+the ones before from the same benches on commit 77fb202 (the peaks with the startup deck of
 5b8e8a7 on the amplifier of 77fb202).

@@ -71,7 +71,7 @@ XMPD hold_n d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=
 XMND hold_n vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * hold, several times the 4 uA of the sinks at full gate drive
 XMPH OUT1 hold_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* About 35 fF against the 10 fF that couples hold_n to VDD, so the hold is on from the first
+* About 32 fF against the 10 fF that couples hold_n to VDD, so the hold is on from the first
 * volts of the ramp instead of waiting for XMND.
 XCH hold_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
