@@ -19,21 +19,33 @@ XMP2B f2 INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=6.5 as=11.6 ad=11.6 p
 XMP2C f2 INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=6.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XMP2D f2 INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=6.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* nmos bias reference, 1 uA unit, gm/ID 8.5 at L=20
+* nmos bias reference, one sink unit at 1 uA
 XMPB1 vbn IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=20 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XMNB0 vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMNB0 vbn vbn sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMNB3 sb vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* folding sinks, four units each for 4 uA (gm/ID 8.5), 3 uA of it in the cascodes
-* The fourth unit is there for phase margin: the cascode's gm sets the pole of Cc into f2,
-* which sits inside the local loop through MP_out. It adds about 8 % to the output noise.
-XMN1A f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN1B f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN1C f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN1D f1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2A f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2B f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2C f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2D f2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* folding sinks, four units a side for 4 uA, each unit 10/20 over 10/20 (gm/ID 6)
+* Each unit is two devices in series, an L of 40, because the sinks' share of the offset goes as
+* 1/L at a given current: 0.42 mV against 0.81 mV for single 10/20 units. Doubling W instead of
+* stacking narrow devices left the offset the same but doubled the drain charge at the fold nodes
+* and cost 7 deg at MP_out's gate. The fourth unit is there for phase margin: the cascode's gm sets
+* the pole of Cc into f2, which sits inside the local loop through MP_out.
+XMN1A f1 vbn s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1B f1 vbn s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1C f1 vbn s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1D f1 vbn s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1E s1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1F s1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1G s1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN1H s1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2A f2 vbn s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2B f2 vbn s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2C f2 vbn s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2D f2 vbn s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2E s2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2F s2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2G s2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2H s2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * nmos cascode bias, 0.5 uA, long narrow diode sets the sink drains 0.27 to 0.6 V up
 XMPB2 vbnc IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=20 as=3.19 ad=3.19 ps=22.58 pd=22.58
@@ -42,7 +54,9 @@ XMNB1 vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 as=0.244 ad=0.2
 * pmos cascode bias, wide swing: long narrow diode leaves the loads 0.45 to 0.6 V
 * We keep vbpc low so the pmos cascodes see under 0.9 V, because at ss_cold their impact
 * ionization current otherwise limits the first-stage gain to a few hundred.
-XMNB2 vbpc vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* half a sink unit, so vbpc takes 0.5 uA from the stacked reference
+XMNB2 vbpc vbn sc VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMNB4 sc vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMPB3 vbpc vbpc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * nmos cascodes, gm/ID 14 to 25 at 2 to 5.4 uA, short and narrow to keep the fold node capacitance low
