@@ -419,3 +419,30 @@ The box over seeds did not improve as the offset did. The model's box is lowest 
 of -0.5 mV and rises faster for positive offsets, so the nominal part does not sit at the centre
 of the box, and with 20 seeds the count above 50 ppm/C moves by chance as much as by design. The
 start-up at ss_cold is 8 us slower, which we have not traced yet; it stays inside its row.
+
+Readings taken before VREF had settled
+--------------------------------------
+
+The first whole sign-off run after the folding sinks were stacked and the gate hold was added
+(``.ci/run`` on a clean clone at commit 452f7a7) failed three rows at ss_cold. The tc bench read
+1.03571 V at -40 C and printed a box of 897 ppm/C, and the model bench's transistor run read the
+same value, so agree_mv was 179 mV. Trim seed 9 read 4.24995 V at code 32 with a 3.3 V supply,
+and the picker refused it. The readings were printed as figures, not stopped as failures.
+
+There were two causes. The start-up at ss, -40 C, 3.0 V now takes 43 us to come within 10 uV, and
+every temperature of the tc and model runs was read at 36 us, so the -40 C reading was still on
+its way up. Seed 9's power-up ramp stepped across VDD near 0.97 V, Newton failed, and the
+retries landed in a false solution of the res_xhigh_po bodies with VREF above the supply. A
+rerun of that deck with the time step held to 50 ns read 1.2213 V.
+
+Each reading is now also taken over the half microsecond before its window. The two must agree
+within 50 uV, and each must lie within 10 % of VNOM, or the bench stops. Power-up is read at
+50 us, and every transient of the trim, tc and model benches holds its step to 50 ns. The
+settling check then showed that the supply readings of the trim bench were early as well: after
+the step from 3.3 to 5.5 V, VREF took 15 us to come within 10 uV at ss, 27 C, and the reading
+came at 10 us. The supply slot is now 20 us. The earlier runs read VREF at 5.5 V 0.3 to 0.6 mV
+low at that point, so their trim_error figures carried that part of the line error, which is
+smaller once settled. With these changes, ``signoff sim signoff/culvref.toml trim --corner
+ss_cold`` read every seed (worst 0.096 %, every pick on the best code), ``tc --corner ss_cold``
+read 36.2 ppm/C, and ``model --corner ss_cold`` agreed within 0.25 mV (uncommitted tree on top of
+commit 452f7a7).

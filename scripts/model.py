@@ -493,7 +493,7 @@ def transistor_run(corner_vdd, vccd, code, workdir):
     lines = trim_search.netlist(vccd, [(0, 0), (10e-6, corner_vdd)], [code], 0, trim_search.SLOT)
     lines += [".control", "set num_threads=1", "save v(vref)"]
     for temp in TEMPS:
-        lines += [f"option temp={temp:g}", f"tran 0.2u {trim_search.POWER_UP:.9g}"]
+        lines += [f"option temp={temp:g}", trim_search.tran(trim_search.POWER_UP)]
         lines += trim_search.readings("temp", [temp], [trim_search.POWER_UP])
     lines += [".endc", ".end"]
     values = trim_search.run("\n".join(lines) + "\n", "transistors.sp", workdir)

@@ -31,12 +31,24 @@ CODES = 64
 START_CODE = 32
 
 # Times from the waveforms, worst of the three corners with a mismatch seed, to within 10 uV:
-# power-up 29.4 us (ss, -40 C, 3.0 V), a one-code step 2.1 us, a 63-code step 4.2 us, a supply
-# step with its 1 us edge 7.6 us. Each reading is the average over the last WINDOW of its slot.
-POWER_UP = 36e-6
+# power-up 43 us (ss, -40 C, 3.0 V, since the folding sinks were stacked), a one-code step
+# 2.1 us, a 63-code step 4.2 us, a supply step from 3.3 to 5.5 V with its 1 us edge 15 us (ss,
+# 27 C). Each reading is the average over the last WINDOW of its slot, and the window before it
+# must agree within SETTLED.
+POWER_UP = 50e-6
 SLOT = 3e-6
-LINE_SLOT = 10e-6
+LINE_SLOT = 20e-6
 WINDOW = 0.5e-6
+SETTLED = 50e-6
+
+# A reading further than this from VNOM is not a regulating state: the code range spans about
+# -4.3 to +4.9 % and mismatch adds a few percent.
+PLAUSIBLE = 0.10
+
+# The time step is held to MAX_STEP. With ngspice's own limit, one power-up ramp at ss_cold
+# (seed 9) stepped across VDD near 0.97 V, Newton failed, and the retries settled in a false
+# solution of the res_xhigh_po bodies with VREF at 4.25 V, above the 3.3 V supply.
+MAX_STEP = 50e-9
 
 # A code edge is drawn as EDGE_POINTS segments, so that every segment end is a breakpoint.
 # With breakpoints only at the ends of a 20 ns edge, ngspice grew its step to 4 ns and took
@@ -51,7 +63,7 @@ EDGE_POINTS = 10
 SMALLEST_STEP = 1.4e-3
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-RESULT = re.compile(rf"^result (\w+) {NUMBER} {NUMBER}$")
+RESULT = re.compile(rf"^result (\w+) {NUMBER} {NUMBER} {NUMBER}$")
 
 
 def nominal_voltage():
@@ -104,12 +116,18 @@ def netlist(vccd, supply_points, codes, start, slot):
     return lines
 
 
+def tran(end):
+    return f"tran 0.2u {end:.9g} 0 {MAX_STEP:g}"
+
+
 def readings(tag, keys, ends):
-    """Average VREF over the window before each end time, echoed for parse_results."""
+    """Average VREF over the window before each end time and over the window before that,
+    echoed for parse_results."""
     lines = []
     for index, (key, end) in enumerate(zip(keys, ends)):
         lines += [f"meas tran reading{index} avg v(vref) from={end - WINDOW:.9g} to={end:.9g}",
-                  f"echo \"result {tag} {key:g} $&reading{index}\""]
+                  f"meas tran earlier{index} avg v(vref) from={end - 2 * WINDOW:.9g} to={end - WINDOW:.9g}",
+                  f"echo \"result {tag} {key:g} $&reading{index} $&earlier{index}\""]
     return lines
 
 
@@ -119,7 +137,7 @@ def search_deck(vccd, codes):
     lines = netlist(vccd, [(0, 0), (10e-6, TRIM_SUPPLY)], codes, start, SLOT)
     ends = [start + (index + 1) * SLOT for index in range(len(codes))]
     lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
-              f"tran 0.2u {ends[-1]:.9g}"]
+              tran(ends[-1])]
     lines += readings("code", codes, ends) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -135,13 +153,13 @@ def after_deck(vccd, code, mode, corner_vdd):
             ends.append(time + LINE_SLOT)
         lines = netlist(vccd, supply_points, [code], 0, SLOT)
         lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
-                  f"tran 0.2u {ends[-1]:.9g}"]
+                  tran(ends[-1])]
         lines += readings("supply", LINE_SUPPLIES, ends)
     else:
         lines = netlist(vccd, [(0, 0), (10e-6, corner_vdd)], [code], 0, SLOT)
         lines += [".control", "set num_threads=1", "save v(vref)"]
         for temp in TEMPS:
-            lines += [f"option temp={temp:g}", f"tran 0.2u {POWER_UP:.9g}"]
+            lines += [f"option temp={temp:g}", tran(POWER_UP)]
             lines += readings("temp", [temp], [POWER_UP])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -161,11 +179,14 @@ def run(text, name, workdir):
     print(f"{name}: {cpu_seconds() - before:.1f} s of CPU")
     if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
         sys.exit(f"trim_search: ngspice failed in {name}, see {path}.log")
-    return parse_results(result.stdout)
+    values = parse_results(result.stdout)
+    check_regulating(values, nominal_voltage(), name)
+    return values
 
 
 def parse_results(text):
-    """Readings echoed by the deck as 'result TAG KEY VALUE'; any other result line is an error."""
+    """Readings echoed by the deck as 'result TAG KEY VALUE EARLIER'; any other result line is an
+    error, and so is a reading whose two windows differ by more than SETTLED."""
     values = {}
     for line in text.splitlines():
         if not line.strip().startswith("result"):
@@ -176,8 +197,19 @@ def parse_results(text):
         key = float(match.group(2))
         if key in values:
             sys.exit(f"trim_search: two readings for {match.group(1)} {match.group(2)}")
-        values[key] = float(match.group(3))
+        value, earlier = float(match.group(3)), float(match.group(4))
+        if abs(value - earlier) > SETTLED:
+            sys.exit(f"trim_search: VREF had not settled at {match.group(1)} {match.group(2)}: "
+                     f"{earlier:.6f} V, then {value:.6f} V")
+        values[key] = value
     return values
+
+
+def check_regulating(values, vnom, name):
+    """Exit unless every reading lies within PLAUSIBLE of vnom."""
+    for key, value in sorted(values.items()):
+        if abs(value - vnom) > PLAUSIBLE * vnom:
+            sys.exit(f"trim_search: {name} read {value:.5f} V at {key:g}, off the regulating state")
 
 
 def require(values, keys, what):

@@ -35,12 +35,25 @@ def test_box_of_a_known_spread():
 
 
 def test_results_are_parsed():
-    text = "noise\nresult code 0 1.2\nresult code 1 1.2017\n"
+    text = "noise\nresult code 0 1.2 1.20001\nresult code 1 1.2017 1.2017\n"
     assert trim_search.parse_results(text) == {0.0: 1.2, 1.0: 1.2017}
 
 
-@pytest.mark.parametrize("text", ["result code 0\n", "result code zero 1.2\n",
-                                  "result code 0 1.2\nresult code 0 1.3\n"])
+@pytest.mark.parametrize("text", ["result code 0 1.2150 1.2140\n", "result code 0 1.2140 1.2150\n"])
+def test_unsettled_reading_fails(text):
+    with pytest.raises(SystemExit, match="not settled"):
+        trim_search.parse_results(text)
+
+
+@pytest.mark.parametrize("value", [4.24995, 1.03571])
+def test_reading_off_the_regulating_state_fails(value):
+    with pytest.raises(SystemExit, match="off the regulating state"):
+        trim_search.check_regulating({-40.0: value, -25.0: 1.2150}, 1.216, "after.sp")
+    trim_search.check_regulating({-40.0: 1.2150, -25.0: 1.2160}, 1.216, "after.sp")
+
+
+@pytest.mark.parametrize("text", ["result code 0\n", "result code 0 1.2\n", "result code zero 1.2 1.2\n",
+                                  "result code 0 1.2 1.2\nresult code 0 1.3 1.3\n"])
 def test_garbled_results_fail(text):
     with pytest.raises(SystemExit):
         trim_search.parse_results(text)
