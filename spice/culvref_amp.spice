@@ -80,7 +80,9 @@ XMP4 p2 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=20 as=16.24 ad=16.24 ps=1
 * The folding sinks turn on 1 to 2 us before vbpc and d1 settle, and until then the PMOS loads
 * carry nothing, so the sinks pull OUT1 down unopposed and MP_out drives VREF towards VDD. We
 * hold OUT1 at VDD until d1, the load mirror's gate, is near its level.
-* release detector, a 4/56 copy of a load (0.21 uA) against a 0.04 uA sink
+* release detector, a 4/56 copy of a load (0.21 uA) against one unstacked device on vbn
+* Next to the stacked reference it sinks 0.06 to 0.16 uA over the corners, so the hold lets go
+* near 40 % of the loads' final current.
 XMPD hold_n d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMND hold_n vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * hold, several times the 4 uA of the sinks at full gate drive
