@@ -446,3 +446,15 @@ smaller once settled. With these changes, ``signoff sim signoff/culvref.toml tri
 ss_cold`` read every seed (worst 0.096 %, every pick on the best code), ``tc --corner ss_cold``
 read 36.2 ppm/C, and ``model --corner ss_cold`` agreed within 0.25 mV (uncommitted tree on top of
 commit 452f7a7).
+
+Zero-current bias in the model's amplifier run
+----------------------------------------------
+
+``make model-seeds`` on the clean clone of commit f6b7b94 stopped on 3 of 20 seeds at tt: the
+amplifier's stand-in loop, solved by iteration at each temperature, found the bias block's
+zero-current state at one temperature each (35 C, 80 C and 125 C for seeds 2, 12 and 6) while the
+temperatures on either side regulated. The model now takes every operating point of that run
+from a power-up transient with the supply ramped over 10 us (ngspice's ``optran``), and the 20
+seeds then all regulate. At tt without mismatch the model's figures came out the same to the
+last digit printed (``signoff sim signoff/culvref.toml model --corner tt``, uncommitted tree on
+top of commit ae8c757).

@@ -247,7 +247,11 @@ def amplifier(sim, temps, va, vnom, noise_temp=None):
             f"Rcore vref 0 {vnom / 6e-6:.6g}", "Rload vref 0 100k", "Cload vref 0 10p",
             ".nodeset v(vref)=1.2 v(vs)=0.7",
             f".nodeset v(biasn)=0.8 v(biasp)={sim.vdd - 1.2:g} v(ibias)={sim.vdd - 1.2:g}",
-            ".control", "set num_threads=1"]
+            ".control", "set num_threads=1",
+            # Each operating point comes from a power-up transient with the supply ramped over
+            # 10 us. Found by iteration alone, one temperature in about a hundred landed in the
+            # bias block's zero-current state under mismatch, with its neighbours regulating.
+            "optran 0 0 0 50n 60u 10u"]
     body.append("set appendwrite")
     for temp, level in zip(temps, va):
         body += [f"option temp={temp:g}", f"alter Va dc = {level:.6g}",
@@ -258,7 +262,7 @@ def amplifier(sim, temps, va, vnom, noise_temp=None):
         body += [f"option temp={noise_temp:g}", f"alter Va dc = {level:.6g}",
                  f"alter Vshift dc = {vnom - level:.6g}",
                  f"noise v(vref) Va lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-                 "setplot noise1", "print inoise_spectrum onoise_spectrum"]
+                 "print inoise_spectrum onoise_spectrum"]
     body += ["quit", ".endc"]
     path = os.path.join(sim.workdir, "amp.txt")
     if os.path.exists(path):
