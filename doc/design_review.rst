@@ -5,14 +5,18 @@ The plan of culvref was reviewed before any design work, from the specification 
 alone, by working concrete cases through it to break it: headroom, range, stability and start-up
 at the worst corner with real loads, the logic's sequences and the CPU time of the longest run.
 The plan was fixed for every case below and no limit was eased. A second reading of the plan later
-added two cases (S1 and S2), and the review of the first whole circuit seven more (C1 to C7). The
-table keeps each case with the fix and the run that covers it. Run A is ``signoff run
+added two cases (S1 and S2), the review of the first whole circuit seven more (C1 to C7), the
+review of the plan for the drawn core, the model and the trim logic five (M1 to M5), and the
+review of the amplifier's later changes two (A1 and A2). The table keeps each case with the fix
+and the run that covers it. Run A is ``signoff run
 signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
 clean clone at commit 0ad797b, with the extracted core in every whole-circuit bench. Run C, at
 commit db6950d (the same circuit), is ``signoff sim signoff/culvref.toml loop`` at every corner
 with and without ``--schematic``, ``tc`` at every corner with ``--schematic``, and ``make sim
 SIM_BENCHES="loop psrr"`` at ss and ff, each at -40 and 125 C and at 3.0 and 5.5 V, and at tt, 27
-C, 3.3 V.
+C, 3.3 V. Run E is the whole of CI on a clean clone at commit 02dc855, with the model, the
+production trim, the trim logic's bench and flow, the stacked folding sinks and the power-up hold
+(see the README); ``make model-seeds`` was run on the same clone after it.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +58,33 @@ C, 3.3 V.
      - serious (tc_box)
      - VNOM at the midpoint of the simulated and the coefficient-restored inflection voltages.
      - ``make nominal`` at tt: 1.2274 V and 1.2041 V for pnp_05v5_W3p40L3p40, VNOM 1.216 V,
-       boxes at VNOM 38.2 and 33.4 ppm/C (see the nominal voltage note). tc bench, run A:
+       boxes at VNOM 38.2 and 33.4 ppm/C (see the nominal voltage note). Model bench, run E:
+       inflection voltages 1.2256 and 1.2024 V at tt, 1.2270 and 1.2041 V at ss_cold, 1.2235 and
+       1.2003 V at ff_hot (simulated and restored), boxes at VNOM 31.9 and 41.0, 37.3 and 32.5,
+       28.2 and 46.6 ppm/C, so the silicon estimate is met at every corner. tc bench, run E:
        31.1, 36.2 and 28.3 ppm/C after trim at tt, ss_cold and ff_hot.
    * - R5
      - VREF is not linear in the code (steps of 1.5 to 2.2 mV), so a picker with one fixed step
        misses by 2 to 3 LSB at the ends.
      - serious (trim_pick)
      - The picker inverts the model's exact law, including the loading of Rt by Rp.
-     - Not built yet: the picker and the model wait for the next work, and trim_pick is on the
-       pending list. The brute-force trim bench, run A, gave steps of 1.49 mV at code 0 to 2.11 mV at code 63 at tt.
+     - Trim bench, run E, 20 seeds at each corner on the production route (one reading at code
+       32, the picker's code from the tt law built in the same run, the brute-force code beside
+       it): trim_pick 0 LSB in 59 of 60 runs and 1 LSB at tt seed 7; trim_error worst 0.110 %
+       (tt seed 20). The picker's tests give the known code at readings near +4 % and -4 % and
+       from unequal readings in both orders. The tc bench's 64-code walk at tt, run E, gave steps
+       of 1.5 mV at code 0 to 2.1 mV at code 63.
    * - R6
      - Offset reaches VREF with a gain of 12.6, so the untrimmed 1 sigma is 7.6 mV, near the
        2 % stretch row.
      - minor
      - Offset budget at 12.6, folding sinks and loads at low gm/ID and near the pair's area.
-     - vref bench with 20 seeds at tt, run A: sigma/mean 0.0091 against 0.00667, missed
-       (stretch, listed).
+     - vref bench with 20 seeds at tt, run A: sigma/mean 0.0091 against 0.00667, missed. The
+       offset breakdown (``amp_offset`` in the block benches) put the folding sinks and the loads
+       above the pair, so each sink unit is now two devices in series: offset 0.94 mV (1.17
+       before), and sigma/mean 0.00623 in run E, met. The model over 20 seeds at tt gives the
+       box after trim that offset leaves, 16.8 to 89.1 ppm/C with 11 seeds above 50 (``make
+       model-seeds`` after run E), on the pending list as model_seed_box.
    * - R7
      - A stacked PMOS cascode bias needs about 3.3 V at ss_cold.
      - minor
@@ -162,6 +177,67 @@ C, 3.3 V.
      - The crossings note: every applicable row holds at all four at commit e095be0, and loop,
        psrr and amp_op again after the margin change at commit db6950d.
 
+   * - M1
+     - The model took one current for both branches, but with VA = VS the currents differ by up
+       to 2 % across the codes, worth 1.9 to 3.3 mV at code 32 and two codes of picker error for
+       a 2 sigma seed.
+     - serious (model_agreement, trim_pick)
+     - The model solves both branch equations at each code with G = (R2 + x)/(R0 - x), and takes
+       delta VEB from the one-unit and eight-unit sweeps at the solved currents, because the
+       ideal Vt ln(8 (R2 + x)/R1) is 0.5 to 1.2 mV low (see the design failures).
+     - Model bench, run E: agree_mv 0.19, 0.25 and 0.03 mV at tt, ss_cold and ff_hot over
+       -40 to 125 C at the predicted code. Trim bench, run E, as R5.
+   * - M2
+     - VNOM and the picker's law were to pass between benches through build/model/, which the
+       model bench rewrites at three corners during one sign-off run.
+     - serious (every error_pct row)
+     - VNOM is the committed constant of ``benches/nominal.spice``. The trim bench builds the tt
+       law in its own run (about 1 s of CPU), ``make trim`` builds its own and says it is the
+       tt law, and no bench reads ``build/model/``.
+     - Run E: trim, tc and model benches each ran alone at each corner; ``make trim
+       MEAS=1.2213`` on the clean clone of run E gives code 29.
+   * - M3
+     - The CI budget was below the first circuit's own run, and the new parts brought it to
+       about 33 minutes.
+     - serious (the 30-minute aim)
+     - Each bench budgeted from its measured run; the trim bench walks out from the picked code
+       to the sign change of VREF - VNOM, since the tc bench's whole walk shows VREF monotonic
+       in the code at every corner.
+     - Run E: 107 core-minutes and 15 min 17 s on 8 cores (see the README's CI section).
+   * - M4
+     - The budgets carried figures from before the first circuit, and a 2 sigma seed's offset
+       returns as about 60 ppm/C of slope.
+     - minor
+     - Budgets read from the measured runs; the datasheet gives the box over seeds from the
+       model.
+     - ``make model-seeds`` after run E and the datasheet: 16.8 to 89.1 ppm/C over 20 seeds at
+       tt, 11 above 50 ppm/C, on the pending list as model_seed_box. No row of the
+       specification holds seeds to the box.
+   * - M5
+     - The model's noise had no PNP term, while Q1's flicker noise is most of the output noise.
+     - minor
+     - A .noise run of the core at its branch currents, its loop closed by a noiseless
+       amplifier, is a model input beside the amplifier's input noise.
+     - Model bench, run E: 1.33, 1.37 and 1.26 uV/rtHz at tt, ss_cold and ff_hot, of which the
+       core gives 1.05, 1.09 and 0.98, against the noise bench's 1.39, 1.42 and 1.32.
+   * - A1
+     - Stacking the folding sinks doubled the gate area on vbn (about 10 pF charged by about
+       1 uA), so at ss_cold, 3.0 V, VREF is within 1 % only at 36.8 us, past the plan's 35 us
+       budget (25.7 us on the first circuit), and within 10 uV at 43 us.
+     - minor (startup margin)
+     - No circuit change: the row's 50 us holds with 13 us to spare. The trim, tc and model
+       benches read power-up at 50 us and stop on a reading that has not settled.
+     - Run E: startup 36.8 us at ss_cold, 3.0 V (29.6 tt, 23.2 ff_hot); every reading of the
+       trim, tc and model benches settled within 50 uV.
+   * - A2
+     - The power-up hold's release sink XMND stayed a single device beside the now stacked
+       reference, so it sinks 0.06 to 0.16 uA, not the 0.04 uA its comment gave, and the hold
+       lets go near 40 % of the loads' current rather than 19 %.
+     - minor
+     - The comment now gives the current as it is; the release still has at least twice the
+       margin needed with the whole tail on one side.
+     - Run E: startup_peak 1.234 V at worst (ff_hot, 3.0 V), every start-up within its row.
+
 The first review also worked through, and found sound on paper, the sign of the loop at every
 code, the code-to-tap mapping and the reset code, the supply current, the trim range against
 corner and mismatch spread, the start-up levels at both temperature ends, mux leakage at 125 C,
@@ -169,9 +245,20 @@ the nominal-voltage analysis, line regulation, noise and the CI time. Two of tho
 in simulation. The output noise at 1 kHz is 1.44 to 1.55 uV/rtHz in run A against the 1 uV/rtHz
 stretch row (budgeted at 0.6). The per-device contributions of run A's noise deck at tt put
 the flicker noise of Q1 (0.86 uV/rtHz at VREF) and the amplifier's six folding sinks
-(0.39 uV/rtHz each) on top, neither of which the budget carried. The untrimmed spread misses its stretch row (R6); both are on
-the pending list. Run A took 21 minutes on 8 cores against the 30-minute aim, with the model,
+(0.39 uV/rtHz each) on top, neither of which the budget carried. The untrimmed spread missed its
+stretch row until the folding sinks were stacked (R6). The noise row stays on the pending list. Run A took 21 minutes on 8 cores against the 30-minute aim, with the model,
 the flow and the layout still to come.
 
 Run B, the whole of CI with the drawn core, took 14 min 11 s on 8 cores and 89.8 core-minutes
 of CPU, 50.6 of them in the trim bench's walks from code 32.
+
+A1 and A2 come from a review of the amplifier's two later changes (the stacked folding sinks and
+the power-up hold of MP_out's gate) and of the trim benches' settling checks, given only the
+specification, the plan and the changed files. It worked its cases by hand from the netlists and
+the kit's cards, and confirmed some with short simulations: the hold releasing and staying off at
+both temperature ends over five process corners with the amplifier alone in a behavioural loop,
+no hold during 2.5 V/us supply steps at ss_cold on the whole circuit, the sinks' headroom and
+mirror ratios, and the start-up waveform at ss_cold. Found sound: the hold's leakage (under 1 pA
+into OUT1 at 125 C), the sinks' headroom (0.21 V against 0.14 V of saturation at ss, -40 C,
+3.0 V), the mirror ratios, and the 10 % and 50 uV bounds of the benches against real parts. Not
+checked there: the loop, psrr and noise benches, which run E covers.

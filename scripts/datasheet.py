@@ -14,6 +14,11 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["culvref_core", "culvref_shift", "culvref_amp", "culvref_bias", "culvref_startup", "culvref_trim"]
+
+# command benches that simulate no analog cell, and what their figures come from
+LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed trim logic"}
+LOGIC_ROWS = [("logic_bench", "testbench failures"), ("logic_setup_slack", "worst setup slack"),
+              ("logic_hold_slack", "worst hold slack"), ("logic_route_violations", "violations after routing")]
 CODES = 64
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -268,7 +273,8 @@ def read_tc(path):
 
 def read_walk(path):
     """VREF at every code from the tc bench's 64-code walk."""
-    pairs = re.findall(rf"^result code (\d+) ({NUMBER})$", read_text(path, "tc walk log"), re.M)
+    # each reading is echoed with the window before it, which the bench has already held to it
+    pairs = re.findall(rf"^result code (\d+) ({NUMBER}) {NUMBER}$", read_text(path, "tc walk log"), re.M)
     walk = {int(code): number(volts, path) for code, volts in pairs}
     if len(pairs) != CODES or sorted(walk) != list(range(CODES)):
         fail(f"{path}: the walk does not hold each of the {CODES} codes once")
@@ -421,7 +427,7 @@ def seed_summary(models):
 
 # text
 
-DECIMALS = {"V": 4, "dB": 1, "deg": 1, "us": 1, "uA": 1, "ppm/C": 1, "uV/rtHz": 2, "mV": 1, "LSB": 0}
+DECIMALS = {"V": 4, "dB": 1, "deg": 1, "us": 1, "uA": 1, "ppm/C": 1, "uV/rtHz": 2, "LSB": 0}
 
 
 def fmt(value, unit=""):
@@ -505,7 +511,8 @@ class Sheet:
             if not entries:
                 fail(f"{run.folder}: row {name} is {status} but has no values")
             result.update(entries=entries, worst=worst(entries, row),
-                          source="model" if bench == "model" else self.source(run, bench))
+                          source=("model" if bench == "model" else LOGIC_SOURCES[bench]
+                                  if bench in LOGIC_SOURCES else self.source(run, bench)))
             result["corners"] = {corner: worst([e for e in entries if e["corner"] == corner], row)
                                  for corner in self.corners if any(e["corner"] == corner for e in entries)}
             return result
@@ -1019,6 +1026,25 @@ def render(sheet, data, model):
         f"{tagged(result)}), against the project's own limit of {result['row']['max']:g} %. The "
         "detector in culvref_shift holds code 32 until VCCD passes about 1.2 V.\n")
 
+    add(heading("Trim logic", "~"))
+    logic = {result["row"]["name"]: result for result in data["others"]}
+    body = []
+    for name, what in LOGIC_ROWS:
+        if name not in logic:
+            fail(f"row {name} is in no run")
+        result = logic[name]
+        limit = (f"at least {result['row']['min']:g}" if "min" in result["row"]
+                 else f"at most {result['row']['max']:g}")
+        value = fmt(result["worst"]["value"], result["row"].get("unit", "")) if "worst" in result else "not measured"
+        body.append([what, value, f"{limit} {result['row'].get('unit', '')}".strip(), result["status"],
+                     tagged(result)])
+    add("The trim decoder is combinational: code = RST_N ? TRIM : 32, with SEL_HI one-hot of the upper "
+        "three bits and SEL_LO of the lower three. Its testbench drives every code with RST_N high and "
+        "low and counts any unknown output after reset as a failure; the stock OpenROAD flow hardens it "
+        "for sky130hd and times it at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) views "
+        "with a 5 % derate against a virtual clock.\n")
+    add(table(["figure", "value", "limit", "status", "source"], body))
+
     add(heading("Layout", "-"))
     core = data["core"]
     balance = data["core_balance"]
@@ -1065,6 +1091,9 @@ def render(sheet, data, model):
     for run in sheet.runs:
         for bench in sorted(os.listdir(run.path("spec"))):
             if not os.path.isdir(run.path("spec", bench)):
+                continue
+            if bench in LOGIC_SOURCES:
+                body.append([bench, short(run.label), "none", f"none ({LOGIC_SOURCES[bench]})"])
                 continue
             cells = {}
             for folder in run.bench_runs(bench).values():

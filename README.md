@@ -41,61 +41,113 @@ code through 1.8 V logic on a second supply (VCCD). Targets: 0.5 % at 27 C after
 
 ## Results
 
-Run B is `.ci/run` on a clean clone at commit 0ad797b on 2026-12-25: `signoff run
-signoff/culvref.toml` simulates every whole-circuit bench with the drawn core's C-extracted
-netlist in place of its schematic (the other blocks are schematics with estimated wire loads).
-Run C is `signoff sim signoff/culvref.toml loop --corner X` and `tc --corner X`, with
-`--schematic` for the schematic figures, at commit db6950d, the same circuit. The worst figure
-over the row's corners, temperatures and seeds is shown.
+Run E is `.ci/run` on a clean clone at commit 02dc855 on 2026-12-25: `signoff run` on both
+configurations, each ending SIGNOFF PASS. Every whole-circuit bench of `signoff/culvref.toml`
+simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
+as schematics with estimated wire loads. The worst figure over the row's corners, temperatures,
+supplies and seeds is shown, with the other corners beside it. The commits after run E change
+documents, the datasheet generator and its tests only.
 
 "extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
-C-extracted layout and the other blocks are schematics; tc_box and phase_margin are also given on
-the schematic. signoff's own table (`spec/table.md`, `values.csv`) labels every row of this
-configuration "on the schematic" all the same; the source here is taken from its note, which
-lists every block except culvref_core as "simulated from the SPICE netlist, with no layout
-extracted", and from the run's `netlists/culvref_core.spice`, which is the extraction. That label
-is on `signoff/pending` as a `tool:` row.
+C-extracted layout and the other blocks are schematics. signoff's own table (`spec/table.md`,
+`values.csv`) labels every row of this configuration "on the schematic" all the same; the source
+here is taken from its note, which lists every block except culvref_core as "simulated from the
+SPICE netlist, with no layout extracted", and from the run's `netlists/culvref_core.spice`,
+which is the extraction. That label is on `signoff/pending` as a `tool:` row.
 
-| row | limit | figure | corner | source | met | run |
-|---|---|---|---|---|---|---|
-| vref_typical | 1.20 to 1.26 V | 1.2150 V | tt | extracted core | yes | B |
-| vref_corners | at most 4 % | 0.62 % | ff_hot (0.08 tt, 0.09 ss_cold) | extracted core | yes | B |
-| trim_error | at most 0.5 % | 0.091 % | ss_cold, seed 13 (60 runs: 3 corners, 20 seeds) | extracted core | yes | B |
-| trim_pick | at most 1 LSB | not measured | | | pending: the picker is not built | B |
-| tc_box | at most 50 ppm/C | 36.3 ppm/C | ss_cold (31.1 tt, 28.1 ff_hot) | extracted | yes | B |
-| tc_box | at most 50 ppm/C | 36.2 ppm/C | ss_cold (31.0 tt, 28.1 ff_hot) | schematic | yes | C |
-| psrr_10k | at least 40 dB | 55.2 dB | ff_hot (65.4 tt, 61.5 ss_cold) | extracted core | yes | B |
-| phase_margin | at least 50 deg | 58.9 deg | ff_hot, 125 C (65.5 tt, 61.4 ss_cold, each at its worse end) | extracted | yes | B |
-| phase_margin | at least 50 deg | 60.3 deg | ff_hot, 125 C (66.7 tt, 61.2 ss_cold) | schematic | yes | C |
-| startup | at most 50 us | 26.3 us | ss_cold, 3.0 V | extracted core | yes | B |
-| bias_startup | at most 50 us | 15.3 us | ss_cold | schematic (bias and start-up only) | yes | B |
-| supply_current | at most 60 uA | 20.7 uA | tt | extracted core | yes | B |
-| model_agreement | at most 2 mV | not measured | | | pending: the model is not built | B |
-| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.0099 | tt, 20 seeds | extracted core | no, listed | B |
-| noise_1k (stretch) | at most 1 uV/rtHz | 1.68 uV/rtHz | ss_cold (1.65 tt, 1.58 ff_hot) | extracted core | no, listed | B |
-| logic_bench | 0 failures | not measured | | | pending: not built | B |
-| logic_setup_slack | at least 0 ns | not measured | | | pending: the flow is not built | B |
-| logic_hold_slack | at least 0 ns | not measured | | | pending: the flow is not built | B |
-| logic_route_violations | 0 | not measured | | | pending: the flow is not built | B |
-| vccd_sequencing (own row) | at most 1 % | 0.0009 % | ff_hot | extracted core | yes | B |
-| startup_level (own row) | at most 4 % | 0.64 % | ff_hot, 3.0 V | extracted core | yes | B |
-| phase_margin_ss_hot (own row) | at least 50 deg | 69.0 deg | ss, 125 C, 5.5 V | extracted core | yes | B |
-| line_recovery (own row) | at most 20 us | 6.2 us | ss_cold (5.6 tt, 5.4 ff_hot) | extracted core | yes | S |
+| row | limit | figure | where (others) | source | met |
+|---|---|---|---|---|---|
+| vref_typical | 1.20 to 1.26 V | 1.2150 V | tt | extracted core | yes |
+| vref_corners | at most 4 % | 0.63 % | ff_hot (0.08 tt, 0.09 ss_cold) | extracted core | yes |
+| trim_error | at most 0.5 % | 0.110 % | tt, seed 20 (0.096 ss_cold, 0.091 ff_hot; 60 runs) | extracted core | yes |
+| trim_pick | at most 1 LSB | 1 LSB | tt, seed 7; the other 59 runs 0 | extracted core | yes |
+| tc_box | at most 50 ppm/C | 36.2 ppm/C | ss_cold (31.1 tt, 28.3 ff_hot) | extracted core | yes |
+| psrr_10k | at least 40 dB | 55.3 dB | ff_hot (65.2 tt, 61.3 ss_cold) | extracted core | yes |
+| phase_margin | at least 50 deg | 57.2 deg | ss_cold, -40 C (65.1 tt, 58.5 ff_hot, each at its worse end) | extracted core | yes |
+| startup | at most 50 us | 36.8 us | ss_cold, 3.0 V (29.6 tt, 23.2 ff_hot) | extracted core | yes |
+| bias_startup | at most 50 us | 15.3 us | ss_cold (14.6 tt, 9.8 ff_hot) | schematic (bias and start-up only) | yes |
+| supply_current | at most 60 uA | 20.8 uA | tt | extracted core | yes |
+| model_agreement | at most 2 mV | 0.25 mV | ss_cold (0.19 tt, 0.03 ff_hot) | model against extracted core | yes |
+| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.00623 | tt, 20 seeds | extracted core | yes |
+| noise_1k (stretch) | at most 1 uV/rtHz | 1.42 uV/rtHz | ss_cold (1.39 tt, 1.32 ff_hot) | extracted core | no, listed |
+| logic_bench | 0 failures | 0 of 131 checks | RTL in Icarus | RTL | yes |
+| logic_setup_slack | at least 0 ns | 2.556 ns | slow view, 5 % derate | routed trim logic | yes |
+| logic_hold_slack | at least 0 ns | 6.214 ns | fast view, 5 % derate | routed trim logic | yes |
+| logic_route_violations | 0 | 0 | after detailed routing | routed trim logic | yes |
+| vccd_sequencing (own row) | at most 1 % | 0.0008 % | ff_hot | extracted core | yes |
+| startup_level (own row) | at most 4 % | 0.64 % | ff_hot, 3.0 V | extracted core | yes |
+| startup_peak (own row) | at most 1.34 V | 1.234 V | ff_hot, 3.0 V (1.225 tt, 1.215 ss_cold) | extracted core | yes |
+| phase_margin_ss_hot (own row) | at least 50 deg | 68.7 deg | ss, 125 C, 5.5 V | extracted core | yes |
+| line_recovery (own row) | at most 20 us | 9.1 us | ss_cold, 3.0 V (8.2 tt, 7.5 ff_hot) | extracted core | yes |
 
-Run S is `signoff sim signoff/culvref.toml psrr loop startup line` at commit 46d0c42 of branch
-sheet, the circuit of run B: its psrr, loop and startup figures equal run B's, and its decks also
-write the curves that the datasheet plots.
+The four planted faults were each caught in run E: `amplifier_inputs_swapped` and
+`input_pair_unit_missing` by vref_typical, `trim_reset_code_hex` by logic_bench, and
+`e2_ring_side_missing` by LVS of the drawn core.
 
 ![VREF against temperature after trim](doc/vref_temperature.png)
 ![VREF against the trim code](doc/vref_code.png)
 
-The two plots are drawn by `make datasheet` from the tc bench logs of run B: the part trimmed at
-27 C and 3.3 V, then swept at the corner's supply, and the 64 codes of the tc bench's walk. The
-datasheet, `doc/datasheet.rst`, collects every figure with its source and run, and the plots of
-supply rejection, loop gain, start-up and line transient beside them.
+The datasheet, `doc/datasheet.rst`, collects every figure with its source and run, and the plots
+of supply rejection, loop gain, start-up and line transient beside these two. A missed or not yet
+measured row is on `signoff/pending`, which CI prints, with its reason. The stretch rows gate
+nothing; signoff prints them as notes.
 
-A missed or not yet measured row is on `signoff/pending`, which CI prints, with its reason.
-The stretch rows gate nothing; signoff prints them as notes.
+## The model and the trim
+
+`scripts/model.py` builds VREF against temperature and code from block simulations at the corner:
+VEB and IB of one pnp_05v5 unit and of eight in parallel from -40 to 125 C, beta(T) fitted with
+its XTB, the core's resistor network at every code with the real branch currents (so the loading
+of Rt by Rp is in it), the amplifier's offset and input noise at its operating point, and a
+.noise run of the core. It solves both branch equations at each code, VA = VS with
+I1·R1 = I2·(R2 + x), and composes VREF = VEB1 + Vos + G·(ΔVEB + Vos) with G = (R2 + x)/(R0 − x).
+ΔVEB comes from the two sweeps at the solved currents, because the ideal Vt·ln(8·(R2 + x)/R1)
+is 0.5 to 1.2 mV low, which G turns into 4.5 to 11 mV. It fits a + bT + cT ln T for each code and
+prints both inflection voltages, both box TCs (as simulated, and with res_xhigh_po's body
+coefficient restored), the noise and the code it predicts for VNOM. As the bench `model` it then
+runs the whole circuit at that code over temperature and prints agree_mv.
+
+| corner | predicted code | inflection simulated / restored | box at VNOM simulated / restored | noise at 1 kHz (model) | agree_mv |
+|---|---|---|---|---|---|
+| tt | 33 | 1.2256 / 1.2024 V | 31.9 / 41.0 ppm/C | 1.33 uV/rtHz | 0.19 |
+| ss_cold | 32 | 1.2270 / 1.2041 V | 37.3 / 32.5 ppm/C | 1.37 uV/rtHz | 0.25 |
+| ff_hot | 33 | 1.2235 / 1.2003 V | 28.2 / 46.6 ppm/C | 1.26 uV/rtHz | 0.03 |
+
+All from run E. The model's noise sits 4 to 5 % below the noise bench's, and splits into the core's
+own 0.98 to 1.09 uV/rtHz and the amplifier's input noise times 1 + G. The restored box, the
+silicon estimate, stays under 50 ppm/C at every corner.
+
+`make trim MEAS=1.2213` is the production picker (`scripts/trim_pick.py`): it books the whole
+distance of the one reading at code 32 (27 C, 3.3 V) from the model's law as a scale error of the
+PTAT part, which is how offset, resistor-ratio and PNP-ratio errors all act at 27 C, and inverts
+the law at nominal tt to the code nearest VNOM. It builds that law with its own block simulations
+(about 1 s of CPU) on the schematic core, since the core's C-only extraction changes nothing at
+DC, and says that it uses the tt law. For 1.2213 V it prints code 29. A missing, empty,
+non-numeric or non-positive reading, or one that no code can bring to VNOM, stops with a message
+and no code. The trim bench takes the same route on each seed: a reading at code 32, the
+picker's code from the tt law built in its own run, the error at that code over 3.0 to 5.5 V, and
+beside it the brute-force best code, found by walking out from the pick until VREF − VNOM
+changes sign.
+
+A trimmed part keeps its amplifier offset, which returns as slope across the temperature range
+once the trim has scaled the PTAT part to cancel it at 27 C. `make model-seeds` runs the model
+alone at tt over 20 mismatch seeds and trims each by its own law; the datasheet gives the
+result. That box over seeds is on `signoff/pending` as model_seed_box, since no row of the
+specification holds seeds to it.
+
+## Trim logic
+
+`make logic` runs `benches/logic/culvref_trim_tb.sv` in Icarus through
+`scripts/logic_bench.py`. It drives all 64 codes with RST_N high and low against a reference
+computed from the code's quotient and remainder by eight, holds the decoder in reset with TRIM
+undriven, and counts any unknown output as a failure: 0 failures over 131 checks in run E.
+`make flow` hardens culvref_trim with the stock OpenROAD-flow-scripts on sky130hd
+(`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, timed at the slow view (ss, -40 C,
+1.6 V) and the fast view (ff, -40 C, 1.95 V) against a 10 ns virtual clock with 3 ns input and
+output delays and a 5 % derate. The kit has no 125 C view; at 1.6 V its -40 C ss view is the
+slower on this design. The die is 40 x 41 um with the inputs on the left and the selects on the
+right. Run E: setup slack 2.556 ns, hold slack 6.214 ns, no violation after routing. The flow
+synthesises its own netlist (62 instances with port buffers and taps), apart from the 22-cell
+netlist that `scripts/synth_trim.ys` writes for the analog benches.
 
 ## The drawn core
 
@@ -113,12 +165,12 @@ ring. Every port is labelled on metal.
 
 | figure | value | run |
 |---|---|---|
-| area | 25,981 um2 (125.4 x 207.2 um) | B, signoff's figure |
-| Magic DRC and KLayout deck | 0 errors | B |
-| netgen LVS | match, 194 devices, 20 ports | B |
-| extracted wiring capacitance | 944.4 fF | B |
-| core_balance (balance voltage against VNOM, at most 4 %) | 0.64 % at ff_hot (0.084 tt, 0.094 ss_cold) | B |
-| layout fault e2_ring_side_missing | caught by LVS | B |
+| area | 25,981 um2 (125.4 x 207.2 um) | E, signoff's figure |
+| Magic DRC and KLayout deck | 0 errors | E |
+| netgen LVS | match, 194 devices, 20 ports | E |
+| extracted wiring capacitance | 944.4 fF | E |
+| core_balance (balance voltage against VNOM, at most 4 %) | 0.64 % at ff_hot (0.084 tt, 0.094 ss_cold) | E |
+| layout fault e2_ring_side_missing | caught by LVS | E |
 
 `make layout` runs the script and signoff's drawn checks; `make layout-png` redraws the picture
 from the GDS with KLayout's Python module (`scripts/layout_png.py`).
@@ -139,16 +191,31 @@ a virtual environment under `build/venv` with the packages of `requirements.txt`
 missing, so neither needs a system-wide pip. `.ci/run` installs what is missing, builds from
 source and runs `make test`.
 
+The other targets run on their own from a clean clone as well: `make layout`, `make model` (the
+model bench at the three corners, about 5 minutes), and `make trim MEAS=1.2213` (a code for one
+reading, in seconds). `make datasheet` reads the sign-off runs that `make test` leaves in
+`build/signoff/` and the seed run of `make model-seeds`, so it comes after both:
+
+```
+make test
+make model-seeds
+make datasheet LABEL="run X, what it was"
+```
+
 ## CI
 
-Run B, `.ci/run` on a clean clone with an empty HOME at commit 0ad797b, on this machine's 8 cores:
-14 min 11 s of wall time and 89.8 core-minutes of CPU (5319 s user, 67 s system, from
+Run E, `.ci/run` on a clean clone with an empty HOME at commit 02dc855, on this machine's 8 cores:
+15 min 17 s of wall time and 107.1 core-minutes of CPU (6334 s user, 93 s system, from
 `/usr/bin/time -v`), against the aims of 30 minutes on 8 cores and 150 core-minutes. The trim
-bench's 60 samples took 50.6 core-minutes of it (under 1 minute each: the walk from code 32 to
-the sign change of VREF - VNOM, then the supply points), the tc bench's three runs 15.5 (the whole
-64-code walk, which also shows VREF monotonic in the code, then twelve temperatures). On a
-2-core machine the same work would take about 45 minutes (the CPU time over two cores; not
-run there).
+bench's 60 samples took 57.2 core-minutes of it (just under a minute each: the reading at code
+32, the picker, the walk from the picked code to the sign change of VREF - VNOM, then the supply
+points), the tc bench's three runs 17.2 (the whole 64-code walk, which also shows VREF monotonic
+in the code, then twelve temperatures), the model bench 8.7, and the flow about 1. Every
+transient of the trim, tc and model benches holds its step to 50 ns, reads power-up at 50 us and
+supply steps after 20 us, which costs about a fifth more CPU than run B's 89.8 core-minutes (see
+the design failures, readings taken before VREF had settled). On a 2-core machine the same work
+would take about 55 minutes (the CPU time over two cores; not run there), inside the 120-minute
+stop.
 
 ## Make targets
 
@@ -163,20 +230,25 @@ run there).
 | `make layout` | draws the core (`layout/culvref_core.tcl` in Magic) and runs `signoff run signoff/culvref_core.toml --only drawn`: Magic DRC, the KLayout deck, netgen LVS and C extraction |
 | `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
-| `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
+| `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures and agree_mv; constants in `build/model/<corner>/` |
+| `make model-seeds` | the model alone at tt over 20 mismatch seeds (`benches/model/seeds.toml`), each trimmed by its own law, into `build/model/seeds/`; about 2 core-minutes |
+| `make trim MEAS=1.2213` | the code for one reading of VREF at code 32, 27 C and 3.3 V, from the model's tt law |
+| `make logic` | the trim decoder's Icarus testbench, printing failures |
+| `make flow` | the stock OpenROAD flow on culvref_trim, printing setup and hold slack and route violations |
+| `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_offset, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
 | `make datasheet LABEL="run X, what it was"` | `doc/datasheet.rst` and its plots in `doc/` from the sign-off runs in `build/signoff/` (`RUN=` for another folder) and the model's seed run in `build/model/seeds/` (`SEEDS=`); it needs `make test` run first, and the model's seed run, and stops with what is missing otherwise (`DATASHEET_OPTIONS=--no-model` leaves the model's section out and says so) |
-
-Not built yet, and listed on `signoff/pending`: `make model`, `make trim`,
-the logic bench and the OpenROAD flow of the trim logic.
 
 ## Sign-off
 
 `signoff/culvref.toml` includes the locked limits of the specification
 (`signoff/culvref.limits.toml`, an equal copy of the lock), lists the blocks, defines the benches
 and adds rows of the project's own: VREF within 1 % while VCCD ramps (vccd_sequencing), the
-start-up's final value within 4 % of VNOM at 3.0 and 5.5 V (startup_level), and the phase margin at
-ss, 125 C, 5.5 V (phase_margin_ss_hot). The row line_recovery holds VREF's return to within
-0.1 % after 1 us VDD steps between 3.0 and 5.5 V (`benches/line.sp`) to 20 us. Its `[[cell]]` entry gives culvref_core's GDS with
+start-up's final value within 4 % of VNOM at 3.0 and 5.5 V (startup_level), its highest value
+during the ramp within 1.34 V (startup_peak), and the phase margin at ss, 125 C, 5.5 V
+(phase_margin_ss_hot). The row line_recovery holds VREF's return to within 0.1 % after 1 us VDD
+steps between 3.0 and 5.5 V (`benches/line.sp`) to 20 us. The trim, tc and model benches are
+command benches that simulate the cells through signoff's header and netlist; logic and flow are
+command benches with no corner. Its `[[cell]]` entry gives culvref_core's GDS with
 `parasitics = "c"`, so every whole-circuit bench, tc and loop among them, simulates the extracted
 core. `signoff/culvref_core.toml` judges the drawn core alone: its drawn checks and the bench
 `core` (`benches/core.sp`), which sweeps a source at VREF with the reset code on HI4 and LO0
@@ -185,10 +257,14 @@ the balance voltage's error against VNOM. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on `signoff/pending`; it is not a sign-off.
 
-Two planted faults are run by signoff: `tests/faults/amplifier_inputs_swapped.patch` swaps the
-amplifier's inputs at the top level, and the vref_typical row must then fail;
-`tests/faults/e2_ring_side_missing.patch` leaves one side of the E2 ring through the Q2 emitters
-undrawn in the layout script, and LVS must then fail.
+Four planted faults are run by signoff, each a patch to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| `amplifier_inputs_swapped` | the amplifier's inputs swapped at the top level | vref_typical |
+| `input_pair_unit_missing` | one unit left out of the amplifier's INN input device, which the model reads as 16 mV of offset | vref_typical |
+| `trim_reset_code_hex` | the reset code written as 6'h32, so reset selects code 50 | logic_bench |
+| `e2_ring_side_missing` | one side of the E2 ring through the Q2 emitters left undrawn in the layout script | LVS of culvref_core |
 
 ## Files
 
@@ -196,9 +272,10 @@ undrawn in the layout script, and LVS must then fail.
 |---|---|
 | `spice/` | one subcircuit a block: culvref_shift, culvref_amp, culvref_bias and culvref_startup written by hand, culvref_core typed out by `scripts/core_gen.py` (which holds its sizes), culvref_trim generated from the RTL, and the top level culvref |
 | `rtl/culvref_trim.sv` | trim decoder |
+| `flow/` | the OpenROAD flow's configuration, constraints and pin order for culvref_trim |
 | `layout/culvref_core.tcl` | the core's layout script for Magic |
-| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches |
-| `scripts/` | gm/ID tables, inflection voltages, trim search and tc, netlist generators, `make sim`, the layout picture, the datasheet |
+| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches, `benches/logic/` the trim decoder's testbench, `benches/model/` the model's seed run |
+| `scripts/` | gm/ID tables, inflection voltages, the model, the trim picker, trim search and tc, netlist generators, `make sim`, the logic bench and flow runners, the offset breakdown, the layout picture, the datasheet |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, the generated datasheet with its plots, and the layout picture |
@@ -210,6 +287,8 @@ undrawn in the layout script, and LVS must then fail.
 | ngspice 45 | every simulation (one thread a run) |
 | SKY130 PDK (sky130A) at `$PDK_ROOT` | device models, sky130_fd_sc_hd cells and Liberty |
 | Yosys with `read_slang` | synthesis of the trim decoder |
+| Icarus Verilog 13 | the trim decoder's testbench |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, OpenROAD | the trim decoder's flow on sky130hd |
 | Magic | the core's layout script; signoff also runs its DRC and extraction |
 | netgen, KLayout | used by signoff for LVS and the DRC deck; KLayout's Python module draws the layout picture |
 | Python 3.11 with NumPy and pytest | scripts and tests |
