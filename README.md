@@ -217,6 +217,15 @@ the design failures, readings taken before VREF had settled). On a 2-core machin
 would take about 55 minutes (the CPU time over two cores; not run there), inside the 120-minute
 stop.
 
+Run F, the same at commit f73e49e, after the documents and the datasheet generator had changed,
+was green as well: SIGNOFF PASS on both configurations with every figure equal to run E's, in
+14 min 41 s and 103.2 core-minutes (6107 s user, 84 s system). On the same clone `make
+model-seeds` and `make datasheet` ran and wrote the committed datasheet again, differing only in
+the commit named for the model's files.
+On another clean clone of f73e49e with an empty HOME, `make trim MEAS=1.2213` (code 29, 15 s),
+`make layout` (7 s), `make sim CORNER=ss TEMP=-40 VDD=3.0` (165 s) and `make model` (465 s) each
+ran in turn and exited 0.
+
 ## Make targets
 
 | target | does |
