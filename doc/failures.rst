@@ -418,7 +418,9 @@ smallest being the sinks' 0.12 V at ss_cold (0.18 V before).
 The box over seeds did not improve as the offset did. The model's box is lowest near an offset
 of -0.5 mV and rises faster for positive offsets, so the nominal part does not sit at the centre
 of the box, and with 20 seeds the count above 50 ppm/C moves by chance as much as by design. The
-start-up at ss_cold is 8 us slower, which we have not traced yet; it stays inside its row.
+start-up at ss_cold is 8 us slower. The review of the change traced it (A1 in the design
+review): the stacked sinks double the gate area on vbn to about 10 pF, which the 1 uA
+reference charges in about 14 us at ss, -40 C. The row's 50 us still holds (36.8 us in run E).
 
 Readings taken before VREF had settled
 --------------------------------------
@@ -458,3 +460,13 @@ from a power-up transient with the supply ramped over 10 us (ngspice's ``optran`
 seeds then all regulate. At tt without mismatch the model's figures came out the same to the
 last digit printed (``signoff sim signoff/culvref.toml model --corner tt``, uncommitted tree on
 top of commit ae8c757).
+
+Offset breakdown stopped by the power-up hold
+---------------------------------------------
+
+The block bench ``amp_offset`` assigns every MOS of culvref_amp to a group by its instance name
+and stops on a device that belongs to none. It was written before the power-up hold was merged,
+and the hold's XMPD, XMND and XMPH matched no group, so from that merge on the bench would have
+stopped on them (found by reading the script, not by a run). The hold devices now form a group
+of their own. ``signoff sim benches/block/blocks.toml amp_offset --corner tt`` then gave an offset
+sigma of 0.944 mV, of which the hold gives 0.012 mV (uncommitted tree on top of commit d59b098).

@@ -13,6 +13,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model  # noqa: E402
 import trim_search  # noqa: E402
 
 STEP = 1e-3
@@ -21,15 +22,7 @@ VNOM = 1.216
 MATCHING = {"pfet_g5v0d10v5": 12e-3, "nfet_g5v0d10v5": 8.2e-3}
 GROUPS = [("pair", r"xmp[12]"), ("sinks", r"xmn[12]"), ("loads", r"xmp[34]"),
           ("ncascodes", r"xmn[34]"), ("shields", r"xmn[56]"), ("pcascodes", r"xmp[56]"),
-          ("tail", r"xmpt"), ("bias", r"xm[np]b"), ("pass", r"xmpo")]
-
-
-def amplifier_lines(netlist):
-    text = open(netlist).read()
-    match = re.search(r"^\.subckt\s+culvref_amp\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        sys.exit(f"amp_offset: no culvref_amp in {netlist}")
-    return match.group(0).splitlines()
+          ("tail", r"xmpt"), ("bias", r"xm[np]b"), ("pass", r"xmpo"), ("hold", r"xm(pd|nd|ph)$")]
 
 
 def with_gate_sources(lines):
@@ -56,7 +49,10 @@ def main():
     header = trim_search.environment("SIGNOFF_HEADER")
     netlist = trim_search.environment("SIGNOFF_NETLIST")
     vdd = float(trim_search.environment("SIGNOFF_VDD"))
-    amp, devices = with_gate_sources(amplifier_lines(netlist))
+    try:
+        amp, devices = with_gate_sources(model.subckt_lines(netlist, "culvref_amp"))
+    except model.ModelError as error:
+        sys.exit(f"amp_offset: {error}")
 
     body = [f"* culvref_amp offset sensitivity", f".include {header}"] + amp + [
         f"Vdd vdd 0 {vdd:g}", "Ibias ibias 0 1u",

@@ -140,18 +140,18 @@ def spice_init(workdir):
 
 # core netlist
 
-def core_lines(netlist):
+def subckt_lines(netlist, cell):
     text = open(netlist).read()
-    match = re.search(r"^\.subckt\s+culvref_core\s.*?^\.ends", text, re.M | re.S | re.I)
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
-        raise ModelError(f"no culvref_core in {netlist}")
+        raise ModelError(f"no {cell} in {netlist}")
     return match.group(0).splitlines()
 
 
 def end_units(netlist):
     """Instances of R1's unit at VA and of R2's unit at TOP, where the branch currents are read."""
     r1, r2 = [], []
-    for line in core_lines(netlist):
+    for line in subckt_lines(netlist, "culvref_core"):
         fields = line.split()
         if len(fields) < 5 or "res_xhigh_po" not in fields[4].lower():
             continue
@@ -444,10 +444,6 @@ def fit_curve(temps_c, vref):
     return tuple(float(value) for value in solution)
 
 
-def box_ppm(values, vnom):
-    return (max(values) - min(values)) / vnom / SPAN * 1e6
-
-
 def nearest_code(vref_27c, vnom):
     return int(np.argmin(np.abs(np.asarray(vref_27c) - vnom)))
 
@@ -494,13 +490,8 @@ def commit():
 
 def transistor_run(corner_vdd, vccd, code, workdir):
     """The whole circuit at one code over the model's temperatures, each from power-up."""
-    lines = trim_search.netlist(vccd, [(0, 0), (10e-6, corner_vdd)], [code], 0, trim_search.SLOT)
-    lines += [".control", "set num_threads=1", "save v(vref)"]
-    for temp in TEMPS:
-        lines += [f"option temp={temp:g}", trim_search.tran(trim_search.POWER_UP)]
-        lines += trim_search.readings("temp", [temp], [trim_search.POWER_UP])
-    lines += [".endc", ".end"]
-    values = trim_search.run("\n".join(lines) + "\n", "transistors.sp", workdir)
+    deck = trim_search.temperature_deck(vccd, code, corner_vdd, TEMPS)
+    values = trim_search.run(deck, "transistors.sp", workdir)
     trim_search.require(values, TEMPS, "temperatures")
     return [values[temp] for temp in TEMPS]
 
@@ -546,8 +537,8 @@ def main():
     fit = fit_curve(TEMPS, simulated["vref"][:, code])
     inflection_simulated = inflection(TEMPS, simulated["vref"], vnom)
     inflection_restored = inflection(TEMPS, restored["vref"], vnom)
-    box_simulated = box_ppm(simulated["vref"][:, code], vnom)
-    box_restored = box_ppm(restored["vref"][:, restored_code], vnom)
+    box_simulated = trim_search.box_ppm(simulated["vref"][:, code], vnom, SPAN)
+    box_restored = trim_search.box_ppm(restored["vref"][:, restored_code], vnom, SPAN)
     gain = simulated["gain"][corner_index, START_CODE]
     noise = math.sqrt(noise_core ** 2 + ((1 + gain) * amp["vn"]) ** 2)
     ib_rb = rb * float(np.interp(math.log(simulated["i1"][trim_index, code]), np.log(pnp["current"]),

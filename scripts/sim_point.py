@@ -69,7 +69,8 @@ def write_point(args):
     path = point_file(args)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     open(path, "w").write("\n".join(lines) + "\n")
-    return path
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    return path, f"{', '.join(drawn)} extracted, other blocks schematic" if drawn else "schematic"
 
 
 def toml_value(value):
@@ -88,10 +89,7 @@ def main():
     parser.add_argument("benches", nargs="+")
     args = parser.parse_args()
     check(args)
-    point = write_point(args)
-    config = tomllib.load(open(CONFIG, "rb"))
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    netlists = f"{', '.join(drawn)} extracted, other blocks schematic" if drawn else "schematic"
+    point, netlists = write_point(args)
     print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V ({netlists})")
     failed = []
     for name in args.benches:

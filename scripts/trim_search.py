@@ -156,11 +156,18 @@ def after_deck(vccd, code, mode, corner_vdd):
                   tran(ends[-1])]
         lines += readings("supply", LINE_SUPPLIES, ends)
     else:
-        lines = netlist(vccd, [(0, 0), (10e-6, corner_vdd)], [code], 0, SLOT)
-        lines += [".control", "set num_threads=1", "save v(vref)"]
-        for temp in TEMPS:
-            lines += [f"option temp={temp:g}", tran(POWER_UP)]
-            lines += readings("temp", [temp], [POWER_UP])
+        return temperature_deck(vccd, code, corner_vdd, TEMPS)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def temperature_deck(vccd, code, supply, temps):
+    """One code at each temperature, every reading from its own power-up at the given supply."""
+    lines = netlist(vccd, [(0, 0), (10e-6, supply)], [code], 0, SLOT)
+    lines += [".control", "set num_threads=1", "save v(vref)"]
+    for temp in temps:
+        lines += [f"option temp={temp:g}", tran(POWER_UP)]
+        lines += readings("temp", [temp], [POWER_UP])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -227,10 +234,7 @@ def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0):
     first_codes = [code for code in range(start - around, start + around + 1) if 0 <= code < codes]
     found = read(first_codes)
     require(found, first_codes, "codes")
-    for low, high in zip(first_codes, first_codes[1:]):
-        if found[high] <= found[low]:
-            sys.exit(f"trim_search: VREF does not rise with the code from code {low} to {high} "
-                     f"({found[low]:.5f} V, {found[high]:.5f} V)")
+    check_monotonic(found)
     distances = [found[code] - vnom for code in first_codes]
     if min(distances) <= 0 <= max(distances):
         return found

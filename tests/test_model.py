@@ -70,13 +70,6 @@ def test_offset_moves_vref_by_about_one_plus_the_gain(vos):
     assert 1.05 < shift / ((1 + base[4]) * vos) < 1.15
 
 
-def test_box_of_a_known_spread_in_either_order():
-    values = [1.2160, 1.2170, 1.2150]
-    expected = 0.002 / 1.216 / 165 * 1e6
-    assert model.box_ppm(values, 1.216) == pytest.approx(expected)
-    assert model.box_ppm(values[::-1], 1.216) == pytest.approx(expected)
-
-
 def test_nearest_code_in_either_direction():
     law = [1.20 + 0.002 * code for code in range(64)]
     assert model.nearest_code(law, 1.2161) == 8
