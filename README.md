@@ -225,6 +225,10 @@ the commit named for the model's files.
 On another clean clone of f73e49e with an empty HOME, `make trim MEAS=1.2213` (code 29, 15 s),
 `make layout` (7 s), `make sim CORNER=ss TEMP=-40 VDD=3.0` (165 s) and `make model` (465 s) each
 ran in turn and exited 0.
+Run G, the same at commit b89d07c after the trim, model and offset scripts were made to share
+their temperature deck, box figure and subcircuit reader, was green with every figure equal to
+run E's, in 17 min 28 s and 122.9 core-minutes (7279 s user, 97 s system); the same work took 103
+to 107 core-minutes in runs E and F, and the difference was not traced.
 
 ## Make targets
 
