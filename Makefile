@@ -18,7 +18,7 @@ SIM_BENCHES = vref psrr loop startup noise sequencing
 CONFIGS = $(wildcard signoff/*.toml)
 LOCKED = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv build gmid trim-netlist core-netlist nominal sim test clean
+.PHONY: all venv build gmid trim-netlist core-netlist ctrim-netlist nominal sim test clean
 
 all: build
 
@@ -30,7 +30,7 @@ $(READY): requirements.txt
 venv: $(READY)
 
 # make test judges the drawn core, so the build makes its GDS
-build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice nominal build/layout/culvref_core.gds
+build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice nominal build/layout/culvref_core.gds
 
 gmid: $(READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -57,13 +57,21 @@ build/core/culvref_core.spice: scripts/core_gen.py $(READY)
 core-netlist: build/core/culvref_core.spice
 	cp $< spice/culvref_core.spice
 
+# CTAT weight legs, typed out by their generator
+build/ctrim/culvref_ctrim.spice: scripts/ctrim_gen.py $(READY)
+	mkdir -p build/ctrim
+	$(PYTHON) scripts/ctrim_gen.py $@
+
+ctrim-netlist: build/ctrim/culvref_ctrim.spice
+	cp $< spice/culvref_ctrim.spice
+
 nominal: $(READY)
 	$(PYTHON) scripts/inflection.py --corner tt --out build/inflection
 
 sim: $(READY) build/layout/culvref_core.gds
 	$(PYTHON) scripts/sim_point.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(SIM_BENCHES)
 
-test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/layout/culvref_core.gds
+test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice build/layout/culvref_core.gds
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \

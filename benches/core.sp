@@ -28,7 +28,7 @@ Rref vref_source vref 100
 Xcin_a va 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xcin_s vs 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-Xcore vref va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
+Xcore vref va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
 Vnom nominal 0 {vnom}
 
 .control

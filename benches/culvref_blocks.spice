@@ -2,6 +2,7 @@
 .include ../spice/culvref_trim.spice
 .include ../spice/culvref_shift.spice
 .include ../spice/culvref_core.spice
+.include ../spice/culvref_ctrim.spice
 .include ../spice/culvref_amp.spice
 .include ../spice/culvref_bias.spice
 .include ../spice/culvref_startup.spice

@@ -5,6 +5,7 @@
 * one in the VREF line feeding the core (MP_out, Cc and the load on the driving side)
 * and one between OUT1 and MP_out's gate.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param cb0=0 cb1=0 cb2=0 cb3=0 cb4=0 cb5=1
 
 Vdd vdd_source 0 DC {vdd} PWL(0 0 10u {vdd})
 Rdd vdd_source vdd 1
@@ -23,20 +24,37 @@ Rtrim3 trim3_source trim3 1k
 Rtrim4 trim4_source trim4 1k
 Rtrim5 trim5_source trim5 1k
 Rrst vccd rst_n 1k
+Vc0 ctrim0_source 0 {cb0 * vccd}
+Vc1 ctrim1_source 0 {cb1 * vccd}
+Vc2 ctrim2_source 0 {cb2 * vccd}
+Vc3 ctrim3_source 0 {cb3 * vccd}
+Vc4 ctrim4_source 0 {cb4 * vccd}
+Vc5 ctrim5_source 0 {cb5 * vccd}
+Rctrim0 ctrim0_source ctrim0 1k
+Rctrim1 ctrim1_source ctrim1 1k
+Rctrim2 ctrim2_source ctrim2 1k
+Rctrim3 ctrim3_source ctrim3 1k
+Rctrim4 ctrim4_source ctrim4 1k
+Rctrim5 ctrim5_source ctrim5 1k
 
-Xtrim trim0 trim1 trim2 trim3 trim4 trim5 rst_n
+Xtrim trim0 trim1 trim2 trim3 trim4 trim5 rst_n ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5
 + sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
-+ sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vccd 0 culvref_trim
++ sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 vccd 0 culvref_trim
 Xshift vdd vccd 0
 + sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
-+ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 culvref_shift
-Xcore vref_core va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
++ c0 c1 c2 c3 c4 c5 culvref_shift
+Xcore vref_core va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
+Xctrim va top c0 c1 c2 c3 c4 c5 0 culvref_ctrim
 Xamp vdd 0 vs va ibias out1 gate vref culvref_amp
 Xbias vdd 0 ibias biasp biasn culvref_bias
 Xstartup vdd 0 vref biasp biasn culvref_startup
 Cw_va va 0 15f
 Cw_vs vs 0 30f
+Cw_top top 0 15f
 Cw_out1 out1 0 5f
 Cw_ibias ibias 0 5f
 Cw_biasp biasp 0 5f

@@ -7,16 +7,23 @@ Rdd vdd_source vdd 1
 Vccd vccd_source 0 PWL(0 0 100u 0 {ramp_end} {vccd})
 Rccd vccd_source vccd 10
 
-* the pins come from VCCD-domain logic: TRIM at 45, RST_N held low
+* the pins come from VCCD-domain logic: TRIM at 45, CTRIM at 13, RST_N held low
 Rtrim0 vccd trim0 1k
 Rtrim1 0 trim1 1k
 Rtrim2 vccd trim2 1k
 Rtrim3 vccd trim3 1k
 Rtrim4 0 trim4 1k
 Rtrim5 vccd trim5 1k
+Rctrim0 vccd ctrim0 1k
+Rctrim1 0 ctrim1 1k
+Rctrim2 vccd ctrim2 1k
+Rctrim3 vccd ctrim3 1k
+Rctrim4 0 ctrim4 1k
+Rctrim5 0 ctrim5 1k
 Rrst 0 rst_n 1k
 
-Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n culvref
+Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n
++ ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 culvref
 Cload vref 0 10p
 Rload vref 0 100k
 

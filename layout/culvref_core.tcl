@@ -360,6 +360,7 @@ foreach column {3 8 9} { drop $column bottom $top_y }
 hwire metal2 $string_top_x [column_x 9] $top_y
 via1 $string_top_x $top_y
 vwire metal1 $string_top_x [expr {[row_y 0] + 2.0}] $top_y
+label_on TOP metal2 [expr {([column_x 9] + $string_top_x) / 2.0}] $top_y
 
 # BOT: from the Rt-Ra links along the gap beside each R0 column, then down the left edge
 set bot_y [bottom_track 3]

@@ -10,7 +10,10 @@ import numpy as np
 
 PNPS = ["pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68"]
 RATIO = 8
+BRANCH_RATIO = 4
 CURRENT_27C = 3e-6
+# k = R1/R3a of culvref_ctrim at its reset code (34 steps of 0.0889 %)
+CTAT_WEIGHT = 34 * 0.000889
 TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
 CURRENTS = np.arange(1.0e-6, 7.0e-6 + 1e-12, 0.05e-6)
 RSHEET = 2000.0
@@ -24,14 +27,14 @@ def simulate(pnp, corner, workdir):
     q2 = "\n".join(f"XQ2_{k} 0 0 e2 sky130_fd_pr__{pnp}" for k in range(RATIO))
     deck = f"""VEB sweep of {pnp}
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-Ie1 0 s1 0
-Vs1 s1 e1 0
-XQ1 0 0 e1 sky130_fd_pr__{pnp}
-Fe2 0 e2 Vs1 1
+Ie2 0 s2 0
+Vs2 s2 e2 0
 {q2}
+Fe1 0 e1 Vs2 {BRANCH_RATIO}
+XQ1 0 0 e1 sky130_fd_pr__{pnp}
 .control
 set num_threads=1
-dc Ie1 {CURRENTS[0]} {CURRENTS[-1] + 1e-12} {CURRENTS[1] - CURRENTS[0]} temp {TEMPS[0]} {TEMPS[-1] + 1e-9} {TEMPS[1] - TEMPS[0]}
+dc Ie2 {CURRENTS[0]} {CURRENTS[-1] + 1e-12} {CURRENTS[1] - CURRENTS[0]} temp {TEMPS[0]} {TEMPS[-1] + 1e-9} {TEMPS[1] - TEMPS[0]}
 wrdata veb.txt v(e1) v(e2)
 quit
 .endc
@@ -63,7 +66,8 @@ def resistor_factor(temp, restored):
 
 
 def core_operating_points(veb1, veb2, restored):
-    """Branch current, VEB1 and delta VBE at each temperature, with R0 set for 3 uA at 27 C."""
+    """Q2's current, VEB1 and delta VBE at each temperature, with R0 set for 3 uA in Q2 at 27 C.
+    Q1 runs at BRANCH_RATIO times Q2's current."""
     trim_index = int(np.argmin(abs(TEMPS - TRIM_TEMP)))
     delta_27 = np.interp(CURRENT_27C, CURRENTS, veb1[trim_index] - veb2[trim_index])
     r0_27 = delta_27 / CURRENT_27C
@@ -84,20 +88,23 @@ def box_ppm(vref):
     return (vref.max() - vref.min()) / vref.mean() / (TEMPS[-1] - TEMPS[0]) * 1e6
 
 
-def best_gain(points):
-    """Gain R2/R0 with the smallest box, and the output at the trim temperature."""
-    gains = np.linspace(5.0, 12.0, 7001)
-    boxes = [box_ppm(points[:, 1] + gain * points[:, 2]) for gain in gains]
+def best_gain(points, weight=0.0):
+    """Gain R2/R0 with the smallest box, and the output at the trim temperature, for
+    VREF = (1 + weight) VEB1 + gain dVBE."""
+    gains = np.linspace(3.0, 12.0, 9001)
+    ctat = (1 + weight) * points[:, 1]
+    boxes = [box_ppm(ctat + gain * points[:, 2]) for gain in gains]
     gain = gains[int(np.argmin(boxes))]
-    vref = points[:, 1] + gain * points[:, 2]
+    vref = ctat + gain * points[:, 2]
     return gain, float(np.interp(TRIM_TEMP, TEMPS, vref)), min(boxes)
 
 
-def box_at(points, vnom):
+def box_at(points, vnom, weight=0.0):
     """Box when the gain is trimmed so that the output at the trim temperature is vnom."""
     trim_index = int(np.argmin(abs(TEMPS - TRIM_TEMP)))
-    gain = (vnom - points[trim_index, 1]) / points[trim_index, 2]
-    return box_ppm(points[:, 1] + gain * points[:, 2])
+    ctat = (1 + weight) * points[:, 1]
+    gain = (vnom - ctat[trim_index]) / points[trim_index, 2]
+    return box_ppm(ctat + gain * points[:, 2])
 
 
 def main():
@@ -112,16 +119,18 @@ def main():
         veb1, veb2 = simulate(pnp, args.corner, args.out)
         simulated = core_operating_points(veb1, veb2, restored=False)
         restored = core_operating_points(veb1, veb2, restored=True)
-        results[pnp] = (simulated, restored, best_gain(simulated), best_gain(restored))
+        results[pnp] = (simulated, restored, best_gain(simulated, CTAT_WEIGHT),
+                        best_gain(restored, CTAT_WEIGHT))
 
-    print(f"corner {args.corner}, 3 uA a branch at {TRIM_TEMP:g} C, box over {TEMPS[0]:g} to {TEMPS[-1]:g} C")
+    print(f"corner {args.corner}, {BRANCH_RATIO * CURRENT_27C * 1e6:g} and {CURRENT_27C * 1e6:g} uA in Q1 and Q2 "
+          f"at {TRIM_TEMP:g} C, k = {CTAT_WEIGHT * 100:.3f} %, box over {TEMPS[0]:g} to {TEMPS[-1]:g} C")
     print(f"res_xhigh_po restored: tc1 = {TC1:.4g}/K, tc2 = {TC2:.3g}/K2 about {TNOM_RES:g} C")
     print("| pnp | inflection simulated (V) | inflection restored (V) | VNOM (V) | box simulated (ppm/C) | box restored (ppm/C) |")
     print("|---|---|---|---|---|---|")
     chosen = None
     for pnp, (simulated, restored, best_sim, best_res) in results.items():
         vnom = round((best_sim[1] + best_res[1]) / 2, 3)
-        box_sim, box_res = box_at(simulated, vnom), box_at(restored, vnom)
+        box_sim, box_res = box_at(simulated, vnom, CTAT_WEIGHT), box_at(restored, vnom, CTAT_WEIGHT)
         worst = max(box_sim, box_res)
         if chosen is None or worst < chosen[1]:
             chosen = (pnp, worst, vnom)

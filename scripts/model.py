@@ -206,7 +206,7 @@ def network(sim, temps, vref):
     probes = end_units(sim.cells)
     taps = [f"v(xcore.tap{k})" for k in range(1, CODES)] + ["v(xcore.bot)"]
     gates = " ".join(["0"] * 16)
-    body = [f"Vref vref 0 {vref:.6g}", f"Xcore vref va vs {gates} 0 culvref_core",
+    body = [f"Vref vref 0 {vref:.6g}", f"Xcore vref va vs top {gates} 0 culvref_core",
             ".nodeset v(va)=0.7 v(xcore.e2)=0.65", ".control", "set num_threads=1",
             "save v(vref) v(va) v(xcore.top) v(xcore.e2) " + " ".join(taps + probes)]
     columns = ["v(vref)", "v(va)", "v(xcore.top)", "v(xcore.e2)"] + probes + taps
@@ -298,7 +298,7 @@ def core_noise(sim, temp, guess, code=START_CODE):
     body = gates + [
         "Bamp drive 0 v = max(0.9, 1.2 + 1e5*(v(va) - v(vs)))",
         "Vin drive vref DC 0 AC 1",
-        "Xcore vref va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core",
+        "Xcore vref va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core",
         ".param ron_h=1k ron_l=1k",
         f"Rsw_h vs xcore.g{group} {{ron_h}}", f"Gsw_h vs xcore.g{group} vs xcore.g{group} {{-1/ron_h}}",
         f"Rsw_l xcore.g{group} {tap} {{ron_l}}", f"Gsw_l xcore.g{group} {tap} xcore.g{group} {tap} {{-1/ron_l}}",

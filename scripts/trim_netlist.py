@@ -6,9 +6,9 @@ import re
 import sys
 
 CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ([f"TRIM{i}" for i in range(6)] + ["RST_N"]
+PORTS = ([f"TRIM{i}" for i in range(6)] + ["RST_N"] + [f"CTRIM{i}" for i in range(6)]
          + [f"SEL_HI{i}" for i in range(8)] + [f"SEL_LO{i}" for i in range(8)]
-         + ["VCCD", "VSS"])
+         + [f"SEL_C{i}" for i in range(6)] + ["VCCD", "VSS"])
 POWER = {"VPWR": "VCCD", "VPB": "VCCD", "VGND": "VSS", "VNB": "VSS"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
 WIRE_CAP = "2f"

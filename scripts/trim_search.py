@@ -97,8 +97,9 @@ def steps(levels, start, slot):
     return points
 
 
-def netlist(vccd, supply_points, codes, start, slot):
-    """culvref on the rated load, its pins driven through 1 kOhm, the code stepping as given."""
+def netlist(vccd, supply_points, codes, start, slot, ctrim=START_CODE):
+    """culvref on the rated load, its pins driven through 1 kOhm, the code stepping as given and
+    CTRIM held."""
     lines = ["* culvref trim search",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}",
@@ -110,8 +111,11 @@ def netlist(vccd, supply_points, codes, start, slot):
         levels = [vccd * ((code >> bit) & 1) for code in codes]
         lines += [f"Vt{bit} trim{bit}_source 0 {pwl(steps(levels, start, slot))}",
                   f"Rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    for bit in range(6):
+        lines += [f"Rctrim{bit} {'vccd' if (ctrim >> bit) & 1 else '0'} ctrim{bit} 1k"]
     lines += ["Rrst vccd rst_n 1k",
-              "Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n culvref",
+              "Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n "
+              "ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 culvref",
               "Cload vref 0 10p", "Rload vref 0 100k"]
     return lines
 

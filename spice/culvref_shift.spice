@@ -31,8 +31,8 @@ Cw_xb xb VSS 1f
 .ends culvref_shift_bit
 
 .subckt culvref_shift VDD VCCD VSS SEL_HI0 SEL_HI1 SEL_HI2 SEL_HI3 SEL_HI4 SEL_HI5 SEL_HI6 SEL_HI7
-+ SEL_LO0 SEL_LO1 SEL_LO2 SEL_LO3 SEL_LO4 SEL_LO5 SEL_LO6 SEL_LO7
-+ HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7
++ SEL_LO0 SEL_LO1 SEL_LO2 SEL_LO3 SEL_LO4 SEL_LO5 SEL_LO6 SEL_LO7 SEL_C0 SEL_C1 SEL_C2 SEL_C3 SEL_C4 SEL_C5
++ HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 C0 C1 C2 C3 C4 C5
 
 * VCCD detector
 * Mref turns VCCD into a current of about (VCCD - Vth)/Rd, and the weak square-law MDS must
@@ -61,7 +61,7 @@ XMB1N en det_in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.12
 XMB2P det en VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMB2N det en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* shifters, with HI4 and LO0 forced high and the rest forced low
+* TRIM shifters, with HI4 and LO0 forced high and the rest forced low
 XHI0 VDD VCCD VSS SEL_HI0 en VSS det HI0 culvref_shift_bit
 XHI1 VDD VCCD VSS SEL_HI1 en VSS det HI1 culvref_shift_bit
 XHI2 VDD VCCD VSS SEL_HI2 en VSS det HI2 culvref_shift_bit
@@ -79,8 +79,16 @@ XLO5 VDD VCCD VSS SEL_LO5 en VSS det LO5 culvref_shift_bit
 XLO6 VDD VCCD VSS SEL_LO6 en VSS det LO6 culvref_shift_bit
 XLO7 VDD VCCD VSS SEL_LO7 en VSS det LO7 culvref_shift_bit
 
+* CTAT weight code, with C5 forced high and the rest forced low (code 32)
+XC0 VDD VCCD VSS SEL_C0 en VSS det C0 culvref_shift_bit
+XC1 VDD VCCD VSS SEL_C1 en VSS det C1 culvref_shift_bit
+XC2 VDD VCCD VSS SEL_C2 en VSS det C2 culvref_shift_bit
+XC3 VDD VCCD VSS SEL_C3 en VSS det C3 culvref_shift_bit
+XC4 VDD VCCD VSS SEL_C4 en VSS det C4 culvref_shift_bit
+XC5 VDD VCCD VSS SEL_C5 en det VSS C5 culvref_shift_bit
+
 Cw_det_in det_in VSS 2f
 Cw_g g VSS 2f
-Cw_en en VSS 10f
-Cw_det det VSS 10f
+Cw_en en VSS 14f
+Cw_det det VSS 14f
 .ends culvref_shift

@@ -27,7 +27,7 @@ Bamp drive 0 v = max(0.9, 1.2 + 1e5*(v(va) - v(vs)))
 Vsense drive drive_m 0
 Rout drive_m vref 10
 
-Xcore vref va vs hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
+Xcore vref va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
 
 .nodeset v(vref)=1.2 v(va)=0.7 v(vs)=0.7
 .option reltol=1e-6 vntol=1e-9
