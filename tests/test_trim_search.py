@@ -6,6 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import bench_common  # noqa: E402
 import trim_search  # noqa: E402
 
 
@@ -23,52 +24,52 @@ def test_pick_with_unequal_steps():
 
 
 def test_error_is_the_worst_side_in_either_order():
-    assert trim_search.error_pct([1.210, 1.2165], 1.216) == pytest.approx(0.006 / 1.216 * 100)
-    assert trim_search.error_pct([1.2165, 1.210], 1.216) == pytest.approx(0.006 / 1.216 * 100)
-    assert trim_search.error_pct([1.2160, 1.2260], 1.216) == pytest.approx(0.010 / 1.216 * 100)
+    assert bench_common.error_pct([1.210, 1.2165], 1.216) == pytest.approx(0.006 / 1.216 * 100)
+    assert bench_common.error_pct([1.2165, 1.210], 1.216) == pytest.approx(0.006 / 1.216 * 100)
+    assert bench_common.error_pct([1.2160, 1.2260], 1.216) == pytest.approx(0.010 / 1.216 * 100)
 
 
 def test_box_of_a_known_spread():
     values = [1.2160, 1.2170, 1.2150]
-    assert trim_search.box_ppm([1.216, 1.226], 1.216, 165) == pytest.approx(0.010 / 1.216 / 165 * 1e6)
-    assert trim_search.box_ppm(values[::-1], 1.216, 165) == trim_search.box_ppm(values, 1.216, 165)
+    assert bench_common.box_ppm([1.216, 1.226], 1.216, 165) == pytest.approx(0.010 / 1.216 / 165 * 1e6)
+    assert bench_common.box_ppm(values[::-1], 1.216, 165) == bench_common.box_ppm(values, 1.216, 165)
 
 
 def test_results_are_parsed():
     text = "noise\nresult code 0 1.2 1.20001\nresult code 1 1.2017 1.2017\n"
-    assert trim_search.parse_results(text) == {0.0: 1.2, 1.0: 1.2017}
+    assert bench_common.parse_results(text) == {0.0: 1.2, 1.0: 1.2017}
 
 
 @pytest.mark.parametrize("text", ["result code 0 1.2150 1.2140\n", "result code 0 1.2140 1.2150\n"])
 def test_unsettled_reading_fails(text):
     with pytest.raises(SystemExit, match="not settled"):
-        trim_search.parse_results(text)
+        bench_common.parse_results(text)
 
 
 @pytest.mark.parametrize("value", [4.24995, 1.03571])
 def test_reading_off_the_regulating_state_fails(value):
     with pytest.raises(SystemExit, match="off the regulating state"):
-        trim_search.check_regulating({-40.0: value, -25.0: 1.2150}, 1.216, "after.sp")
-    trim_search.check_regulating({-40.0: 1.2150, -25.0: 1.2160}, 1.216, "after.sp")
+        bench_common.check_regulating({-40.0: value, -25.0: 1.2150}, 1.216, "after.sp")
+    bench_common.check_regulating({-40.0: 1.2150, -25.0: 1.2160}, 1.216, "after.sp")
 
 
 @pytest.mark.parametrize("text", ["result code 0\n", "result code 0 1.2\n", "result code zero 1.2 1.2\n",
                                   "result code 0 1.2 1.2\nresult code 0 1.3 1.3\n"])
 def test_garbled_results_fail(text):
     with pytest.raises(SystemExit):
-        trim_search.parse_results(text)
+        bench_common.parse_results(text)
 
 
 def test_missing_readings_fail():
     with pytest.raises(SystemExit):
-        trim_search.require({0.0: 1.2, 1.0: 1.21}, [0.0, 1.0, 2.0], "codes")
-    trim_search.require({0.0: 1.2, 1.0: 1.21}, [0.0, 1.0], "codes")
+        bench_common.require({0.0: 1.2, 1.0: 1.21}, [0.0, 1.0, 2.0], "codes")
+    bench_common.require({0.0: 1.2, 1.0: 1.21}, [0.0, 1.0], "codes")
 
 
 def test_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
-        trim_search.environment("SIGNOFF_HEADER")
+        bench_common.environment("SIGNOFF_HEADER")
 
 
 def reader(law, log=None):
@@ -151,10 +152,10 @@ def test_monotonic_check():
 
 
 def test_code_edges_are_drawn_in_segments():
-    points = trim_search.steps([0.0, 1.8, 1.8, 0.0], 1e-6, 4e-6)
+    points = bench_common.steps([0.0, 1.8, 1.8, 0.0], 1e-6, 4e-6)
     times = [time for time, _ in points]
     assert times == sorted(times)
-    rising = [(time, level) for time, level in points if 4.99e-6 < time < 5.01e-6 + trim_search.EDGE]
-    assert len(rising) == trim_search.EDGE_POINTS + 1
+    rising = [(time, level) for time, level in points if 4.99e-6 < time < 5.01e-6 + bench_common.EDGE]
+    assert len(rising) == bench_common.EDGE_POINTS + 1
     assert rising[0][1] == 0.0 and rising[-1][1] == pytest.approx(1.8)
-    assert points[-1] == (pytest.approx(13e-6 + trim_search.EDGE), 0.0)
+    assert points[-1] == (pytest.approx(13e-6 + bench_common.EDGE), 0.0)
