@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""VREF of culvref against temperature and trim code, built from block simulations at one corner.
+"""VREF of culvref against temperature, TRIM code and CTRIM code, built from block simulations at
+one corner.
 
 Runs as the signoff command bench `model`: the blocks are simulated through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, then the whole circuit at the predicted code over temperature, and agree_mv is
-the worst distance between the two. --model-only leaves the transistor run out."""
+$SIGNOFF_NETLIST, then the whole circuit at the predicted TRIM code with CTRIM at its reset code
+over temperature, and agree_mv is the worst distance between the two. --model-only leaves the
+transistor run out, and --pair adds one at the code pair predicted for two readings."""
 import argparse
 import json
 import math
@@ -16,18 +18,19 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import trim_search  # noqa: E402
+import bench_common as bench  # noqa: E402
 
 # constants
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 RATIO = 8
-CODES = 64
-START_CODE = 32
+CODES = bench.CODES
+START_CODE = bench.START_CODE
+HOT_TEMP = 125.0
 TRIM_TEMP = 27.0
 T1 = TRIM_TEMP + KELVIN
-TEMPS = sorted(set(trim_search.TEMPS) | {TRIM_TEMP})
+TEMPS = sorted(set(bench.TEMPS) | {TRIM_TEMP})
 SPAN = max(TEMPS) - min(TEMPS)
 BOX_LIMIT = 50.0
 NOISE_FREQUENCY = 1e3
@@ -37,7 +40,8 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58"
 
 # emitter currents of the PNP sweeps, one unit and the eight in parallel each carry one branch
-SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.5e-6, 12.0e-6, 0.05e-6
+# (Q1 near 12 uA and Q2 near 3 uA at 27 C, both up by half at 125 C and low resistors)
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.5e-6, 40.0e-6, 0.1e-6
 
 # res_xhigh_po body coefficient that ngspice drops, from the kit's card at 2 kOhm/sq
 RSHEET = 2000.0
@@ -56,7 +60,7 @@ TT_MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_no
              "rescap/res_typical__cap_typical__lin.spice"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa"]
-SCHEMATIC_CELLS = ["culvref_core", "culvref_amp", "culvref_bias", "culvref_startup"]
+SCHEMATIC_CELLS = ["culvref_core", "culvref_ctrim", "culvref_amp", "culvref_bias", "culvref_startup"]
 
 
 class ModelError(RuntimeError):
@@ -208,8 +212,8 @@ def network(sim, temps, vref):
     gates = " ".join(["0"] * 16)
     body = [f"Vref vref 0 {vref:.6g}", f"Xcore vref va vs top {gates} 0 culvref_core",
             ".nodeset v(va)=0.7 v(xcore.e2)=0.65", ".control", "set num_threads=1",
-            "save v(vref) v(va) v(xcore.top) v(xcore.e2) " + " ".join(taps + probes)]
-    columns = ["v(vref)", "v(va)", "v(xcore.top)", "v(xcore.e2)"] + probes + taps
+            "save v(vref) v(va) v(top) v(xcore.e2) " + " ".join(taps + probes)]
+    columns = ["v(vref)", "v(va)", "v(top)", "v(xcore.e2)"] + probes + taps
     body += temp_loop(temps, lambda temp: f"dc temp {temp:g} {temp:g} 1",
                       "wrdata network.txt " + " ".join(columns))
     body += ["quit", ".endc"]
@@ -235,16 +239,61 @@ def network(sim, temps, vref):
     return result
 
 
-def amplifier(sim, temps, va, vnom, noise_temp=None):
+def code_currents(states):
+    """Current at every CTRIM code from (temperature, state) readings: every switch off, then
+    bit 0 to bit 5 each on alone."""
+    states = np.asarray(states, dtype=float)
+    if states.shape[-1] != 7:
+        raise ModelError(f"{states.shape[-1]} leg states, 7 expected")
+    off, bits = states[..., :1], states[..., 1:] - states[..., :1]
+    on = np.array([[(code >> bit) & 1 for bit in range(6)] for code in range(CODES)], dtype=float)
+    return off + bits @ on.T
+
+
+def ctrim_legs(sim, temps, va, top):
+    """Conductances of R3a and R3b at every CTRIM code, the legs held at the core's VA and TOP.
+
+    The legs meet only at VA, TOP and VSS, which are held, so each leg's current adds: the block
+    is simulated with every switch off and with each bit's switch on alone, and every code is
+    summed from those seven states. Returns arrays (temperature, code) in siemens."""
+    gates = [f"Vc{bit} c{bit} 0 0" for bit in range(6)]
+    body = ["Va va 0 0.7", "Vtop top 0 0.7", *gates,
+            "Xctrim va top c0 c1 c2 c3 c4 c5 0 culvref_ctrim", ".control", "set num_threads=1",
+            "set appendwrite"]
+    for temp, level_a, level_top in zip(temps, va, top):
+        body += [f"option temp={temp:g}", f"alter Va dc = {level_a:.6g}", f"alter Vtop dc = {level_top:.6g}"]
+        for state in range(7):
+            body += [f"alter Vc{bit} dc = {sim.vdd if state == bit + 1 else 0:g}" for bit in range(6)]
+            body += [f"dc temp {temp:g} {temp:g} 1", "wrdata legs.txt i(Va) i(Vtop) v(va) v(top)"]
+    body += ["quit", ".endc"]
+    path = os.path.join(sim.workdir, "legs.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    sim.run("legs", body)
+    read_temps, data = sim.table("legs.txt", 4)
+    if len(read_temps) != 7 * len(temps) or not np.allclose(read_temps, np.repeat(temps, 7)):
+        raise ModelError(f"the legs' sweep has {len(read_temps)} points, {7 * len(temps)} expected")
+    states = data.reshape(len(temps), 7, 4)
+    g3a = -code_currents(states[:, :, 0]) / states[:, :1, 2]
+    g3b = -code_currents(states[:, :, 1]) / states[:, :1, 3]
+    if np.any(g3a <= 0) or np.any(g3b <= 0):
+        raise ModelError("a CTRIM leg draws no current from VA or TOP")
+    if np.any(np.diff(g3a, axis=1) <= 0) or np.any(np.diff(g3b, axis=1) <= 0):
+        raise ModelError("the legs' conductance does not rise with every CTRIM code")
+    return {"g3a": g3a, "g3b": g3b}
+
+
+def amplifier(sim, temps, va, vnom, core_current, noise_temp=None):
     """Offset of culvref_amp in a stand-in loop: VS follows VREF shifted down to VA, so the amplifier
     balances its inputs as in the core, and VREF - VNOM is the offset VS - VA. The bias block and
-    the start-up feed and load it as in the macro, and the core is a resistor at VREF."""
+    the start-up feed and load it as in the macro, and the core is a resistor at VREF drawing
+    core_current."""
     body = [f"Vdd vdd 0 {sim.vdd:g}", "Vbias ibias ibias_sink 0",
             "Xbias vdd 0 ibias_sink biasp biasn culvref_bias",
             "Xstartup vdd 0 vref biasp biasn culvref_startup",
             "Va va 0 0.7 AC 1", "Vshift shift 0 0.5", "Evs vs 0 vref shift 1",
             "Xamp vdd 0 vs va ibias out1 out1 vref culvref_amp",
-            f"Rcore vref 0 {vnom / 6e-6:.6g}", "Rload vref 0 100k", "Cload vref 0 10p",
+            f"Rcore vref 0 {vnom / core_current:.6g}", "Rload vref 0 100k", "Cload vref 0 10p",
             ".nodeset v(vref)=1.2 v(vs)=0.7",
             f".nodeset v(biasn)=0.8 v(biasp)={sim.vdd - 1.2:g} v(ibias)={sim.vdd - 1.2:g}",
             ".control", "set num_threads=1",
@@ -294,7 +343,7 @@ def core_noise(sim, temp, guess, code=START_CODE):
     group, low = divmod(code, 8)
     gates = [f"V{kind}{k} {kind.lower()}{k} 0 {sim.vdd if k == on else 0:g}"
              for kind, on in (("HI", group), ("LO", low)) for k in range(8)]
-    tap = "xcore.top" if code == 0 else f"xcore.tap{code}"
+    tap = "top" if code == 0 else f"xcore.tap{code}"
     body = gates + [
         "Bamp drive 0 v = max(0.9, 1.2 + 1e5*(v(va) - v(vs)))",
         "Vin drive vref DC 0 AC 1",
@@ -339,14 +388,14 @@ def core_noise(sim, temp, guess, code=START_CODE):
 
 
 def operating_point(temps, temp, solution, net, code=START_CODE):
-    """Node voltages of the core from the model's solution without offset, as nodesets for its
-    noise run, where an ideal amplifier closes the loop."""
+    """Node voltages of the core from the model's solution without offset or legs, as nodesets
+    for its noise run, where an ideal amplifier closes the loop on the core alone."""
     t = int(np.argmin(np.abs(np.array(temps) - temp)))
     vref, va, i2 = solution["vref"][t, code], solution["veb1"][t, code], solution["i2"][t, code]
     top = vref - i2 * net["r2"][t]
     tap = top - i2 * net["x"][t][code]
-    return {"vref": vref, "va": va, "vs": tap, f"xcore.tap{code}" if code else "xcore.top": tap,
-            "xcore.top": top, "xcore.bot": top - i2 * net["rt"][t], "xcore.e2": top - i2 * net["r0"][t]}
+    return {"vref": vref, "va": va, "vs": tap, f"xcore.tap{code}" if code else "top": tap,
+            "top": top, "xcore.bot": top - i2 * net["rt"][t], "xcore.e2": top - i2 * net["r0"][t]}
 
 
 # branch equations
@@ -358,38 +407,74 @@ def veb_at(current, sweep_currents, veb):
     return float(np.interp(math.log(current), np.log(sweep_currents), veb))
 
 
-def solve_branches(r1, r2, x, r0, vos, veb1_of, veb8_of, low=SWEEP_START, high=SWEEP_STOP):
-    """Both branch equations of the core with VS = VA + Vos:
+def veb_curve(sweep_currents, veb):
+    """VEB against emitter current for arrays, interpolated in ln I. Outside the sweep it runs on
+    at the end slopes, only so that the bisection can step past the ends: compose rejects a
+    solution that lies there."""
+    log_currents = np.log(sweep_currents)
+    low_slope = (veb[1] - veb[0]) / (log_currents[1] - log_currents[0])
+    high_slope = (veb[-1] - veb[-2]) / (log_currents[-1] - log_currents[-2])
 
-        I1·R1 = I2·(R2 + x) + Vos                 (VA = VS - Vos, VREF shared)
-        VEB1(I1) + Vos = VEB8(I2) + I2·(R0 - x)   (the tap voltage from both sides)
+    def of(current):
+        log_current = np.log(np.maximum(current, 1e-15))
+        inside = np.interp(log_current, log_currents, veb)
+        below = veb[0] + low_slope * (log_current - log_currents[0])
+        above = veb[-1] + high_slope * (log_current - log_currents[-1])
+        return np.where(log_current < log_currents[0], below,
+                        np.where(log_current > log_currents[-1], above, inside))
+    return of
 
-    solved for I2 by bisection. Returns I1, I2, VEB1, the PNP pair's delta VEB and G."""
-    def current1(i2):
-        return (i2 * (r2 + x) + vos) / r1
+
+def solve_branches(r1, r2, x, r0, vos, veb1_of, veb8_of, g3a=0.0, g3b=0.0, low=SWEEP_START, high=SWEEP_STOP,
+                   missing=False):
+    """Both branch equations of the core with VS = VA + Vos, and the CTAT legs G3a at VA and G3b
+    at TOP drawing their currents through R1 and R2:
+
+        TOP = VEB8(I2) + I2·R0              VA = TOP - I2·x - Vos
+        VREF = TOP + R2·(I2 + G3b·TOP)      I1 = (VREF - VA)/R1 - G3a·VA
+        VEB1(I1) = VA
+
+    solved for I2 by bisection, element by element over arrays of x, G3a and G3b. Returns I1, I2,
+    VEB1, the PNP pair's delta VEB and G, where VREF = (1 + k)·(VEB1 + Vos) + G·(delta VEB + Vos)
+    with k = R2·G3b and G = (R2 + (1 + k)·x)/(R0 - x). With missing, an element that has no
+    solution comes back as nan instead of raising ModelError."""
+    shape = np.broadcast(np.asarray(x), np.asarray(g3a), np.asarray(g3b)).shape
+
+    def state(i2):
+        top = veb8_of(i2) + i2 * r0
+        va = top - i2 * x - vos
+        vref = top + r2 * (i2 + g3b * top)
+        return va, (vref - va) / r1 - g3a * va
 
     def mismatch(i2):
-        return veb1_of(current1(i2)) + vos - veb8_of(i2) - i2 * (r0 - x)
+        va, i1 = state(i2)
+        return veb1_of(i1) - va
 
-    low = max(low, (low * r1 - vos) / (r2 + x))
-    high = min(high, (high * r1 - vos) / (r2 + x))
-    if not mismatch(low) > 0 > mismatch(high):
+    # Bracket the last crossing from positive to negative on a log grid first. Where the legs
+    # draw more than R1 carries, I1 goes negative at low I2 and the mismatch is negative there
+    # too, so the bounds alone do not bracket the solution.
+    grid = np.geomspace(low, high, 97)
+    signs = np.array([mismatch(np.full(shape, value)) > 0 for value in grid])
+    falls = signs[:-1] & ~signs[1:]
+    solved = falls.any(axis=0)
+    if not (missing or np.all(solved)):
         raise ModelError("no branch solution inside the PNP sweep")
-    for _ in range(60):
+    last = len(grid) - 2 - np.argmax(falls[::-1], axis=0)
+    low, high = grid[last].astype(float), grid[last + 1].astype(float)
+    for _ in range(40):
         middle = 0.5 * (low + high)
-        if mismatch(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    i2 = 0.5 * (low + high)
-    i1 = current1(i2)
+        above = mismatch(middle) > 0
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    i2 = np.where(solved, 0.5 * (low + high), np.nan)
+    i1 = state(i2)[1]
     veb1 = veb1_of(i1)
-    return i1, i2, veb1, veb1 - veb8_of(i2), (r2 + x) / (r0 - x)
+    k = r2 * g3b
+    return i1, i2, veb1, veb1 - veb8_of(i2), (r2 + (1 + k) * x) / (r0 - x)
 
 
-def vref_of(veb1, vos, gain, delta_veb):
-    """VREF = VEB1 + Vos + G·(delta VEB + Vos)."""
-    return veb1 + vos + gain * (delta_veb + vos)
+def vref_of(veb1, vos, gain, delta_veb, k=0.0):
+    """VREF = (1 + k)·(VEB1 + Vos) + G·(delta VEB + Vos)."""
+    return (1 + k) * (veb1 + vos) + gain * (delta_veb + vos)
 
 
 def resistor_factor(temp, restored):
@@ -400,25 +485,37 @@ def resistor_factor(temp, restored):
     return 1.0 + TC1 * dt + TC2 * dt * dt
 
 
-def compose(temps, pnp, net, vos, restored=False):
-    """VREF(T, code) and its parts from the branch equations at every temperature and code."""
-    shape = (len(temps), CODES)
-    out = {name: np.zeros(shape) for name in ("vref", "veb1", "delta_veb", "gain", "i1", "i2")}
+def compose(temps, pnp, net, vos, legs=None, restored=False):
+    """VREF and its parts at every temperature, TRIM code and CTRIM code, as arrays indexed
+    [temperature, TRIM, CTRIM]. Without legs there is one CTRIM column, with no leg current.
+    A code pair where the legs starve Q1, so that no branch solution lies inside the PNP sweep,
+    is left as nan; one at CTRIM's reset code is an error."""
+    columns = CODES if legs else 1
+    shape = (len(temps), CODES, columns)
+    names = ("vref", "veb1", "delta_veb", "gain", "k", "i1", "i2")
+    out = {name: np.zeros(shape) for name in names}
     for t, temp in enumerate(temps):
-        def veb1_of(current, t=t):
-            return veb_at(current, pnp["current"], pnp["veb1"][t])
-
-        def veb8_of(current, t=t):
-            return veb_at(current, pnp["current"], pnp["veb8"][t])
         scale = resistor_factor(temp, restored)
-        for code in range(CODES):
-            i1, i2, veb1, delta_veb, gain = solve_branches(
-                net["r1"][t] * scale, net["r2"][t] * scale, net["x"][t][code] * scale,
-                net["r0"][t] * scale, vos[t], veb1_of, veb8_of,
-                low=pnp["current"][0] * 1.001, high=pnp["current"][-1] * 0.999)
-            out["vref"][t, code] = vref_of(veb1, vos[t], gain, delta_veb)
-            out["veb1"][t, code], out["delta_veb"][t, code], out["gain"][t, code] = veb1, delta_veb, gain
-            out["i1"][t, code], out["i2"][t, code] = i1, i2
+        g3a = legs["g3a"][t][None, :] / scale if legs else np.zeros((1, 1))
+        g3b = legs["g3b"][t][None, :] / scale if legs else np.zeros((1, 1))
+        r2 = net["r2"][t] * scale
+        i1, i2, veb1, delta_veb, gain = solve_branches(
+            net["r1"][t] * scale, r2, net["x"][t][:, None] * scale, net["r0"][t] * scale, vos[t],
+            veb_curve(pnp["current"], pnp["veb1"][t]), veb_curve(pnp["current"], pnp["veb8"][t]),
+            g3a=g3a, g3b=g3b, missing=legs is not None)
+        outside = ~((i1 >= pnp["current"][0]) & (i1 <= pnp["current"][-1])
+                    & (i2 >= pnp["current"][0]) & (i2 <= pnp["current"][-1]))
+        reset = outside[:, START_CODE if legs else 0]
+        if np.any(reset):
+            currents = np.concatenate([i1[:, START_CODE if legs else 0][reset], i2[:, START_CODE if legs else 0][reset]])
+            raise ModelError(f"no branch solution inside the PNP sweep at {temp:g} C with CTRIM at its reset code "
+                             f"(branch currents {np.nanmin(currents) * 1e6:.3f} to {np.nanmax(currents) * 1e6:.3f} uA)")
+        if np.any(outside):
+            i1, i2, veb1, delta_veb, gain = (np.where(outside, np.nan, value) for value in (i1, i2, veb1, delta_veb, gain))
+        k = np.broadcast_to(r2 * g3b, shape[1:])
+        out["vref"][t] = vref_of(veb1, vos[t], gain, delta_veb, k)
+        out["veb1"][t], out["delta_veb"][t], out["gain"][t], out["k"][t] = veb1, delta_veb, gain, k
+        out["i1"][t], out["i2"][t] = i1, i2
     return out
 
 
@@ -457,26 +554,86 @@ def inflection(temps, vref, vnom):
     return float(curves[temps.index(TRIM_TEMP), best]), float(fine[best])
 
 
+def best_pair(vref, temps, vnom):
+    """(TRIM, CTRIM, box in ppm/C) of the smallest box over temps among the pairs nearest VNOM at
+    27 C: for each CTRIM the TRIM nearest VNOM, where VNOM lies within the TRIM range, then the
+    CTRIM with the smallest box. None when no CTRIM reaches VNOM."""
+    vref = np.asarray(vref)
+    span = max(temps) - min(temps)
+    at_trim_temp = vref[list(temps).index(TRIM_TEMP)]
+    best = None
+    for ctrim in range(vref.shape[2]):
+        column = at_trim_temp[:, ctrim]
+        if not column[0] - (column[1] - column[0]) / 2 <= vnom <= column[-1] + (column[-1] - column[-2]) / 2:
+            continue
+        if np.any(np.isnan(column)):
+            continue
+        trim = nearest_code(column, vnom)
+        if np.any(np.isnan(vref[:, trim, ctrim])):
+            continue
+        box = bench.box_ppm(vref[:, trim, ctrim], vnom, span)
+        if best is None or box < best[2]:
+            best = (trim, ctrim, float(box))
+    return best
+
+
+# the whole model from its block simulations
+
+def build(sim, temps, vnom, noise_temp=None, restored=True):
+    """Block simulations at the simulator's corner, and VREF composed from them."""
+    pnp = pnp_sweeps(sim, temps)
+    net = network(sim, temps, vnom)
+
+    # branch currents without offset or legs, which set the amplifier's input level and the
+    # voltages at which the legs are simulated
+    first = compose(temps, pnp, net, np.zeros(len(temps)))
+    va = first["veb1"][:, START_CODE, 0]
+    top = va + first["i2"][:, START_CODE, 0] * net["x"][:, START_CODE]
+    legs = ctrim_legs(sim, temps, va, top)
+    t = temps.index(TRIM_TEMP)
+    core_current = (first["i1"][t, START_CODE, 0] + first["i2"][t, START_CODE, 0]
+                    + legs["g3a"][t, START_CODE] * va[t] + legs["g3b"][t, START_CODE] * top[t])
+    amp = amplifier(sim, temps, va, vnom, core_current, noise_temp=noise_temp)
+
+    model = {"pnp": pnp, "net": net, "first": first, "legs": legs, "amp": amp,
+             "simulated": compose(temps, pnp, net, amp["vos"], legs)}
+    model["restored"] = compose(temps, pnp, net, amp["vos"], legs, restored=True) if restored else None
+    return model
+
+
+def ctat_part(solution):
+    """(1 + k)·VEB1, the part of VREF that CTRIM weighs."""
+    return (1 + solution["k"]) * solution["veb1"]
+
+
+def offset_gain(solution):
+    """1 + k + G, the gain from an input offset to VREF."""
+    return 1 + solution["k"] + solution["gain"]
+
+
 # the law that the picker inverts
 
-def tt_law(workdir, pdk_root=None):
-    """VEB1 and the PTAT part of VREF at 27 C for every code, nominal tt, schematic core.
+def tt_law(workdir, pdk_root=None, temps=None):
+    """The model's VREF at nominal tt on the schematic core, split into its CTAT part (1 + k)·VEB1
+    and the rest, which the picker scales. With temps of 27 C alone it is the one-reading law
+    (CTRIM at its reset code); over several temperatures it also holds every code pair.
 
     The core's C-only extraction changes nothing at DC, so the schematic serves."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    temps = list(temps or [TRIM_TEMP])
     os.makedirs(workdir, exist_ok=True)
     spice_init(workdir)
-    sim = Simulator(workdir, tt_header(workdir, pdk_root), schematic_cells(workdir), 3.3)
-    vnom = trim_search.nominal_voltage()
-    temps = [TRIM_TEMP]
-    pnp = pnp_sweeps(sim, temps)
-    net = network(sim, temps, vnom)
-    first = compose(temps, pnp, net, [0.0])
-    amp = amplifier(sim, temps, [first["veb1"][0, START_CODE]], vnom)
-    law = compose(temps, pnp, net, amp["vos"])
-    return {"source": "model, tt, 27 C, schematic core", "vnom": vnom, "cpu_s": sim.cpu,
-            "veb1_v": law["veb1"][0].tolist(),
-            "ptat_v": (law["vref"][0] - law["veb1"][0]).tolist()}
+    sim = Simulator(workdir, tt_header(workdir, pdk_root), schematic_cells(workdir), bench.TRIM_SUPPLY)
+    vnom = bench.nominal_voltage()
+    model = build(sim, temps, vnom, restored=False)
+    solution = model["simulated"]
+    vref, ctat = solution["vref"], ctat_part(solution)
+    t = temps.index(TRIM_TEMP)
+    law = {"source": "model, tt, schematic core", "vnom": vnom, "cpu_s": sim.cpu, "temps_c": temps,
+           "ctat_v": ctat[t, :, START_CODE].tolist(), "ptat_v": (vref - ctat)[t, :, START_CODE].tolist()}
+    if len(temps) > 1:
+        law.update({"vref_v": vref, "ctat_grid_v": ctat, "offset_gain": offset_gain(solution)})
+    return law
 
 
 # bench
@@ -488,48 +645,52 @@ def commit():
     return head + ("+dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
-def transistor_run(corner_vdd, vccd, code, workdir):
-    """The whole circuit at one code over the model's temperatures, each from power-up."""
-    deck = trim_search.temperature_deck(vccd, code, corner_vdd, TEMPS)
-    values = trim_search.run(deck, "transistors.sp", workdir)
-    trim_search.require(values, TEMPS, "temperatures")
+def transistor_run(corner_vdd, vccd, code, workdir, ctrim=START_CODE, name="transistors.sp"):
+    """The whole circuit at one code pair over the model's temperatures, each from power-up."""
+    deck = bench.temperature_deck(vccd, code, corner_vdd, TEMPS, ctrim)
+    values = bench.run(deck, name, workdir)
+    bench.require(values, TEMPS, "temperatures")
     return [values[temp] for temp in TEMPS]
+
+
+def agreement(model_values, transistor):
+    print("| temp (C) | model (V) | transistors (V) | distance (mV) |")
+    print("|---|---|---|---|")
+    for temp, model_value, measured in zip(TEMPS, model_values, transistor):
+        print(f"| {temp:g} | {model_value:.5f} | {measured:.5f} | {(model_value - measured) * 1e3:+.3f} |")
+    return max(abs(model_value - measured) for model_value, measured in zip(model_values, transistor)) * 1e3
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="leave out the transistor run")
+    parser.add_argument("--pair", action="store_true",
+                        help="also run the transistors at the predicted code pair")
     args = parser.parse_args()
-    workdir = trim_search.environment("SIGNOFF_DIR")
-    corner = trim_search.environment("SIGNOFF_CORNER")
-    corner_vdd = float(trim_search.environment("SIGNOFF_VDD"))
-    corner_temp = float(trim_search.environment("SIGNOFF_TEMP"))
-    vccd = float(trim_search.environment("SIGNOFF_VCCD"))
+    workdir = bench.environment("SIGNOFF_DIR")
+    corner = bench.environment("SIGNOFF_CORNER")
+    corner_vdd = float(bench.environment("SIGNOFF_VDD"))
+    corner_temp = float(bench.environment("SIGNOFF_TEMP"))
+    vccd = float(bench.environment("SIGNOFF_VCCD"))
     seed = os.environ.get("SIGNOFF_SEED") or None
-    sim = Simulator(os.path.join(workdir, "blocks"), trim_search.environment("SIGNOFF_HEADER"),
-                    trim_search.environment("SIGNOFF_NETLIST"), corner_vdd)
-    vnom = trim_search.nominal_voltage()
+    sim = Simulator(os.path.join(workdir, "blocks"), bench.environment("SIGNOFF_HEADER"),
+                    bench.environment("SIGNOFF_NETLIST"), corner_vdd)
+    vnom = bench.nominal_voltage()
 
     try:
-        # PNP sweeps, base resistance and beta
-        pnp = pnp_sweeps(sim, TEMPS)
         rb, rb_source = card_rb(sim), "card"
-
-        # resistor network and tap law
-        net = network(sim, TEMPS, vnom)
-
-        # branch currents without offset, which set the amplifier's input level
-        first = compose(TEMPS, pnp, net, np.zeros(len(TEMPS)))
-        amp = amplifier(sim, TEMPS, first["veb1"][:, START_CODE], vnom, noise_temp=corner_temp)
-
-        # VREF(T, code) as simulated and with the body coefficient restored
-        simulated = compose(TEMPS, pnp, net, amp["vos"])
-        restored = compose(TEMPS, pnp, net, amp["vos"], restored=True)
+        model = build(sim, TEMPS, vnom, noise_temp=corner_temp)
+        net, amp, pnp, legs = model["net"], model["amp"], model["pnp"], model["legs"]
+        first = {name: value[:, :, 0] for name, value in model["first"].items()}
         noise_core = core_noise(sim, corner_temp, operating_point(TEMPS, corner_temp, first, net))
     except ModelError as error:
         sys.exit(f"model: {error}")
 
+    # the one-trim mode: CTRIM at its reset code
+    simulated = {name: value[:, :, START_CODE] for name, value in model["simulated"].items()}
+    restored = {name: value[:, :, START_CODE] for name, value in model["restored"].items()}
     trim_index = TEMPS.index(TRIM_TEMP)
+    hot_index = TEMPS.index(HOT_TEMP)
     corner_index = int(np.argmin(np.abs(np.array(TEMPS) - corner_temp)))
     code = nearest_code(simulated["vref"][trim_index], vnom)
     restored_code = nearest_code(restored["vref"][trim_index], vnom)
@@ -537,12 +698,21 @@ def main():
     fit = fit_curve(TEMPS, simulated["vref"][:, code])
     inflection_simulated = inflection(TEMPS, simulated["vref"], vnom)
     inflection_restored = inflection(TEMPS, restored["vref"], vnom)
-    box_simulated = trim_search.box_ppm(simulated["vref"][:, code], vnom, SPAN)
-    box_restored = trim_search.box_ppm(restored["vref"][:, restored_code], vnom, SPAN)
+    box_simulated = bench.box_ppm(simulated["vref"][:, code], vnom, SPAN)
+    box_restored = bench.box_ppm(restored["vref"][:, restored_code], vnom, SPAN)
+    box_reset = bench.box_ppm(simulated["vref"][:, START_CODE], vnom, SPAN)
+    box_reset_restored = bench.box_ppm(restored["vref"][:, START_CODE], vnom, SPAN)
     gain = simulated["gain"][corner_index, START_CODE]
     noise = math.sqrt(noise_core ** 2 + ((1 + gain) * amp["vn"]) ** 2)
     ib_rb = rb * float(np.interp(math.log(simulated["i1"][trim_index, code]), np.log(pnp["current"]),
                                  pnp["ib1"][trim_index]))
+    k = net["r1"][trim_index] * legs["g3a"][trim_index]
+    difference = simulated["vref"][trim_index, START_CODE] - simulated["vref"][hot_index, START_CODE]
+    difference_restored = restored["vref"][trim_index, START_CODE] - restored["vref"][hot_index, START_CODE]
+
+    # the two-reading mode for a nominal part, and the same with the coefficient restored
+    pair = best_pair(model["simulated"]["vref"], TEMPS, vnom)
+    pair_restored = best_pair(model["restored"]["vref"], TEMPS, vnom)
 
     print(f"corner {corner}, seed {seed or 'none'}, VNOM {vnom:.3f} V, {len(TEMPS)} temperatures")
     print(f"rb_ohm = {rb:.4g}")
@@ -553,17 +723,25 @@ def main():
     print(f"R1 {net['r1'][trim_index] / 1e3:.3f} kOhm, R2 {net['r2'][trim_index] / 1e3:.3f} kOhm, "
           f"R0 {net['r0'][trim_index] / 1e3:.3f} kOhm, Rt loaded {net['rt'][trim_index] / 1e3:.4f} kOhm, "
           f"x at code 63 {net['x'][trim_index][CODES - 1] / 1e3:.4f} kOhm at 27 C")
+    print(f"R3a {1 / legs['g3a'][trim_index, START_CODE] / 1e6:.4f} MOhm, "
+          f"R3b {1 / legs['g3b'][trim_index, START_CODE] / 1e6:.4f} MOhm at CTRIM {START_CODE}, 27 C; "
+          f"R3b/R3a {legs['g3a'][trim_index, START_CODE] / legs['g3b'][trim_index, START_CODE]:.4f} "
+          f"against R2/R1 {net['r2'][trim_index] / net['r1'][trim_index]:.4f}")
+    steps = np.diff(k)
+    print(f"k = R1/R3a from {k[0] * 100:.4f} % at CTRIM 0 to {k[START_CODE] * 100:.4f} % at {START_CODE} "
+          f"and {k[-1] * 100:.4f} % at 63, steps {steps.min() * 100:.4f} to {steps.max() * 100:.4f} %, 27 C")
+    print(f"k_reset_pct = {k[START_CODE] * 100:.4f}")
     print(f"G from {simulated['gain'][trim_index, 0]:.4f} at code 0 to "
-          f"{simulated['gain'][trim_index, CODES - 1]:.4f} at code 63, 27 C")
+          f"{simulated['gain'][trim_index, CODES - 1]:.4f} at code 63, 27 C, CTRIM {START_CODE}")
     print("| temp (C) | bias (uA) | Vos (uV) | I1 (uA) | I2 (uA) | VEB1 (V) | delta VEB (mV) | "
-          "Vt ln(8(R2+x)/R1) (mV) | VREF (V) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+          "Vt ln(8(R2+x)/R1) (mV) | k (%) | VREF (V) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for t, temp in enumerate(TEMPS):
         ideal = thermal_voltage(temp) * math.log(RATIO * (net["r2"][t] + net["x"][t][code]) / net["r1"][t])
         print(f"| {temp:g} | {amp['bias'][t] * 1e6:.3f} | {amp['vos'][t] * 1e6:.1f} | {simulated['i1'][t, code] * 1e6:.4f} | "
               f"{simulated['i2'][t, code] * 1e6:.4f} | {simulated['veb1'][t, code]:.5f} | "
               f"{simulated['delta_veb'][t, code] * 1e3:.4f} | {ideal * 1e3:.4f} | "
-              f"{simulated['vref'][t, code]:.5f} |")
+              f"{simulated['k'][t, code] * 100:.4f} | {simulated['vref'][t, code]:.5f} |")
     print(f"predicted_code = {code}")
     print(f"vref_predicted_27c_v = {simulated['vref'][trim_index, code]:.5f}")
     print(f"fit at code {code}: a = {fit[0]:.6g} V, b = {fit[1]:.6g} V/K, c = {fit[2]:.6g} V/K")
@@ -572,26 +750,46 @@ def main():
     for name, (volts, place) in (("simulated", inflection_simulated), ("restored", inflection_restored)):
         if place in (0, CODES - 1):
             print(f"the {name} inflection lies at or beyond code {place:g}, the end of the trim range")
+    print(f"box_reset_simulated_ppm = {box_reset:.2f}")
+    print(f"box_reset_restored_ppm = {box_reset_restored:.2f}")
     print(f"box_simulated_ppm = {box_simulated:.2f}")
     print(f"box_restored_ppm = {box_restored:.2f}")
     print(f"restored box at code {restored_code}, the silicon estimate: "
           f"{'met' if box_restored <= BOX_LIMIT else 'UNMET'} against {BOX_LIMIT:g} ppm/C")
+    print(f"reset_difference_mv = {difference * 1e3:.4f}")
+    print(f"reset_difference_restored_mv = {difference_restored * 1e3:.4f}")
+    unsolved = np.isnan(model["simulated"]["vref"]).any(axis=0)
+    if unsolved.any():
+        print(f"{int(unsolved.sum())} of {CODES * CODES} code pairs have no branch solution at some temperature "
+              f"(CTRIM {int(np.argmax(unsolved.any(axis=0)))} and up at the worst TRIM): the legs starve Q1")
+    for name, found in (("simulated", pair), ("restored", pair_restored)):
+        if found is None:
+            print(f"no code pair brings the {name} model to VNOM")
+        else:
+            print(f"pair {name}: TRIM {found[0]}, CTRIM {found[1]}, box {found[2]:.2f} ppm/C")
+    if pair is not None:
+        print(f"predicted_trim = {pair[0]}")
+        print(f"predicted_ctrim = {pair[1]}")
+        print(f"box_pair_simulated_ppm = {pair[2]:.2f}")
+    if pair_restored is not None:
+        print(f"box_pair_restored_ppm = {pair_restored[2]:.2f}")
     print(f"vos_mv = {amp['vos'][corner_index] * 1e3:.4f}")
     print(f"noise_core_uv = {noise_core * 1e6:.4f}")
     print(f"noise_amp_input_uv = {amp['vn'] * 1e6:.4f}")
     print(f"noise_1k_uv = {noise * 1e6:.4f}")
     print(f"block simulations: {sim.cpu:.1f} s of CPU")
 
-    transistor, agree = None, None
+    transistor, agree, transistor_pair, agree_pair = None, None, None, None
     if not args.model_only:
         transistor = transistor_run(corner_vdd, vccd, code, workdir)
-        distances = [abs(model - measured) for model, measured in zip(simulated["vref"][:, code], transistor)]
-        agree = max(distances) * 1e3
-        print("| temp (C) | model (V) | transistors (V) | distance (mV) |")
-        print("|---|---|---|---|")
-        for temp, model_value, measured in zip(TEMPS, simulated["vref"][:, code], transistor):
-            print(f"| {temp:g} | {model_value:.5f} | {measured:.5f} | {(model_value - measured) * 1e3:+.3f} |")
+        print(f"at TRIM {code}, CTRIM {START_CODE}")
+        agree = agreement(simulated["vref"][:, code], transistor)
         print(f"agree_mv = {agree:.4f}")
+    if args.pair and pair is not None:
+        transistor_pair = transistor_run(corner_vdd, vccd, pair[0], workdir, pair[1], "transistors_pair.sp")
+        print(f"at TRIM {pair[0]}, CTRIM {pair[1]}")
+        agree_pair = agreement(model["simulated"]["vref"][:, pair[0], pair[1]], transistor_pair)
+        print(f"agree_pair_mv = {agree_pair:.4f}")
 
     record = {
         "corner": corner, "seed": int(seed) if seed else None, "source": "model", "commit": commit(),
@@ -605,8 +803,13 @@ def main():
         "restored_code": restored_code,
         "vos_mv": float(amp["vos"][corner_index] * 1e3), "noise_1k_uv": noise * 1e6,
         "beta_27c": beta_27c, "xtb": xtb, "rb_ohm": rb, "rb_source": rb_source,
+        "k_27c": k.tolist(), "reset_difference_mv": difference * 1e3,
+        "reset_difference_restored_mv": difference_restored * 1e3,
+        "pair": None if pair is None else {"trim": pair[0], "ctrim": pair[1], "box_ppm": pair[2]},
+        "transistor_pair_vref_v": transistor_pair, "agree_pair_mv": agree_pair,
         "constants": {"r1_ohm": net["r1"].tolist(), "r2_ohm": net["r2"].tolist(),
                       "r0_ohm": net["r0"].tolist(), "x_ohm": net["x"].tolist(),
+                      "g3a_s": legs["g3a"].tolist(), "g3b_s": legs["g3b"].tolist(),
                       "vos_v": amp["vos"].tolist(), "beta": betas},
     }
     folder = os.path.join(ROOT, "build", "model", "seeds" if seed else corner)
