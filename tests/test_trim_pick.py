@@ -16,17 +16,17 @@ VNOM = 1.216
 def linear_law():
     """VEB1 0.7 V at every code and a PTAT part of 0.5 V rising 0.2 % a code: by hand, a reading r
     at code 32 gives VREF(c) = 0.7 + (r - 0.7) / 0.532 * 0.5 * (1 + 0.002 c)."""
-    return {"vnom": VNOM, "veb1_v": [0.7] * 64, "ptat_v": [0.5 * (1 + 0.002 * code) for code in range(64)]}
+    return {"vnom": VNOM, "ctat_v": [0.7] * 64, "ptat_v": [0.5 * (1 + 0.002 * code) for code in range(64)]}
 
 
 def reading_for(law, code, fraction=0.0):
     """The reading at code 32 of a part whose scaled law puts VNOM at code + fraction."""
-    low, high = law["veb1_v"][code], law["ptat_v"][code]
+    low, high = law["ctat_v"][code], law["ptat_v"][code]
     if fraction:
-        low += fraction * (law["veb1_v"][code + 1] - low)
+        low += fraction * (law["ctat_v"][code + 1] - low)
         high += fraction * (law["ptat_v"][code + 1] - high)
     scale = (VNOM - low) / high
-    return law["veb1_v"][32] + scale * law["ptat_v"][32]
+    return law["ctat_v"][32] + scale * law["ptat_v"][32]
 
 
 def test_linear_law_by_hand():
@@ -65,7 +65,7 @@ def test_ends_of_the_range_with_unequal_steps(code):
 
 def test_readings_near_four_percent_either_way():
     law = trim_pick.read_law(CASE)
-    vref32 = law["veb1_v"][32] + law["ptat_v"][32]
+    vref32 = law["ctat_v"][32] + law["ptat_v"][32]
     high, low = vref32 * 1.04, vref32 * 0.96
     assert trim_pick.pick(high, law, VNOM) == 5
     assert trim_pick.pick(low, law, VNOM) == 60
