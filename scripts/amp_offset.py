@@ -13,8 +13,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import bench_common  # noqa: E402
 import model  # noqa: E402
-import trim_search  # noqa: E402
 
 STEP = 1e-3
 VA = 0.7
@@ -45,10 +45,10 @@ def with_gate_sources(lines):
 
 
 def main():
-    workdir = trim_search.environment("SIGNOFF_DIR")
-    header = trim_search.environment("SIGNOFF_HEADER")
-    netlist = trim_search.environment("SIGNOFF_NETLIST")
-    vdd = float(trim_search.environment("SIGNOFF_VDD"))
+    workdir = bench_common.environment("SIGNOFF_DIR")
+    header = bench_common.environment("SIGNOFF_HEADER")
+    netlist = bench_common.environment("SIGNOFF_NETLIST")
+    vdd = float(bench_common.environment("SIGNOFF_VDD"))
     try:
         amp, devices = with_gate_sources(model.subckt_lines(netlist, "culvref_amp"))
     except model.ModelError as error:
