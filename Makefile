@@ -122,12 +122,15 @@ DATASHEET_OPTIONS ?=
 datasheet: $(READY)
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --seeds $(SEEDS) --label "$(LABEL)" $(DATASHEET_OPTIONS)
 
-# VREF model at each corner (with its agreement run), the model over mismatch seeds, and the
-# trim picker on the model's tt law
+# VREF model at each corner (with its agreement run), the model over mismatch seeds trimmed by
+# both routes, the two-reading route on transistors over more seeds, and the trim picker on the
+# model's tt law (MEAS_HOT, when given even empty, selects the two-reading route)
 MODEL_CORNERS = tt ss_cold ff_hot
+SEED_SAMPLES ?= 20
+TC2_SAMPLES ?= 10
 MEAS ?=
 
-.PHONY: model model-seeds trim
+.PHONY: model model-seeds tc2-seeds trim
 
 model: $(READY) build/layout/culvref_core.gds
 	@set -e; for corner in $(MODEL_CORNERS); do \
@@ -136,7 +139,12 @@ model: $(READY) build/layout/culvref_core.gds
 
 model-seeds: $(READY)
 	rm -rf build/model/seeds
-	signoff sim benches/model/seeds.toml model_seeds --corner tt --samples 20 -j 4 --out build/signoff/model_seeds
+	signoff sim benches/model/seeds.toml model_seeds --corner tt,ss_cold,ff_hot --samples $(SEED_SAMPLES) -j 2 \
+	  --out build/signoff/model_seeds
+
+tc2-seeds: $(READY) build/layout/culvref_core.gds
+	signoff sim signoff/culvref.toml tc2 --corner tt,ss_cold,ff_hot --samples $(TC2_SAMPLES) -j 2 \
+	  --out build/signoff/tc2_seeds
 
 trim: $(READY)
-	$(PYTHON) scripts/trim_pick.py "$(MEAS)"
+	$(PYTHON) scripts/trim_pick.py "$(MEAS)" $(if $(filter undefined,$(origin MEAS_HOT)),,--hot "$(MEAS_HOT)")

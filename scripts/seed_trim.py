@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""One mismatch seed of the model, trimmed by both production routes.
+
+The seed's own model, from block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, stands
+in for the part. Its VREF at the reset codes gives the readings (27 C alone, and 27 C with 125 C,
+both at 3.3 V), the picker turns them into codes on the nominal tt law built in this run, and the
+part's own model gives the box from -40 to 125 C at those codes.
+
+Runs as the signoff command bench `model_seeds` (benches/model/seeds.toml)."""
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_common as bench  # noqa: E402
+import model  # noqa: E402
+import trim_pick  # noqa: E402
+
+TEMPS = model.TEMPS
+START_CODE = model.START_CODE
+
+
+def main():
+    workdir = bench.environment("SIGNOFF_DIR")
+    corner = bench.environment("SIGNOFF_CORNER")
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    vnom = bench.nominal_voltage()
+    sim = model.Simulator(os.path.join(workdir, "blocks"), bench.environment("SIGNOFF_HEADER"),
+                          bench.environment("SIGNOFF_NETLIST"), float(bench.environment("SIGNOFF_VDD")))
+    try:
+        part = model.build(sim, TEMPS, vnom, restored=False)["simulated"]["vref"]
+        law = model.tt_law(os.path.join(workdir, "law"), temps=TEMPS)
+    except model.ModelError as error:
+        sys.exit(f"seed_trim: {error}")
+
+    # readings at the reset codes
+    cold = part[TEMPS.index(model.TRIM_TEMP), START_CODE, START_CODE]
+    hot = part[TEMPS.index(model.HOT_TEMP), START_CODE, START_CODE]
+    print(f"corner {corner}, seed {seed or 'none'}, VNOM {vnom:.3f} V")
+    print(f"readings at TRIM {START_CODE}, CTRIM {START_CODE}: {cold:.5f} V at 27 C, {hot:.5f} V at 125 C")
+
+    # both routes on the tt law
+    try:
+        code = trim_pick.pick(cold, law, vnom)
+        pair = trim_pick.pick_pair(cold, hot, law, vnom)
+    except trim_pick.ReadingError as error:
+        sys.exit(f"seed_trim: no codes picked: {error}")
+    if not np.all(np.isfinite(part[:, pair[0], pair[1]])):
+        sys.exit(f"seed_trim: the part has no branch solution at TRIM {pair[0]}, CTRIM {pair[1]}")
+    span = max(TEMPS) - min(TEMPS)
+    box1 = bench.box_ppm(part[:, code, START_CODE], vnom, span)
+    box2 = bench.box_ppm(part[:, pair[0], pair[1]], vnom, span)
+    best = model.best_pair(part, TEMPS, vnom)
+
+    for name, (trim, ctrim) in (("one reading", (code, START_CODE)), ("two readings", pair)):
+        values = part[:, trim, ctrim]
+        print(f"{name}: TRIM {trim}, CTRIM {ctrim}, {values[TEMPS.index(model.TRIM_TEMP)]:.5f} V at 27 C, "
+              f"{values.min():.5f} to {values.max():.5f} V over temperature")
+    if best is not None:
+        print(f"the part's own best pair: TRIM {best[0]}, CTRIM {best[1]}, {best[2]:.2f} ppm/C")
+    print(f"seed_box1_ppm = {box1:.2f}")
+    print(f"seed_box2_ppm = {box2:.2f}")
+    print(f"block simulations: {sim.cpu:.1f} s of CPU for the seed, {law['cpu_s']:.1f} s for the tt law")
+
+    record = {"corner": corner, "seed": int(seed) if seed else None, "source": "model", "commit": model.commit(),
+              "readings_v": [float(cold), float(hot)], "one_reading": {"trim": code, "box_ppm": box1},
+              "two_readings": {"trim": pair[0], "ctrim": pair[1], "box_ppm": box2},
+              "best": None if best is None else {"trim": best[0], "ctrim": best[1], "box_ppm": best[2]}}
+    folder = os.path.join(bench.ROOT, "build", "model", "seeds", corner, f"seed{int(seed):02d}" if seed else "none")
+    for place in (workdir, folder):
+        os.makedirs(place, exist_ok=True)
+        json.dump(record, open(os.path.join(place, "seed_trim.json"), "w"), indent=1)
+
+
+if __name__ == "__main__":
+    main()

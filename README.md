@@ -129,10 +129,53 @@ beside it the brute-force best code, found by walking out from the pick until VR
 changes sign.
 
 A trimmed part keeps its amplifier offset, which returns as slope across the temperature range
-once the trim has scaled the PTAT part to cancel it at 27 C. `make model-seeds` runs the model
-alone at tt over 20 mismatch seeds and trims each by its own law; the datasheet gives the
-result. That box over seeds is on `signoff/pending` as model_seed_box, since no row of the
-specification holds seeds to it.
+once the trim has scaled the PTAT part to cancel it at 27 C. The second trim temperature below
+takes it out. `make model-seeds` gives the box over seeds for both routes.
+
+## Second trim temperature
+
+The CTAT weight legs of culvref_ctrim give the trim a second knob. With them VREF =
+(1 + k)·VEB1 + G·ΔVEB, where TRIM moves G and CTRIM moves k = R1/R3a. With CTRIM at its reset
+code (32) the macro is trimmed once, as above, and every locked row is judged that way.
+
+The model simulates culvref_ctrim alone at the core's VA and TOP voltages at every temperature,
+once with every switch off and once with each bit on alone, and adds up each code's current from
+those seven states (the legs meet only at the held nodes). It then solves the branch equations of
+every TRIM and CTRIM pair with the legs drawing their currents through R1 and R2, and prints k at
+the ends and the reset code, both boxes at the reset codes and at the one-trim code, the 27 C
+minus 125 C difference at the reset codes, and the pair it predicts for a nominal part. A pair
+where the legs starve Q1 (no branch solution inside the PNP sweep) is left out of every search;
+one at CTRIM's reset code stops the model.
+
+`make trim MEAS=1.2213 MEAS_HOT=1.2102` takes both readings at the reset codes (27 C and 125 C,
+3.3 V). It builds the model's tt law over temperature and books the two readings against it as a
+PTAT scale error s and a constant error e at the amplifier's input. Every pair is then predicted
+as CTAT part + s·PTAT part + (1 + k + G)·e. For each CTRIM the TRIM nearest VNOM at 27 C is kept,
+and the pair with the smallest box from -40 to 125 C is printed as `TRIM n` and `CTRIM m`. A
+missing, garbled or implausible second reading stops with a message and no code. So does a
+difference between the readings that lies outside the span that the model allows over the
+corners:
+
+| reset difference, 27 C minus 125 C | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| as simulated | -0.15 mV | +0.16 mV | -0.73 mV |
+| body coefficient restored | -9.5 mV | -9.1 mV | -10.3 mV |
+
+The picker allows -11.7 to +1.8 mV around the tt law's own difference, which is these figures
+widened by 1.5 mV for the PTAT scale's mismatch. The amplifier's offset cancels in the
+difference. A swapped pair of a part in silicon (about -9.5 mV, swapped to +9.5 mV) is refused,
+but a part that reads nearly the same at both temperatures is not. That case stays in the tests
+as a listed miss.
+
+The bench `tc2` takes this route on transistors: both readings, each from its own power-up, the
+picker's pair from the tt law built in its own run, then VREF from -40 to 125 C at the corner's
+VDD (box2_ppm) and the 27 C error from 3.0 to 5.5 V (error2_pct). Its rows box2 and error2 are
+the project's own and run on two mismatch seeds a corner, which is the fewest that signoff takes
+for a row with samples. `make tc2-seeds` runs more seeds (`TC2_SAMPLES`, 10 by default). `make
+model-seeds` runs the model alone over 20 seeds at tt, ss_cold and ff_hot
+(`benches/model/seeds.toml`, `scripts/seed_trim.py`). Each seed's own model stands in for the
+part and is trimmed by both routes on the tt law. It prints seed_box2_ppm (row seed_box2, at most
+50 ppm/C) and seed_box1_ppm (stretch), and writes `build/model/seeds/<corner>/seedNN/seed_trim.json`.
 
 ## Trim logic
 
@@ -244,8 +287,10 @@ to 107 core-minutes in runs E and F, and the difference was not traced.
 | `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
 | `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures and agree_mv; constants in `build/model/<corner>/` |
-| `make model-seeds` | the model alone at tt over 20 mismatch seeds (`benches/model/seeds.toml`), each trimmed by its own law, into `build/model/seeds/`; about 2 core-minutes |
+| `make model-seeds` | the model alone over 20 mismatch seeds at tt, ss_cold and ff_hot (`benches/model/seeds.toml`), each trimmed by both routes on the tt law, into `build/model/seeds/` |
+| `make tc2-seeds` | the bench tc2 at the three corners over `TC2_SAMPLES` seeds (10) into `build/signoff/tc2_seeds` |
 | `make trim MEAS=1.2213` | the code for one reading of VREF at code 32, 27 C and 3.3 V, from the model's tt law |
+| `make trim MEAS=1.2213 MEAS_HOT=1.2102` | TRIM and CTRIM for two readings at the reset codes, 27 C and 125 C, 3.3 V, from the model's tt law over temperature |
 | `make logic` | the trim decoder's Icarus testbench, printing failures |
 | `make flow` | the stock OpenROAD flow on culvref_trim, printing setup and hold slack and route violations |
 | `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_offset, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
