@@ -400,13 +400,6 @@ def operating_point(temps, temp, solution, net, code=START_CODE):
 
 # branch equations
 
-def veb_at(current, sweep_currents, veb):
-    """VEB at an emitter current, interpolated in ln I."""
-    if not sweep_currents[0] <= current <= sweep_currents[-1]:
-        raise ModelError(f"branch current {current * 1e6:.3f} uA is outside the PNP sweep")
-    return float(np.interp(math.log(current), np.log(sweep_currents), veb))
-
-
 def veb_curve(sweep_currents, veb):
     """VEB against emitter current for arrays, interpolated in ln I. Outside the sweep it runs on
     at the end slopes, only so that the bisection can step past the ends: compose rejects a

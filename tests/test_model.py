@@ -82,10 +82,43 @@ def test_restored_coefficient_is_the_cards():
     assert model.resistor_factor(125.0, restored=True) == pytest.approx(1 - 2.47e-3 * 100 + 2.7e-6 * 1e4)
 
 
-def test_branch_current_outside_the_sweep_fails():
+def test_veb_curve_runs_on_at_the_end_slopes():
     currents = np.array([1e-6, 2e-6, 4e-6])
-    with pytest.raises(model.ModelError):
-        model.veb_at(5e-6, currents, np.array([0.6, 0.62, 0.64]))
+    curve = model.veb_curve(currents, np.array([0.60, 0.62, 0.64]))
+    assert curve(np.array([2e-6, 2.828427e-6])) == pytest.approx([0.62, 0.63], abs=1e-6)
+    assert curve(np.array([8e-6, 0.5e-6])) == pytest.approx([0.66, 0.58], abs=1e-9)
+
+
+def synthetic_blocks(r1, legs_k):
+    """PNP sweeps of ideal devices and a resistor network of the new core at two temperatures."""
+    temps = [27.0, 125.0]
+    sweep = np.linspace(0.5e-6, 40e-6, 400)
+    pnp = {"current": sweep,
+           "veb1": np.array([model.thermal_voltage(t) * np.log(sweep / 7.15e-18) - 2e-3 * (t - 27) for t in temps]),
+           "veb8": np.array([model.thermal_voltage(t) * np.log(sweep / 8 / 7.15e-18) - 2e-3 * (t - 27) for t in temps])}
+    net = {"r1": np.full(2, r1), "r2": np.full(2, R2_NEW), "r0": np.full(2, R0_NEW),
+           "x": np.tile(np.linspace(0, 3000, 64), (2, 1))}
+    k = np.asarray(legs_k, dtype=float)
+    legs = {"g3a": np.tile(k / r1, (2, 1)), "g3b": np.tile(k / R2_NEW, (2, 1))}
+    return temps, pnp, net, legs
+
+
+def test_compose_holds_every_code_pair():
+    temps, pnp, net, legs = synthetic_blocks(R1_NEW, np.linspace(0.00178, 0.0578, 64))
+    out = model.compose(temps, pnp, net, np.zeros(2), legs)
+    assert out["vref"].shape == (2, 64, 64)
+    assert np.all(np.isfinite(out["vref"]))
+    assert out["k"][0, 10, 32] == pytest.approx(legs["g3b"][0, 32] * R2_NEW)
+    # VREF rises with TRIM (more PTAT gain) and with CTRIM (more CTAT weight) at 27 C
+    assert np.all(np.diff(out["vref"][0], axis=0) > 0)
+    assert np.all(np.diff(out["vref"][0], axis=1) > 0)
+
+
+def test_branch_currents_outside_the_sweep_fail_at_the_reset_code():
+    # R1 ten times too large starves both branches below the sweep at every code
+    temps, pnp, net, legs = synthetic_blocks(10 * R1_NEW, np.linspace(0.00178, 0.0578, 64))
+    with pytest.raises(model.ModelError, match="reset code"):
+        model.compose(temps, pnp, net, np.zeros(2), legs)
 
 
 def test_code_currents_add_the_bits_that_are_on():
