@@ -754,7 +754,7 @@ def main():
     unsolved = np.isnan(model["simulated"]["vref"]).any(axis=0)
     if unsolved.any():
         print(f"{int(unsolved.sum())} of {CODES * CODES} code pairs have no branch solution at some temperature "
-              f"(CTRIM {int(np.argmax(unsolved.any(axis=0)))} and up at the worst TRIM): the legs starve Q1")
+              f"(the lowest CTRIM among them {int(np.argmax(unsolved.any(axis=0)))}): the legs starve Q1")
     for name, found in (("simulated", pair), ("restored", pair_restored)):
         if found is None:
             print(f"no code pair brings the {name} model to VNOM")
