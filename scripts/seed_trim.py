@@ -41,37 +41,39 @@ def main():
     print(f"corner {corner}, seed {seed or 'none'}, VNOM {vnom:.3f} V")
     print(f"readings at TRIM {START_CODE}, CTRIM {START_CODE}: {cold:.5f} V at 27 C, {hot:.5f} V at 125 C")
 
-    # both routes on the tt law
-    try:
-        code = trim_pick.pick(cold, law, vnom)
-        pair = trim_pick.pick_pair(cold, hot, law, vnom)
-    except trim_pick.ReadingError as error:
-        sys.exit(f"seed_trim: no codes picked: {error}")
-    if not np.all(np.isfinite(part[:, pair[0], pair[1]])):
-        sys.exit(f"seed_trim: the part has no branch solution at TRIM {pair[0]}, CTRIM {pair[1]}")
+    # both routes on the tt law, each reported even when the other fails
     span = max(TEMPS) - min(TEMPS)
-    box1 = bench.box_ppm(part[:, code, START_CODE], vnom, span)
-    box2 = bench.box_ppm(part[:, pair[0], pair[1]], vnom, span)
-    best = model.best_pair(part, TEMPS, vnom)
-
-    for name, (trim, ctrim) in (("one reading", (code, START_CODE)), ("two readings", pair)):
+    routes = {}
+    for name, figure, choose in (("one reading", "seed_box1_ppm", lambda: (trim_pick.pick(cold, law, vnom), START_CODE)),
+                                 ("two readings", "seed_box2_ppm", lambda: trim_pick.pick_pair(cold, hot, law, vnom))):
+        try:
+            trim, ctrim = choose()
+        except trim_pick.ReadingError as error:
+            print(f"{name}: no codes picked: {error}")
+            continue
         values = part[:, trim, ctrim]
+        if not np.all(np.isfinite(values)):
+            print(f"{name}: the part has no branch solution at TRIM {trim}, CTRIM {ctrim}")
+            continue
+        routes[name] = {"trim": trim, "ctrim": ctrim, "box_ppm": bench.box_ppm(values, vnom, span)}
         print(f"{name}: TRIM {trim}, CTRIM {ctrim}, {values[TEMPS.index(model.TRIM_TEMP)]:.5f} V at 27 C, "
               f"{values.min():.5f} to {values.max():.5f} V over temperature")
+        print(f"{figure} = {routes[name]['box_ppm']:.2f}")
+    best = model.best_pair(part, TEMPS, vnom)
     if best is not None:
         print(f"the part's own best pair: TRIM {best[0]}, CTRIM {best[1]}, {best[2]:.2f} ppm/C")
-    print(f"seed_box1_ppm = {box1:.2f}")
-    print(f"seed_box2_ppm = {box2:.2f}")
     print(f"block simulations: {sim.cpu:.1f} s of CPU for the seed, {law['cpu_s']:.1f} s for the tt law")
 
     record = {"corner": corner, "seed": int(seed) if seed else None, "source": "model", "commit": model.commit(),
-              "readings_v": [float(cold), float(hot)], "one_reading": {"trim": code, "box_ppm": box1},
-              "two_readings": {"trim": pair[0], "ctrim": pair[1], "box_ppm": box2},
+              "readings_v": [float(cold), float(hot)], "one_reading": routes.get("one reading"),
+              "two_readings": routes.get("two readings"),
               "best": None if best is None else {"trim": best[0], "ctrim": best[1], "box_ppm": best[2]}}
     folder = os.path.join(bench.ROOT, "build", "model", "seeds", corner, f"seed{int(seed):02d}" if seed else "none")
     for place in (workdir, folder):
         os.makedirs(place, exist_ok=True)
         json.dump(record, open(os.path.join(place, "seed_trim.json"), "w"), indent=1)
+    if len(routes) < 2:
+        sys.exit("seed_trim: a route picked no codes for this seed")
 
 
 if __name__ == "__main__":

@@ -34,13 +34,14 @@ PLAUSIBLE = 0.10
 
 # How far the 27 C minus 125 C difference at the reset codes may lie from the tt law's: the
 # lowest and highest of the model's reset difference at tt, ss_cold and ff_hot, as simulated and
-# with the body coefficient restored, against tt as simulated, each widened by 1.5 mV for the
-# PTAT scale's mismatch (3 sigma of the PNP and resistor ratios). The offset is nearly constant
-# in temperature, so it cancels in the difference. The model gives -0.15, +0.16 and -0.73 mV as
-# simulated and -9.5, -9.1 and -10.3 mV restored (tt, ss_cold, ff_hot). The restored coefficient
-# is what lets a swapped pair of a part in silicon show.
-DIFFERENCE_BELOW = -11.7e-3
-DIFFERENCE_ABOVE = 1.8e-3
+# with the body coefficient restored, against tt as simulated, each widened by 5.6 mV for
+# mismatch. The model gives -0.15, +0.16 and -0.73 mV as simulated and -9.5, -9.1 and -10.3 mV
+# restored (tt, ss_cold, ff_hot). Mismatch moves the difference with a sigma of 1.87 mV over 20
+# seeds at tt, because the amplifier's offset is not constant in temperature and shifts the
+# branch currents, so it does not cancel. The restored coefficient is what lets a swapped pair
+# of a part in silicon show.
+DIFFERENCE_BELOW = -15.8e-3
+DIFFERENCE_ABOVE = 5.9e-3
 
 
 class ReadingError(ValueError):

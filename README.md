@@ -161,11 +161,12 @@ corners:
 | as simulated | -0.15 mV | +0.16 mV | -0.73 mV |
 | body coefficient restored | -9.5 mV | -9.1 mV | -10.3 mV |
 
-The picker allows -11.7 to +1.8 mV around the tt law's own difference, which is these figures
-widened by 1.5 mV for the PTAT scale's mismatch. The amplifier's offset cancels in the
-difference. A swapped pair of a part in silicon (about -9.5 mV, swapped to +9.5 mV) is refused,
-but a part that reads nearly the same at both temperatures is not. That case stays in the tests
-as a listed miss.
+The picker allows -15.8 to +5.9 mV around the tt law's own difference, which is these figures
+widened by 5.6 mV for mismatch (3 sigma of the difference over 20 seeds of the model at tt). The
+amplifier's offset does not cancel in the difference as first planned, because it drifts with
+temperature and shifts the branch currents. A swapped pair of a part in silicon (about -9.5 mV,
+swapped to +9.5 mV) is refused, but a part that reads nearly the same at both temperatures is
+not. That case stays in the tests as a listed miss.
 
 The bench `tc2` takes this route on transistors: both readings, each from its own power-up, the
 picker's pair from the tt law built in its own run, then VREF from -40 to 125 C at the corner's
