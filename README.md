@@ -178,6 +178,20 @@ model-seeds` runs the model alone over 20 seeds at tt, ss_cold and ff_hot
 part and is trimmed by both routes on the tt law. It prints seed_box2_ppm (row seed_box2, at most
 50 ppm/C) and seed_box1_ppm (stretch), and writes `build/model/seeds/<corner>/seedNN/seed_trim.json`.
 
+The first figures come from the core that still runs Q1 and Q2 at equal currents, on which the
+legs' k = R1/R3a is four times the design's (12 % at the reset code) and the legs starve Q1, so
+the picker mostly takes CTRIM 0. They hold only until the core with Q1 at four times Q2's
+current is in.
+
+| figure | command | corner | value |
+|---|---|---|---|
+| agree_mv | `make model` | tt / ss_cold / ff_hot | 1.69 / 2.51 / 0.94 mV |
+| pair for a nominal part, box simulated / restored | `make model` | tt | TRIM 48, CTRIM 0, 53.3 / 118.1 ppm/C |
+| box2_ppm, error2_pct, no mismatch | `signoff sim signoff/culvref.toml tc2 --corner tt --samples 0` | tt | 46.58 ppm/C, 0.142 % |
+| box2_ppm, error2_pct, seeds 1 and 2 | `signoff sim signoff/culvref.toml tc2 --corner tt --samples 2` | tt | 30.01 and 134.56 ppm/C, 0.141 and 0.219 % |
+| seed_box2_ppm over 20 seeds | `signoff sim benches/model/seeds.toml model_seeds --corner tt --samples 20` | tt | 15.9 to 154.3 ppm/C, 9 above 50 |
+| seed_box1_ppm over 20 seeds | the same run | tt | 91.7 to 208.9 ppm/C on 18 seeds; seeds 6 and 11 read beyond the TRIM range |
+
 ## Trim logic
 
 `make logic` runs `benches/logic/culvref_trim_tb.sv` in Icarus through
