@@ -191,6 +191,8 @@ current is in.
 | box2_ppm, error2_pct, seeds 1 and 2 | `signoff sim signoff/culvref.toml tc2 --corner tt --samples 2` | tt | 30.01 and 134.56 ppm/C, 0.141 and 0.219 % |
 | seed_box2_ppm over 20 seeds | `signoff sim benches/model/seeds.toml model_seeds --corner tt --samples 20` | tt | 15.9 to 154.3 ppm/C, 9 above 50 |
 | seed_box1_ppm over 20 seeds | the same run | tt | 91.7 to 208.9 ppm/C on 18 seeds; seeds 6 and 11 read beyond the TRIM range |
+| seed_box2_ppm over 20 seeds | `signoff sim benches/model/seeds.toml model_seeds --corner ss_cold,ff_hot --samples 20 -j 2` | ss_cold / ff_hot | 16.4 to 151.9 ppm/C, 8 above 50 / 14.7 to 151.1 ppm/C, 9 above 50 |
+| seed_box1_ppm over 20 seeds | the same run | ss_cold / ff_hot | 84.4 to 206.7 / 102.4 to 211.6 ppm/C on 18 seeds each; seeds 6 and 11 read beyond the TRIM range |
 
 ## Trim logic
 
