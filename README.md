@@ -37,7 +37,8 @@ code through 1.8 V logic on a second supply (VCCD). Targets: 0.5 % at 27 C after
 | VCCD | supply | 1.6 to 1.95 V, trim logic only, in any order with VDD |
 | VREF | output | reference, rated load 10 pF ∥ 100 kΩ |
 | TRIM[5:0] | input (VCCD) | trim code, 32 is the untrimmed code, VREF rises with the code |
-| RST_N | input (VCCD) | low forces code 32 |
+| RST_N | input (VCCD) | low forces TRIM and CTRIM to code 32 |
+| CTRIM[5:0] | input (VCCD) | CTAT weight code of the second trim temperature, 32 is its reset code (the one-trim mode) |
 
 ## Results
 
