@@ -470,3 +470,16 @@ and the hold's XMPD, XMND and XMPH matched no group, so from that merge on the b
 stopped on them (found by reading the script, not by a run). The hold devices now form a group
 of their own. ``signoff sim benches/block/blocks.toml amp_offset --corner tt`` then gave an offset
 sigma of 0.944 mV, of which the hold gives 0.012 mV (uncommitted tree on top of commit d59b098).
+
+CTAT weight legs off their 4:1 ratio
+------------------------------------
+
+The first culvref_ctrim had the same w = 1, l = 1 switch in every leg of R3a and R3b. At ff and
+125 C each off switch leaked about 60 pA, 0.47 % of the LSB leg current, and that leakage is the
+same on both sides while R3b carries a quarter of R3a's current. At code 0, where only the fixed
+legs conduct, the R3a/R3b current ratio read 3.84 instead of 4, and at code 32 the switches'
+on-resistance, equal on both sides, pulled it to 3.991 at tt. The R3a switches are now
+l = 2 um and the R3b switches l = 8 um, so that on-resistance and subthreshold leakage both scale
+with the legs, and the R3b unit is lengthened by the three head pairs that it lacks against four
+R3a units. ``ctrim_k`` now reads the ratio within 0.09 % of 4 at every code and corner, with the
+leakage at 0.19 % of the LSB leg at ff_hot, and every step still at most 0.0889 % of k.

@@ -6,7 +6,7 @@ usage: ctrim_gen.py OUTPUT.spice [key=value ...]"""
 import sys
 
 P = dict(unit_l=184.6, ratio=4, fixed=16,
-         sw_w=1.0, sw_l=1.0)
+         sw_w=1.0, sw_l=2.0)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -18,17 +18,25 @@ RES = "sky130_fd_pr__res_xhigh_po_0p35"
 R1_OHMS = 38.73e3
 
 
+def effective_width(width=0.35):
+    return width - 0.056 - 0.0672 * max(0.69 - width, 0)
+
+
+def head_ohms(width=0.35):
+    return 188.2 / (effective_width(width) + 1.41)
+
+
 def unit_ohms(length, width=0.35):
     """Typical value of one 0.35 um unit: body at 2 kOhm/sq with the card's narrow-width term,
     plus two heads."""
-    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
-    return 2000 * (length - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
+    return 2000 * (length - 0.0592) / effective_width(width) + 2 * head_ohms(width)
 
 
 lines = []
 w = lines.append
 ua = unit_ohms(P["unit_l"])
-ub_l = P["ratio"] * (P["unit_l"] - 0.0592) + 0.0592
+# An R3b unit has one pair of heads, not four, so its body is lengthened by the missing heads.
+ub_l = 0.0592 + (P["ratio"] * ua - 2 * head_ohms()) * effective_width() / 2000
 ub = unit_ohms(ub_l)
 step = R1_OHMS / (2 ** (BITS - 1) * ua)
 
@@ -44,29 +52,32 @@ w("* unit's matching. Steps, not levels, set the slope resolution: k runs linear
 fixed = 2 ** (BITS - 1) / P["fixed"]
 w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, "
   f"{(fixed + 32) * step * 100:.3f} % at the reset code 32, {(fixed + 63) * step * 100:.3f} % at code 63")
-w("* The switches see megohms, so 1/1 keeps their on-resistance and off leakage small.")
+w(f"* R3a switches are w/l = {P['sw_w']:g}/{P['sw_l']:g} and R3b switches {P['ratio']:g} times longer, so that on-resistance")
+w("* and subthreshold leakage both keep the leg ratio. At l = 1 an off switch leaked 0.5 % of the")
+w("* LSB leg at ff and 125 C, and the R3b/R3a current ratio at code 0 moved by 4 %.")
 w("")
 
 
-def leg(side, node, name, units, length, gate=None):
+def leg(side, node, name, units, length, gate=None, switch_l=1.0):
     bottom = "VSS" if gate is None else f"r{side.lower()}_{name}_b"
     nodes = [node] + [f"r{side.lower()}_{name}_{k}" for k in range(1, units)] + [bottom]
     for k in range(units):
         w(f"XR{side}_{name}_{k} {nodes[k]} {nodes[k + 1]} VSS {RES} l={length:g}")
     if gate is not None:
-        sw, sl = P["sw_w"], P["sw_l"]
+        sw, sl = P["sw_w"], switch_l
         w(f"XM{side}_{name} {bottom} {gate} VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} l={sl:g} "
           f"as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} pd={2 * (sw + 0.29):.3g}")
         w(f"Cw_r{side.lower()}_{name} {bottom} VSS 2f")
 
 
-for side, node, length in (("3A", "VA", P["unit_l"]), ("3B", "TOP", ub_l)):
+for side, node, length, switch_l in (("3A", "VA", P["unit_l"], P["sw_l"]),
+                                     ("3B", "TOP", ub_l, P["ratio"] * P["sw_l"])):
     w(f"* R{side.lower()} from {node}, fixed leg of {P['fixed']} units")
     leg(side, node, "fix", P["fixed"], length)
     for bit in range(BITS):
         units = 2 ** (BITS - 1 - bit)
         w(f"* R{side.lower()} bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}")
+        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switch_l=switch_l)
     w("")
 
 w("Cw_va VA VSS 10f")
