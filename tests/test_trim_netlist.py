@@ -12,9 +12,11 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 def design(cells):
     ports = {f"TRIM[{i}]": [2 + i] for i in range(6)}
     ports["RST_N"] = [8]
+    ports.update({f"CTRIM[{i}]": [31 + i] for i in range(6)})
     netnames = {name: {"bits": bits, "hide_name": 0} for name, bits in ports.items()}
     netnames["SEL_HI"] = {"bits": list(range(9, 17)), "hide_name": 0}
     netnames["SEL_LO"] = {"bits": list(range(17, 25)), "hide_name": 0}
+    netnames["SEL_C"] = {"bits": list(range(25, 31)), "hide_name": 0}
     return {"modules": {"culvref_trim": {"netnames": netnames, "cells": cells}}}
 
 
@@ -37,13 +39,13 @@ def test_inverter_is_written_with_supplies(tmp_path):
 
 
 def test_only_inner_nets_get_wire_loads(tmp_path):
-    data = design({"u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [30]}},
-                   "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [30], "Y": [9]}}})
-    data["modules"]["culvref_trim"]["netnames"]["inner"] = {"bits": [30], "hide_name": 1}
+    data = design({"u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [50]}},
+                   "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [50], "Y": [9]}}})
+    data["modules"]["culvref_trim"]["netnames"]["inner"] = {"bits": [50], "hide_name": 1}
     result, out = write(tmp_path, data)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert "Cw_n30 n30 VSS" in text
+    assert "Cw_n50 n50 VSS" in text
     assert "Cw_SEL_HI0" not in text
 
 
