@@ -11,7 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "logic", "culvref_trim_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "culvref_trim.sv")
 
-# two reset checks with TRIM undriven, 64 codes in reset, 64 released, one back into reset
+# two reset checks with TRIM and CTRIM undriven, 64 code pairs in reset, 64 released, one back
+# into reset
 CHECKS = 131
 SUMMARY = re.compile(r"^culvref_trim_tb: checks = (\d+), failures = (\d+)$", re.M)
 
