@@ -12,8 +12,9 @@ Bsel sel_src 0 v = v(vccd)*v(toggle)*(time < 600u ? 1 : 0)
 Rsel sel_src sel 1k
 
 * the whole block is placed only so that the bit cell is netlisted with it
-Xblock vddb vccd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bhi0 bhi1 bhi2 bhi3 bhi4 bhi5 bhi6 bhi7 blo0 blo1 blo2 blo3 blo4 blo5 blo6 blo7 culvref_shift
+Xblock vddb vccd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bhi0 bhi1 bhi2 bhi3 bhi4 bhi5 bhi6 bhi7 blo0 blo1 blo2 blo3 blo4 blo5 blo6 blo7
++ bc0 bc1 bc2 bc3 bc4 bc5 culvref_shift
 Xbit vdd vccd 0 sel vdd 0 0 out culvref_shift_bit
 Cout out 0 30f
 

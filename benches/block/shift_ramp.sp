@@ -8,7 +8,7 @@ Ehalf half 0 vdd 0 0.5
 * VCCD up, held, then down
 Vccd vccd 0 pwl(0 0 40u 0 240u {vccd} 420u {vccd} 620u 0 700u 0)
 
-* Pattern A is the opposite of the forced state, pattern F equals it (HI4 and LO0 high).
+* Pattern A is the opposite of the forced state, pattern F equals it (HI4, LO0 and C5 high).
 Vpa pa 0 pwl(0 1 300u 1 300.001u 0 350u 0 350.001u 1)
 Bsa sa 0 v = v(vccd)*v(pa)
 Bsf sf 0 v = v(vccd)*(1 - v(pa))
@@ -28,10 +28,18 @@ Rlo4 sa sel_lo4 1k
 Rlo5 sa sel_lo5 1k
 Rlo6 sa sel_lo6 1k
 Rlo7 sa sel_lo7 1k
+Rc0 sa sel_c0 1k
+Rc1 sa sel_c1 1k
+Rc2 sa sel_c2 1k
+Rc3 sa sel_c3 1k
+Rc4 sa sel_c4 1k
+Rc5 sf sel_c5 1k
 
 Xdut vdd vccd 0 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7
-+ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 culvref_shift
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
++ c0 c1 c2 c3 c4 c5 culvref_shift
 
 * mux gate load, 8 switch gates each
 Chi0 hi0 0 30f
@@ -51,6 +59,14 @@ Clo5 lo5 0 30f
 Clo6 lo6 0 30f
 Clo7 lo7 0 30f
 
+* CTAT weight leg load, one R3a and one R3b switch gate each
+Cc0 c0 0 15f
+Cc1 c1 0 15f
+Cc2 c2 0 15f
+Cc3 c3 0 15f
+Cc4 c4 0 15f
+Cc5 c5 0 15f
+
 .control
 set num_threads=1
 set noaskquit
@@ -62,9 +78,9 @@ meas tran t_force when v(xdut.en)=v(half) fall=1 td=420u
 meas tran det_rise_v find v(vccd) at=t_release
 meas tran det_fall_v find v(vccd) at=t_force
 
-* output words, bit k = 1 when output k is above VDD/2 (HI0..HI7, then LO0..LO7)
-* Forced and pattern F read 272 (HI4 and LO0), pattern A reads 65263.
-linearize v(vccd) v(half) v(hi0) v(hi1) v(hi2) v(hi3) v(hi4) v(hi5) v(hi6) v(hi7) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
+* output words, bit k = 1 when output k is above VDD/2 (HI0..HI7, LO0..LO7, then C0..C5)
+* Forced and pattern F read 2097424 (HI4, LO0 and C5), pattern A reads 2096879.
+linearize v(vccd) v(half) v(hi0) v(hi1) v(hi2) v(hi3) v(hi4) v(hi5) v(hi6) v(hi7) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 let failures = 0
 foreach t 35 290 340 390 690
   let k = $t*50
@@ -72,12 +88,14 @@ foreach t 35 290 340 390 690
   let word = word + 16*(v(hi4)[k] gt v(half)[k]) + 32*(v(hi5)[k] gt v(half)[k]) + 64*(v(hi6)[k] gt v(half)[k]) + 128*(v(hi7)[k] gt v(half)[k])
   let word = word + 256*(v(lo0)[k] gt v(half)[k]) + 512*(v(lo1)[k] gt v(half)[k]) + 1024*(v(lo2)[k] gt v(half)[k]) + 2048*(v(lo3)[k] gt v(half)[k])
   let word = word + 4096*(v(lo4)[k] gt v(half)[k]) + 8192*(v(lo5)[k] gt v(half)[k]) + 16384*(v(lo6)[k] gt v(half)[k]) + 32768*(v(lo7)[k] gt v(half)[k])
-  let want = 272
+  let word = word + 65536*(v(c0)[k] gt v(half)[k]) + 131072*(v(c1)[k] gt v(half)[k]) + 262144*(v(c2)[k] gt v(half)[k]) + 524288*(v(c3)[k] gt v(half)[k])
+  let word = word + 1048576*(v(c4)[k] gt v(half)[k]) + 2097152*(v(c5)[k] gt v(half)[k])
+  let want = 2097424
   if $t eq 290
-    let want = 65263
+    let want = 2096879
   end
   if $t eq 390
-    let want = 65263
+    let want = 2096879
   end
   if word ne want
     let failures = failures + 1
