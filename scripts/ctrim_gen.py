@@ -55,19 +55,24 @@ w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, 
 w(f"* R3a switches are w/l = {P['sw_w']:g}/{P['sw_l']:g} and R3b switches {P['ratio']:g} times longer, so that on-resistance")
 w("* and subthreshold leakage both keep the leg ratio. At l = 1 an off switch leaked 0.5 % of the")
 w("* LSB leg at ff and 125 C, and the R3b/R3a current ratio at code 0 moved by 4 %.")
+w("* Each switch sits at the top of its leg. With the switch at VSS an off leg stayed on VA and")
+w("* TOP through its own capacitance and settled with 4RC/pi^2, 48 us for the R3b LSB leg, after")
+w("* power-up and after every code change. An off leg is now cut off and a leg turned on settles")
+w("* with RC/pi^2, 12 us at most.")
 w("")
 
 
-def leg(side, node, name, units, length, gate=None, switch_l=1.0):
-    bottom = "VSS" if gate is None else f"r{side.lower()}_{name}_b"
-    nodes = [node] + [f"r{side.lower()}_{name}_{k}" for k in range(1, units)] + [bottom]
+def leg(side, node, name, units, length, gate=None, switch_w=1.0, switch_l=1.0):
+    prefix = f"r{side.lower()}_{name}"
+    top = node if gate is None else f"{prefix}_t"
+    nodes = [top] + [f"{prefix}_{k}" for k in range(1, units)] + ["VSS"]
+    if gate is not None:
+        sw, sl = switch_w, switch_l
+        w(f"XM{side}_{name} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} l={sl:g} "
+          f"as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} pd={2 * (sw + 0.29):.3g}")
+        w(f"Cw_{prefix} {top} VSS 2f")
     for k in range(units):
         w(f"XR{side}_{name}_{k} {nodes[k]} {nodes[k + 1]} VSS {RES} l={length:g}")
-    if gate is not None:
-        sw, sl = P["sw_w"], switch_l
-        w(f"XM{side}_{name} {bottom} {gate} VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} l={sl:g} "
-          f"as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} pd={2 * (sw + 0.29):.3g}")
-        w(f"Cw_r{side.lower()}_{name} {bottom} VSS 2f")
 
 
 for side, node, length, switch_l in (("3A", "VA", P["unit_l"], P["sw_l"]),
@@ -77,7 +82,8 @@ for side, node, length, switch_l in (("3A", "VA", P["unit_l"], P["sw_l"]),
     for bit in range(BITS):
         units = 2 ** (BITS - 1 - bit)
         w(f"* R{side.lower()} bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switch_l=switch_l)
+        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switch_w=P["sw_w"],
+            switch_l=switch_l)
     w("")
 
 w("Cw_va VA VSS 10f")

@@ -62,20 +62,18 @@ let ratio_c63 = ratio[63]
 print ratio_c0 ratio_c32 ratio_c63 ratio_error_pct
 
 * off-switch leakage at code 0
-* An off leg is a linear string, so its current over its on current is the part of VA left
-* across the string, (VA - Vd)/VA. The LSB leg's on current is the code-1 step.
+* Every current into VA beyond the fixed leg is leakage of the six off switches, junctions
+* included. The fixed leg's current is read against the LSB leg's at code 1 by the drop across
+* one unit of each, so the unit's value cancels.
 let i_lsb = ia[1] - ia[0]
+let drop_fixed = v(va)[0] - v(xdut.r3a_fix_1)[0]
+let drop_lsb = v(xdut.r3a_b0_t)[1] - v(xdut.r3a_b0_1)[1]
+let leak_a = ia[0] - i_lsb*drop_fixed/drop_lsb
 let i_lsb_na = 1e9*i_lsb
-let leak_a = (veb_v - v(xdut.r3a_b0_b)[0])/veb_v
-let leak_a = leak_a + 2*(veb_v - v(xdut.r3a_b1_b)[0])/veb_v
-let leak_a = leak_a + 4*(veb_v - v(xdut.r3a_b2_b)[0])/veb_v
-let leak_a = leak_a + 8*(veb_v - v(xdut.r3a_b3_b)[0])/veb_v
-let leak_a = leak_a + 16*(veb_v - v(xdut.r3a_b4_b)[0])/veb_v
-let leak_a = leak_a + 32*(veb_v - v(xdut.r3a_b5_b)[0])/veb_v
-let leak_lsb_pct = 100*(veb_v - v(xdut.r3a_b0_b)[0])/veb_v
-let leak_total_na = i_lsb_na*leak_a
-let leak_k_lsb = leak_a
-let leak_vref_uv = 1e6*r1*i_lsb*leak_a
-print i_lsb_na leak_lsb_pct leak_total_na leak_k_lsb leak_vref_uv
+let leak_total_na = 1e9*leak_a
+let leak_switch_pct = 100*leak_a/(6*i_lsb)
+let leak_k_lsb = leak_a/i_lsb
+let leak_vref_uv = 1e6*r1*leak_a
+print i_lsb_na leak_total_na leak_switch_pct leak_k_lsb leak_vref_uv
 .endc
 .end
