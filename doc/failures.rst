@@ -489,11 +489,11 @@ CTAT weight legs slow to settle
 
 With each switch at the foot of its leg, an off leg stayed connected to VA or TOP and charged
 its own capacitance through its string. The slowest mode of a string open at one end is
-4RC/pi^2, 48 us for the R3b LSB leg (32 units of 5.4 MOhm and 21 fF), so VREF at code 0 was
-still moving by 1 mV 150 us after power-up, and every code change left a tail of tens of us
+4RC/pi^2, 48 us for the R3b LSB leg (32 units of 5.4 MOhm and 21 fF), so VREF at code 0 moved
+by 1 mV between 50 and 150 us after power-up, and every code change left a tail of tens of us
 (``ctrim`` at tt on the drawn core). The switches now sit at the top of each leg: an off leg is
 cut off, and a leg turned on settles with RC/pi^2, about 12 us for the R3b LSB leg. VREF at
-code 0 now settles within 12 uV by 44 us. The drain junctions of the six off switches now sit
+code 0 is now within 12 uV of its final value by 40 us. The drain junctions of the six off switches now sit
 on VA and TOP, and at ff and 125 C their leakage, equal on both sides, moves the R3a/R3b ratio
 at the lowest codes by up to 0.15 % (``ctrim_k``, code 1). That is 15 pA against the 3 uA of Q2
 and does not show at VREF, but it is over the 0.1 % that the legs were sized for.
