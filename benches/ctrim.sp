@@ -6,25 +6,24 @@ Rdd vdd_source vdd 1
 Vccd vccd_source 0 {vccd}
 Rccd vccd_source vccd 10
 
-* CTRIM steps 0, 32, 16, 8, 4, 2, 1 in one transient: code 0 from power-up until t1, then each
-* bit alone for one slot, MSB first. A leg turned on settles with RC/pi^2 of its R3b string,
-* 3 us for bit 1 and 12 us for bit 0 and under 1 us for the rest, so the last two slots are
-* longer (20 and 50 us). Edges take 1 us, so that the decoder, shifters and leg switches move
-* over many time steps.
-.param power_up = 50u
+* CTRIM steps 1, 2, 4, 8, 16, 32, 0 in one transient, so that each bit is set alone and turned on
+* once. An off leg is cut off at once by its switch, but a leg turned on charges its string and
+* settles with RC/pi^2 of the R3b string, about 17 us for bit 0 and 4 us for bit 1 at ss. So the
+* power-up carries code 1 and lasts 80 us, bit 1 has 20 us, and the rest 10 us each. Edges take
+* 1 us, so that the decoder, shifters and leg switches move over many time steps.
 .param edge = 1u
-.param t1 = {power_up}
-.param t2 = {t1 + 10u}
+.param t1 = 80u
+.param t2 = {t1 + 20u}
 .param t3 = {t2 + 10u}
 .param t4 = {t3 + 10u}
 .param t5 = {t4 + 10u}
-.param t6 = {t5 + 20u}
-Vc5 ctrim5_source 0 PWL(0 0 {t1} 0 {t1 + edge} {vccd} {t2} {vccd} {t2 + edge} 0)
-Vc4 ctrim4_source 0 PWL(0 0 {t2} 0 {t2 + edge} {vccd} {t3} {vccd} {t3 + edge} 0)
+.param t6 = {t5 + 10u}
+Vc0 ctrim0_source 0 PWL(0 {vccd} {t1} {vccd} {t1 + edge} 0)
+Vc1 ctrim1_source 0 PWL(0 0 {t1} 0 {t1 + edge} {vccd} {t2} {vccd} {t2 + edge} 0)
+Vc2 ctrim2_source 0 PWL(0 0 {t2} 0 {t2 + edge} {vccd} {t3} {vccd} {t3 + edge} 0)
 Vc3 ctrim3_source 0 PWL(0 0 {t3} 0 {t3 + edge} {vccd} {t4} {vccd} {t4 + edge} 0)
-Vc2 ctrim2_source 0 PWL(0 0 {t4} 0 {t4 + edge} {vccd} {t5} {vccd} {t5 + edge} 0)
-Vc1 ctrim1_source 0 PWL(0 0 {t5} 0 {t5 + edge} {vccd} {t6} {vccd} {t6 + edge} 0)
-Vc0 ctrim0_source 0 PWL(0 0 {t6} 0 {t6 + edge} {vccd})
+Vc4 ctrim4_source 0 PWL(0 0 {t4} 0 {t4 + edge} {vccd} {t5} {vccd} {t5 + edge} 0)
+Vc5 ctrim5_source 0 PWL(0 0 {t5} 0 {t5 + edge} {vccd} {t6} {vccd} {t6 + edge} 0)
 Rctrim0 ctrim0_source ctrim0 1k
 Rctrim1 ctrim1_source ctrim1 1k
 Rctrim2 ctrim2_source ctrim2 1k
@@ -51,20 +50,21 @@ set num_threads=1
 save v(vref) v(xdut.va)
 
 * The step is held to 50 ns, as in the trim search, so that no step takes a whole edge.
-tran 0.2u 160u 0 50n
+tran 0.2u 150u 0 50n
 
-* readings at the end of each slot, and one window 5 us earlier for the drift
+* readings at the end of each slot (codes 1, 2, 4, 8, 16, 32, 0), and one window 3 us earlier
+* for the drift
 let window = 0.5e-6
-let lead = 5e-6
+let lead = 3e-6
 * slot ends, t1 to t6 and the end of the run
 let ends = vector(7)
-let ends[0] = 50e-6
-let ends[1] = 60e-6
-let ends[2] = 70e-6
-let ends[3] = 80e-6
-let ends[4] = 90e-6
-let ends[5] = 110e-6
-let ends[6] = 160e-6
+let ends[0] = 80e-6
+let ends[1] = 100e-6
+let ends[2] = 110e-6
+let ends[3] = 120e-6
+let ends[4] = 130e-6
+let ends[5] = 140e-6
+let ends[6] = 150e-6
 let readings = vector(7)
 let drifts = vector(7)
 let index = 0
@@ -86,21 +86,20 @@ while index < 7
 end
 
 * Each bit's weight against its binary weight, in LSB of the whole range (the six weights over 63).
-* The drift over the last 5 us is added to each error, so an unsettled reading cannot pass.
-let lsb_mv = 1e3*7*(mean(readings) - readings[0])/63
-let vref_c0_v = readings[0]
+* The drift over the last 3 us is added to each error, so an unsettled reading cannot pass.
+let vref_c0_v = readings[6]
+let lsb_mv = 1e3*7*(mean(readings) - vref_c0_v)/63
 let weight_error_lsb = 0
-let binary = 32
-let index = 1
-while index < 7
-  let bit = 6 - index
-  let weight = 1e3*(readings[index] - readings[0])/lsb_mv
-  let bit_error = abs(weight - binary) + 1e3*(drifts[index] + drifts[0])/lsb_mv
+let binary = 1
+let index = 0
+while index < 6
+  let weight = 1e3*(readings[index] - vref_c0_v)/lsb_mv
+  let bit_error = abs(weight - binary) + 1e3*(drifts[index] + drifts[6])/lsb_mv
   if bit_error > weight_error_lsb
     let weight_error_lsb = bit_error
   end
-  echo "bit $&bit weight: $&weight LSB"
-  let binary = binary/2
+  echo "bit $&index weight: $&weight LSB"
+  let binary = 2*binary
   let index = index + 1
 end
 let drift_worst_uv = 1e6*vecmax(drifts)
