@@ -494,6 +494,8 @@ by 1 mV between 50 and 150 us after power-up, and every code change left a tail 
 (``ctrim`` at tt on the drawn core). The switches now sit at the top of each leg: an off leg is
 cut off, and a leg turned on settles with RC/pi^2, about 12 us for the R3b LSB leg. VREF at
 code 0 is now within 12 uV of its final value by 40 us. The drain junctions of the six off switches now sit
-on VA and TOP, and at ff and 125 C their leakage, equal on both sides, moves the R3a/R3b ratio
-at the lowest codes by up to 0.15 % (``ctrim_k``, code 1). That is 15 pA against the 3 uA of Q2
-and does not show at VREF, but it is over the 0.1 % that the legs were sized for.
+on VA and TOP, and at ff and 125 C their leakage, equal on both sides, moved the R3a/R3b ratio
+at the lowest codes by up to 0.15 % (``ctrim_k``, code 1). Each R3a switch is now four copies of
+the R3b switch (w = 1, l = 8 um) in parallel, so that channel and junction leakage and
+on-resistance all scale as the legs do, and ``ctrim_k`` reads the ratio within 0.002 % of 4 at
+every code and corner, with every step between 0.070 % and 0.0891 % of k.

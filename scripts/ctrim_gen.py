@@ -6,7 +6,7 @@ usage: ctrim_gen.py OUTPUT.spice [key=value ...]"""
 import sys
 
 P = dict(unit_l=184.6, ratio=4, fixed=16,
-         sw_w=1.0, sw_l=2.0)
+         sw_w=1.0, sw_l=8.0)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -52,9 +52,10 @@ w("* unit's matching. Steps, not levels, set the slope resolution: k runs linear
 fixed = 2 ** (BITS - 1) / P["fixed"]
 w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, "
   f"{(fixed + 32) * step * 100:.3f} % at the reset code 32, {(fixed + 63) * step * 100:.3f} % at code 63")
-w(f"* R3a switches are w/l = {P['sw_w']:g}/{P['sw_l']:g} and R3b switches {P['ratio']:g} times longer, so that on-resistance")
-w("* and subthreshold leakage both keep the leg ratio. At l = 1 an off switch leaked 0.5 % of the")
-w("* LSB leg at ff and 125 C, and the R3b/R3a current ratio at code 0 moved by 4 %.")
+w(f"* Every switch is one or more units of w/l = {P['sw_w']:g}/{P['sw_l']:g}, {P['ratio']:g} in parallel on R3a and one on R3b,")
+w("* so that on-resistance and leakage, junctions included, keep the leg ratio. With one w/l = 1/1")
+w("* switch on both sides an off switch leaked 0.5 % of the LSB leg at ff and 125 C, and the")
+w("* R3b/R3a current ratio at code 0 moved by 4 %.")
 w("* Each switch sits at the top of its leg. With the switch at VSS an off leg stayed on VA and")
 w("* TOP through its own capacitance and settled with 4RC/pi^2, 48 us for the R3b LSB leg, after")
 w("* power-up and after every code change. An off leg is now cut off and a leg turned on settles")
@@ -62,28 +63,30 @@ w("* with RC/pi^2, 12 us at most.")
 w("")
 
 
-def leg(side, node, name, units, length, gate=None, switch_w=1.0, switch_l=1.0):
+def leg(side, node, name, units, length, gate=None, switches=1):
     prefix = f"r{side.lower()}_{name}"
     top = node if gate is None else f"{prefix}_t"
     nodes = [top] + [f"{prefix}_{k}" for k in range(1, units)] + ["VSS"]
     if gate is not None:
-        sw, sl = switch_w, switch_l
-        w(f"XM{side}_{name} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} l={sl:g} "
-          f"as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} pd={2 * (sw + 0.29):.3g}")
+        sw, sl = P["sw_w"], P["sw_l"]
+        for k in range(switches):
+            suffix = f"_{k}" if switches > 1 else ""
+            w(f"XM{side}_{name}{suffix} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} "
+              f"l={sl:g} as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} "
+              f"pd={2 * (sw + 0.29):.3g}")
         w(f"Cw_{prefix} {top} VSS 2f")
     for k in range(units):
         w(f"XR{side}_{name}_{k} {nodes[k]} {nodes[k + 1]} VSS {RES} l={length:g}")
 
 
-for side, node, length, switch_l in (("3A", "VA", P["unit_l"], P["sw_l"]),
-                                     ("3B", "TOP", ub_l, P["ratio"] * P["sw_l"])):
+for side, node, length, switches in (("3A", "VA", P["unit_l"], P["ratio"]),
+                                     ("3B", "TOP", ub_l, 1)):
     w(f"* R{side.lower()} from {node}, fixed leg of {P['fixed']} units")
     leg(side, node, "fix", P["fixed"], length)
     for bit in range(BITS):
         units = 2 ** (BITS - 1 - bit)
         w(f"* R{side.lower()} bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switch_w=P["sw_w"],
-            switch_l=switch_l)
+        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switches=switches)
     w("")
 
 w("Cw_va VA VSS 10f")
