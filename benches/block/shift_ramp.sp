@@ -59,13 +59,13 @@ Clo5 lo5 0 30f
 Clo6 lo6 0 30f
 Clo7 lo7 0 30f
 
-* CTAT weight leg load, one R3a and one R3b switch gate each
-Cc0 c0 0 15f
-Cc1 c1 0 15f
-Cc2 c2 0 15f
-Cc3 c3 0 15f
-Cc4 c4 0 15f
-Cc5 c5 0 15f
+* CTAT weight leg load, five 1/8 switch gates each
+Cc0 c0 0 120f
+Cc1 c1 0 120f
+Cc2 c2 0 120f
+Cc3 c3 0 120f
+Cc4 c4 0 120f
+Cc5 c5 0 120f
 
 .control
 set num_threads=1
