@@ -470,3 +470,32 @@ and the hold's XMPD, XMND and XMPH matched no group, so from that merge on the b
 stopped on them (found by reading the script, not by a run). The hold devices now form a group
 of their own. ``signoff sim benches/block/blocks.toml amp_offset --corner tt`` then gave an offset
 sigma of 0.944 mV, of which the hold gives 0.012 mV (uncommitted tree on top of commit d59b098).
+
+CTAT weight legs off their 4:1 ratio
+------------------------------------
+
+The first culvref_ctrim had the same w = 1, l = 1 switch in every leg of R3a and R3b. At ff and
+125 C each off switch leaked about 60 pA, 0.47 % of the LSB leg current, and that leakage is the
+same on both sides while R3b carries a quarter of R3a's current. At code 0, where only the fixed
+legs conduct, the R3a/R3b current ratio read 3.84 instead of 4, and at code 32 the switches'
+on-resistance, equal on both sides, pulled it to 3.991 at tt. The R3a switches are now
+l = 2 um and the R3b switches l = 8 um, so that on-resistance and subthreshold leakage both scale
+with the legs, and the R3b unit is lengthened by the three head pairs that it lacks against four
+R3a units. With the switches still at the foot of each leg, ``ctrim_k`` then read the ratio
+within 0.09 % of 4 at every code and corner.
+
+CTAT weight legs slow to settle
+-------------------------------
+
+With each switch at the foot of its leg, an off leg stayed connected to VA or TOP and charged
+its own capacitance through its string. The slowest mode of a string open at one end is
+4RC/pi^2, 48 us for the R3b LSB leg (32 units of 5.4 MOhm and 21 fF), so VREF at code 0 moved
+by 1 mV between 50 and 150 us after power-up, and every code change left a tail of tens of us
+(``ctrim`` at tt on the drawn core). The switches now sit at the top of each leg: an off leg is
+cut off, and a leg turned on settles with RC/pi^2, about 12 us for the R3b LSB leg. VREF at
+code 0 is now within 12 uV of its final value by 40 us. The drain junctions of the six off switches now sit
+on VA and TOP, and at ff and 125 C their leakage, equal on both sides, moved the R3a/R3b ratio
+at the lowest codes by up to 0.15 % (``ctrim_k``, code 1). Each R3a switch is now four copies of
+the R3b switch (w = 1, l = 8 um) in parallel, so that channel and junction leakage and
+on-resistance all scale as the legs do, and ``ctrim_k`` reads the ratio within 0.002 % of 4 at
+every code and corner, with every step between 0.070 % and 0.0891 % of k.
