@@ -49,6 +49,10 @@ w(f"* One R3a unit is {ua / 1e6:.3f} MOhm, so the LSB leg of 32 units gives k a 
 w(f"* R3b units are {P['ratio']} R3a units long, the ratio R2/R1, so that the current ratio of Q1 and Q2")
 w("* stays at four whatever the code. Every leg is units in series, so binary weights hold to the")
 w("* unit's matching. Steps, not levels, set the slope resolution: k runs linear in the code.")
+w("* A leg is drawn as its units in series, and netgen adds the lengths of series units, so one")
+w("* device of the summed length stands for them here. It has the same body, area and mismatch,")
+w("* lacks the inner heads (0.016 % of the LSB leg), and keeps the node count of every")
+w("* whole-circuit bench down: 158 unit devices made the vref deck 2.2 times slower.")
 fixed = 2 ** (BITS - 1) / P["fixed"]
 w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, "
   f"{(fixed + 32) * step * 100:.3f} % at the reset code 32, {(fixed + 63) * step * 100:.3f} % at code 63")
@@ -66,7 +70,6 @@ w("")
 def leg(side, node, name, units, length, gate=None, switches=1):
     prefix = f"r{side.lower()}_{name}"
     top = node if gate is None else f"{prefix}_t"
-    nodes = [top] + [f"{prefix}_{k}" for k in range(1, units)] + ["VSS"]
     if gate is not None:
         sw, sl = P["sw_w"], P["sw_l"]
         for k in range(switches):
@@ -75,8 +78,7 @@ def leg(side, node, name, units, length, gate=None, switches=1):
               f"l={sl:g} as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} "
               f"pd={2 * (sw + 0.29):.3g}")
         w(f"Cw_{prefix} {top} VSS 2f")
-    for k in range(units):
-        w(f"XR{side}_{name}_{k} {nodes[k]} {nodes[k + 1]} VSS {RES} l={length:g}")
+    w(f"XR{side}_{name} {top} VSS VSS {RES} l={units * length:.6g}")
 
 
 for side, node, length, switches in (("3A", "VA", P["unit_l"], P["ratio"]),

@@ -64,11 +64,11 @@ print ratio_c0 ratio_c32 ratio_c63 ratio_error_pct
 * off-switch leakage at code 0
 * Every current into VA beyond the fixed leg is leakage of the six off switches, junctions
 * included. The fixed leg's current is read against the LSB leg's at code 1 by the drop across
-* one unit of each, so the unit's value cancels.
+* each leg, the fixed leg being half as long, so the unit's value cancels.
 let i_lsb = ia[1] - ia[0]
-let drop_fixed = v(va)[0] - v(xdut.r3a_fix_1)[0]
-let drop_lsb = v(xdut.r3a_b0_t)[1] - v(xdut.r3a_b0_1)[1]
-let leak_a = ia[0] - i_lsb*drop_fixed/drop_lsb
+let drop_fixed = v(va)[0]
+let drop_lsb = v(xdut.r3a_b0_t)[1]
+let leak_a = ia[0] - 2*i_lsb*drop_fixed/drop_lsb
 let i_lsb_na = 1e9*i_lsb
 let leak_total_na = 1e9*leak_a
 let leak_switch_pct = 100*leak_a/(6*i_lsb)
