@@ -6,12 +6,12 @@ import sys
 
 P = dict(pnp="sky130_fd_pr__pnp_05v5_W3p40L3p40",
          width="5p73",
-         r12_l=109.8, r12_ser=4,
-         ra_l=43.7, ra_ser=2, ra_par=2,
-         rt_l=18.1, rt_par=2,
+         r12_l=109.8, r1_ser=2, r1_par=2, r2_ser=4,
+         ra_l=78.45, ra_ser=2, ra_par=2,
+         rt_l=33.0, rt_par=2,
          rp_l=4.35,
          sw_w=2.0, sw_l=0.5,
-         cff_wl=8.2)
+         cff_wl=9.8)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -47,20 +47,26 @@ def array(name, top, bottom, series, parallel, length, note):
 
 # Every resistor is the same wide unit, so width bias and head share track between R2 and R0.
 # Few long units keep the count (and simulation time) down while R2 and R0 keep their area.
+# R1 and R2 use the same four units each: R1 wired two by two is R2/4, so Q1 runs at four
+# times Q2's current and the gain from the amplifier's input to VREF falls from about 9 to 6.
 area = lambda series, parallel, length: series * parallel * res_width * length
-r12 = P["r12_ser"] * unit_ohms(P["r12_l"])
-array("R1", "VREF", "VA", P["r12_ser"], 1, P["r12_l"],
-      f"R1, {P['r12_ser']} units in series, {r12 / 1e3:.0f} kOhm in {area(P['r12_ser'], 1, P['r12_l']):.0f} um2")
-array("R2", "VREF", "TOP", P["r12_ser"], 1, P["r12_l"], "R2, the same as R1")
+r1 = P["r1_ser"] * unit_ohms(P["r12_l"]) / P["r1_par"]
+r2 = P["r2_ser"] * unit_ohms(P["r12_l"])
+array("R1", "VREF", "VA", P["r1_ser"], P["r1_par"], P["r12_l"],
+      f"R1, {P['r1_par']} strings of {P['r1_ser']} units, {r1 / 1e3:.2f} kOhm in "
+      f"{area(P['r1_ser'], P['r1_par'], P['r12_l']):.0f} um2")
+array("R2", "VREF", "TOP", P["r2_ser"], 1, P["r12_l"],
+      f"R2, {P['r2_ser']} units in series, {r2 / 1e3:.0f} kOhm in {area(P['r2_ser'], 1, P['r12_l']):.0f} um2")
 w("* R0 is Rt (TOP to BOT) over Ra (BOT to E2). Ra's length sets the code-32 ratio R2/R0 so that")
-w("* code 32 sits at the nominal voltage at 27 C.")
+w("* code 32 sits at the nominal voltage at 27 C with CTRIM at its reset code. Rt is about a fifth")
+w("* of R0, which puts codes 0 and 63 near -4.3 % and +4.9 % of VREF.")
 ra = unit_ohms(P["ra_l"]) * P["ra_ser"] / P["ra_par"]
 array("RA", "BOT", "E2", P["ra_ser"], P["ra_par"], P["ra_l"],
       f"Ra, {P['ra_par']} strings of {P['ra_ser']} units, {ra / 1e3:.1f} kOhm in "
       f"{area(P['ra_ser'], P['ra_par'], P['ra_l']):.0f} um2, for about 0.2 % on R2/R0")
 rt = unit_ohms(P["rt_l"]) / P["rt_par"]
 array("RT", "TOP", "BOT", 1, P["rt_par"], P["rt_l"],
-      f"Rt, {P['rt_par']} units in parallel, {rt / 1e3:.2f} kOhm, carries the branch current")
+      f"Rt, {P['rt_par']} units in parallel, {rt / 1e3:.2f} kOhm, carries Q2's current")
 
 w(f"* Rp across Rt, 64 units of {unit_ohms(P['rp_l']) / 1e3:.2f} kOhm. Tap k is the sense point for code k,")
 w("* and code 63 sits nearest Q2.")
@@ -91,7 +97,8 @@ for group in range(8):
 w("")
 
 c = P["cff_wl"]
-w("* Cff, about 0.14 pF")
+w("* Cff, about 0.20 pF, 0.2 of the amplifier's input capacitance like the B side's balance ratio")
+w("* (R0 - x + re2)/(R2 + x), so the divider from VREF to VS stays flat past the crossover")
 w(f"XCFF VREF VS sky130_fd_pr__cap_mim_m3_1 w={c:g} l={c:g}")
 w("")
 

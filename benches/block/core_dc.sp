@@ -1,5 +1,6 @@
 culvref_core trim range and temperature box, loop closed by an ideal amplifier
 .include ../../spice/culvref_core.spice
+.include ../../spice/culvref_ctrim.spice
 
 .param code=32
 
@@ -29,6 +30,10 @@ Rout drive_m vref 10
 
 Xcore vref va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
 
+* CTAT weight legs at their reset code 32
+VC5 c5 0 {vdd}
+Xctrim va top 0 0 0 0 0 c5 0 culvref_ctrim
+
 .nodeset v(vref)=1.2 v(va)=0.7 v(vs)=0.7
 .option reltol=1e-6 vntol=1e-9
 
@@ -57,9 +62,8 @@ let step_c0_mv = 1e-3*($v_1 - $v_0)
 let step_c32_mv = 1e-3*($v_33 - $v_32)
 let step_c63_mv = 1e-3*($v_63 - $v_62)
 let icore_ua = 1e-3*$i_32
-let ibranch_ua = 0.5e-3*$i_32
 print vref_c0 vref_c32 vref_c63 trim_lo_pct trim_hi_pct
-print step_c0_mv step_c32_mv step_c63_mv icore_ua ibranch_ua
+print step_c0_mv step_c32_mv step_c63_mv icore_ua
 
 * temperature at code 32
 alterparam code=32
