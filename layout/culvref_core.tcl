@@ -76,13 +76,13 @@ proc place {def name x y {orient 0}} {
 
 # device cells
 set res_width 5.73
-set unit_l {r12 109.8 ra 43.7 rt 18.1 rp 4.35}
+set unit_l {r12 109.8 ra 78.45 rt 33 rp 4.35}
 foreach {key length} $unit_l {
     set res($key) [device sky130_fd_pr__res_xhigh_po_5p73 w $res_width l $length guard 0]
 }
 set pnp [device sky130_fd_pr__pnp_05v5_W3p40L3p40]
 set switch [device sky130_fd_pr__nfet_g5v0d10v5 w 2 l 0.5 guard 0 topc 1 botc 0]
-set mim [device sky130_fd_pr__cap_mim_m3_1 w 8.2 l 8.2]
+set mim [device sky130_fd_pr__cap_mim_m3_1 w 9.8 l 9.8]
 
 # Unit geometry from the generator: the body is drawn 0.16 um short of l (the extractor
 # adds it back) and each head carries a 2.045 um metal1 pad.
@@ -256,15 +256,19 @@ label_on VS metal3 $vs_x [expr {[row_y 4] + 3.75}]
 
 # ---------------------------------------------------------------- resistor field
 # Columns 1 to 10: R1 R2 R0 R2 R1 R1 R2 R0 R2 R1, dummies in columns 0 and 11.
-# R0 is Rt at the bottom, then the two Ra units of one string.
+# R1's two strings are columns 1 and 5 and columns 10 and 6, each with VREF at its outer top
+# head and VA at its inner one. R0 is Rt at the bottom, then the two Ra units of one string.
+# R0 holds more resistance than a long unit, so its columns stand taller than the others.
+set rt_l [dict get $unit_l rt]
+set ra_l [dict get $unit_l ra]
 set long_height [unit_height 109.8]
-set r0_height [expr {[unit_height 18.1] + [unit_height 43.7] * 2 + 2.0}]
+set r0_height [expr {[unit_height $rt_l] + [unit_height $ra_l] * 2 + 2.0}]
 set long_y [expr {$field_y0 + ($r0_height - $long_height) / 2.0 + $long_height / 2.0}]
 set field_top [expr {$field_y0 + $r0_height}]
 set long_bottom [expr {$long_y - $long_height / 2.0}]
 set long_top [expr {$long_y + $long_height / 2.0}]
 
-set columns {D R1_0_0 R2_0_0 R0 R2_0_1 R1_0_1 R1_0_2 R2_0_2 R0 R2_0_3 R1_0_3 D}
+set columns {D R1_0_0 R2_0_0 R0 R2_0_1 R1_0_1 R1_1_1 R2_0_2 R0 R2_0_3 R1_1_0 D}
 set r0_string 0
 foreach name $columns column {0 1 2 3 4 5 6 7 8 9 10 11} {
     set x [column_x $column]
@@ -272,18 +276,18 @@ foreach name $columns column {0 1 2 3 4 5 6 7 8 9 10 11} {
         place $res(r12) XRD[expr {$column > 0}] $x $long_y
     } elseif {$name eq "R0"} {
         set p $r0_string
-        set y0 [expr {$field_y0 + [unit_height 18.1] / 2.0}]
-        set y1 [expr {$field_y0 + [unit_height 18.1] + 1.0 + [unit_height 43.7] / 2.0}]
-        set y2 [expr {$y1 + [unit_height 43.7] + 1.0}]
+        set y0 [expr {$field_y0 + [unit_height $rt_l] / 2.0}]
+        set y1 [expr {$field_y0 + [unit_height $rt_l] + 1.0 + [unit_height $ra_l] / 2.0}]
+        set y2 [expr {$y1 + [unit_height $ra_l] + 1.0}]
         place $res(rt) XRT_${p}_0 $x $y0
         place $res(ra) XRA_${p}_0 $x $y1
         place $res(ra) XRA_${p}_1 $x $y2
         # BOT and ra links across the end gaps
-        rect metal1 [expr {$x - $pad_half}] [expr {$y0 + [body_half 18.1] + 0.055}] \
-            [expr {$x + $pad_half}] [expr {$y1 - [body_half 43.7] - 0.055}]
-        rect metal1 [expr {$x - $pad_half}] [expr {$y1 + [body_half 43.7] + 0.055}] \
-            [expr {$x + $pad_half}] [expr {$y2 - [body_half 43.7] - 0.055}]
-        set bot_link($p) [expr {$field_y0 + [unit_height 18.1] + 0.5}]
+        rect metal1 [expr {$x - $pad_half}] [expr {$y0 + [body_half $rt_l] + 0.055}] \
+            [expr {$x + $pad_half}] [expr {$y1 - [body_half $ra_l] - 0.055}]
+        rect metal1 [expr {$x - $pad_half}] [expr {$y1 + [body_half $ra_l] + 0.055}] \
+            [expr {$x + $pad_half}] [expr {$y2 - [body_half $ra_l] - 0.055}]
+        set bot_link($p) [expr {$field_y0 + [unit_height $rt_l] + 0.5}]
         incr r0_string
     } else {
         place $res(r12) X$name $x $long_y
@@ -322,7 +326,7 @@ proc link {end track columns} {
     hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty
 }
 
-# series links
+# series links, and VA between the inner R1 heads
 link top 0 {5 6}
 link top 1 {2 4}
 link top 1 {7 9}
@@ -336,8 +340,7 @@ drop 3 top $e2_y
 set e2_from [column_x 3]
 drop 8 top $e2_y
 set va_y [top_track 0]
-drop 10 top $va_y
-hwire metal2 [column_x 10] $va_x $va_y
+hwire metal2 [column_x 5] $va_x $va_y
 via2 $va_x $va_y
 
 set vref_top [top_track 0]
@@ -348,7 +351,11 @@ set vref_bottom [bottom_track 1]
 drop 2 bottom $vref_bottom
 hwire metal2 $vref_x [column_x 2] $vref_bottom
 via2 $vref_x $vref_bottom
-vwire metal3 $vref_x $cff_y $vref_top 0.5
+set vref_far [top_track 3]
+drop 10 top $vref_far
+hwire metal2 $vref_x [column_x 10] $vref_far
+via2 $vref_x $vref_far
+vwire metal3 $vref_x $cff_y $vref_far 0.5
 via3 $vref_x $cff_y
 hwire metal4 $vref_x [expr {$cff_x - 2.0}] $cff_y 0.6
 label_on VREF metal3 $vref_x [expr {($field_y0 + $field_top) / 2.0}]
