@@ -1,4 +1,4 @@
-* culvref loop phase margin by Tian probes, rated load, codes 0, 32 and 63
+* culvref loop phase margin by Tian probes, rated load, both ends of TRIM and CTRIM
 .include culvref_blocks.spice
 
 * The blocks are wired here as in culvref, with two breaks for the probes:
@@ -110,7 +110,12 @@ set pm_worst = 360
 * loop gain and phase of both probes at every code, for the datasheet
 set wr_singlescale
 set wr_vecnames
-foreach code 0 32 63
+* TRIM and CTRIM pairs: the reset codes and the four corners of the two ranges
+set codes = ( 0 0 32 63 63 )
+set ctrims = ( 0 63 32 0 63 )
+foreach pair 1 2 3 4 5
+  set code = $codes[$pair]
+  set ctrim = $ctrims[$pair]
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
   let bit2 = floor($code / 4) % 2
@@ -123,12 +128,26 @@ foreach code 0 32 63
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   alterparam b5 = $&bit5
+  let bit0 = $ctrim % 2
+  let bit1 = floor($ctrim / 2) % 2
+  let bit2 = floor($ctrim / 4) % 2
+  let bit3 = floor($ctrim / 8) % 2
+  let bit4 = floor($ctrim / 16) % 2
+  let bit5 = floor($ctrim / 32) % 2
+  alterparam cb0 = $&bit0
+  alterparam cb1 = $&bit1
+  alterparam cb2 = $&bit2
+  alterparam cb3 = $&bit3
+  alterparam cb4 = $&bit4
+  alterparam cb5 = $&bit5
   reset
 
 * power-up at this code
+* The step is held to 50 ns: at ss, -40 C, 3.0 V a free step jumped near 3.7 us into the false
+* solution of the res_xhigh_po bodies, VREF at 4.07 V above a 3.0 V supply.
   save $nodes
   alter @Vdd[dc] = 0
-  tran 0.2u 60u
+  tran 0.2u 60u 0 50n
   let last = length(time) - 1
   let vref_powerup = v(vref)[last]
   set powerup = "$&vref_powerup"
@@ -167,7 +186,11 @@ foreach code 0 32 63
     let pm_main = main_phase - phase_deg[0]
   end
 * tian end
-  wrdata loop_vref_{$code}.txt gain_db phase_deg
+  if $ctrim eq 32
+    wrdata loop_vref_{$code}.txt gain_db phase_deg
+  else
+    wrdata loop_vref_{$code}_{$ctrim}.txt gain_db phase_deg
+  end
   set runs = ( $voltage_run $curplot )
   set main_result = "$&pm_main deg at $&main_crossover Hz"
   set pm_main_value = "$&pm_main"
@@ -184,7 +207,11 @@ foreach code 0 32 63
   let loopgain = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loopgain)
   let phase_deg = 180 / pi * cph(loopgain)
-  wrdata loop_gate_{$code}.txt gain_db phase_deg
+  if $ctrim eq 32
+    wrdata loop_gate_{$code}.txt gain_db phase_deg
+  else
+    wrdata loop_gate_{$code}_{$ctrim}.txt gain_db phase_deg
+  end
   meas ac gate_crossover when gain_db=0 fall=1
   meas ac gate_phase find phase_deg at=gate_crossover
   let pm_gate = 180 + gate_phase
@@ -192,7 +219,7 @@ foreach code 0 32 63
     let pm_gate = gate_phase - phase_deg[0]
   end
   set runs = ( $runs $voltage_run $curplot )
-  echo "code $code: VREF line $main_result, MP_out gate $&pm_gate deg at $&gate_crossover Hz"
+  echo "code $code, ctrim $ctrim: VREF line $main_result, MP_out gate $&pm_gate deg at $&gate_crossover Hz"
 
   let worst = $pm_worst
   let pm_main = $pm_main_value
@@ -206,15 +233,22 @@ foreach code 0 32 63
 
 * operating point of each of the four analyses
 * VREF must be within 1 % of the power-up transient's last value, and within 5 % of where the
-* code should put it: codes 0 and 63 sit 4.3 % below and 4.9 % above code 32 (core_dc at tt).
-* VA must be within 0.3 to 1.0 V.
-  set shift = 0
+* codes should put it: TRIM 0 and 63 sit 4.3 % below and 4.9 % above code 32 (core_dc at tt),
+* and CTRIM 0 and 63 move VREF by about -1.6 % and +1.6 %. VA must be within 0.3 to 1.0 V.
+  let shift = 0
   if $code eq 0
-    set shift = -0.043
+    let shift = shift - 0.043
   end
   if $code eq 63
-    set shift = 0.049
+    let shift = shift + 0.049
   end
+  if $ctrim eq 0
+    let shift = shift - 0.016
+  end
+  if $ctrim eq 63
+    let shift = shift + 0.016
+  end
+  set shift = "$&shift"
   foreach run $runs
     setplot $run
     setplot previous
@@ -224,11 +258,11 @@ foreach code 0 32 63
     let off_pct = 100 * abs(vref_op_v - target) / target
     let drift_pct = 100 * abs(vref_op_v - $powerup) / $powerup
     if off_pct > 5 or drift_pct > 1 or va_op_v < 0.3 or va_op_v > 1.0
-      echo "loop: code $code, the operating point is not the regulating one (VREF $&vref_op_v V after power-up to $powerup V, VA $&va_op_v V)"
+      echo "loop: code $code, ctrim $ctrim, the operating point is not the regulating one (VREF $&vref_op_v V after power-up to $powerup V, VA $&va_op_v V)"
       quit 1
     end
   end
-  echo "code $code: operating point VREF $&vref_op_v V, VA $&va_op_v V"
+  echo "code $code, ctrim $ctrim: operating point VREF $&vref_op_v V, VA $&va_op_v V"
 end
 
 let pm_deg = $pm_worst

@@ -288,19 +288,30 @@ def read_trim_code(path):
     return int(codes[0])
 
 
-LOOP_LINE = re.compile(rf"^code (\d+): VREF line ({NUMBER}) deg at ({NUMBER}) hz, "
+LOOP_LINE = re.compile(rf"^code (\d+)(?:, ctrim (\d+))?: VREF line ({NUMBER}) deg at ({NUMBER}) hz, "
                        rf"MP_out gate ({NUMBER}) deg at ({NUMBER}) hz$", re.M | re.I)
 
 
 def read_loop(path):
     """Margin and crossover of both probes at each code of a loop run."""
     cases = []
-    for code, main, main_hz, gate, gate_hz in LOOP_LINE.findall(read_text(path, "loop log")):
-        cases.append({"code": int(code), "probe": "vref", "pm": number(main, path), "hz": number(main_hz, path)})
-        cases.append({"code": int(code), "probe": "gate", "pm": number(gate, path), "hz": number(gate_hz, path)})
+    for code, ctrim, main, main_hz, gate, gate_hz in LOOP_LINE.findall(read_text(path, "loop log")):
+        ctrim = int(ctrim or 32)
+        for probe, pm, hz in (("vref", main, main_hz), ("gate", gate, gate_hz)):
+            cases.append({"code": int(code), "ctrim": ctrim, "probe": probe, "pm": number(pm, path),
+                          "hz": number(hz, path)})
     if not cases:
         fail(f"{path}: no 'code N: VREF line ...' lines")
     return cases
+
+
+def code_label(case):
+    return str(case["code"]) if case["ctrim"] == 32 else f"{case['code']}, CTRIM {case['ctrim']}"
+
+
+def loop_curve_name(case):
+    suffix = "" if case["ctrim"] == 32 else f"_{case['ctrim']}"
+    return f"loop_{case['probe']}_{case['code']}{suffix}.txt"
 
 
 def lowest_margin(cases):
@@ -594,7 +605,7 @@ def plot_loop(curve, case, where, caption, path):
     phase_axis.set_ylabel("phase (deg)", fontsize=8)
     phase_axis.set_xlabel("frequency (Hz)", fontsize=8)
     probe = "VREF line" if case["probe"] == "vref" else "MP_out gate"
-    title = (f"Loop gain at {where}, code {case['code']}, {probe} probe: "
+    title = (f"Loop gain at {where}, code {code_label(case)}, {probe} probe: "
              f"{case['pm']:.1f} deg at {case['hz'] / 1e3:.0f} kHz")
     finish(plt, figure, [gain_axis, phase_axis], title, caption, path)
 
@@ -789,9 +800,8 @@ def collect(sheet, doc, plots):
     data["loop_cases"] = {}
     for name, loop_folder in run.bench_runs("loop").items():
         data["loop_cases"][name] = lowest_margin(read_loop(os.path.join(loop_folder, "run.log")))
-    run_with_curve = sheet.run_of_bench("loop", f"loop_{case['probe']}_{case['code']}.txt")
-    curve = read_curve(os.path.join(run_with_curve.path("spec", "loop", folder_of(where)),
-                                    f"loop_{case['probe']}_{case['code']}.txt"),
+    run_with_curve = sheet.run_of_bench("loop", loop_curve_name(case))
+    curve = read_curve(os.path.join(run_with_curve.path("spec", "loop", folder_of(where)), loop_curve_name(case)),
                        ["frequency", "gain_db", "phase_deg"])
     data["loop_plot"] = (case, where, sheet.source(run_with_curve, "loop"), run_with_curve)
     plot_loop(curve, case, where.replace("temp=", "").replace(" ", ", ") + " C",
@@ -990,13 +1000,13 @@ def render(sheet, data, model):
     order = lambda item: (corners.index(corner_of(item[0], corners)), len(item[0]), item[0])
     for name, case in sorted(data["loop_cases"].items(), key=order):
         body.append([name.replace("_temp_", ", ").replace("_vdd_", " C, ") + (" V" if "_vdd_" in name else " C"),
-                     fmt(case["pm"], "deg"), hertz(case["hz"]), str(case["code"]),
+                     fmt(case["pm"], "deg"), hertz(case["hz"]), code_label(case),
                      "VREF line" if case["probe"] == "vref" else "MP_out gate"])
     add(table(["corner and point", "phase margin", "crossover", "code", "probe"], body))
     case, where, source, run = data["loop_plot"]
     add(f"Source: loop bench, {tagged(rows['phase_margin'])}. Each run breaks the loop twice with Tian "
-        "probes, in the VREF line feeding the core and between OUT1 and MP_out's gate, at codes 0, 32 and "
-        "63, and the table gives the lowest of the six. The plot shows the case that sets the phase margin "
+        "probes, in the VREF line feeding the core and between OUT1 and MP_out's gate, at TRIM and CTRIM "
+        "codes 0 and 0, 0 and 63, 32 and 32, 63 and 0, 63 and 63, and the table gives the lowest of the ten. The plot shows the case that sets the phase margin "
         f"row.{plot_note(sheet, 'loop', rows['phase_margin']['run'], run, source)}\n")
     add(".. image:: loop.png\n")
 

@@ -210,6 +210,17 @@ def test_loop_log_lowest_margin_in_both_orders(tmp_path):
         assert lowest["hz"] == pytest.approx(3.65243e6)
 
 
+def test_loop_log_with_ctrim_pairs():
+    cases = datasheet.read_loop(case("loop_ctrim_run.log"))
+    assert len(cases) == 6
+    lowest = datasheet.lowest_margin(cases)
+    assert (lowest["code"], lowest["ctrim"], lowest["probe"]) == (63, 63, "gate")
+    assert datasheet.code_label(lowest) == "63, CTRIM 63"
+    assert datasheet.loop_curve_name(lowest) == "loop_gate_63_63.txt"
+    reset = [entry for entry in cases if entry["code"] == 32][0]
+    assert datasheet.loop_curve_name(reset) == "loop_vref_32.txt"
+
+
 def test_loop_log_without_margins_fails(tmp_path):
     (tmp_path / "run.log").write_text("pm_deg = 6.14e+01\n")
     with pytest.raises(DatasheetError):
