@@ -15,7 +15,8 @@ Rccd vccd_source vccd 10
 * 3.0 V). So noise_sum.py leaves the kit's channel noise of the core's switches out, and each on
 * switch gets a resistor of its own on-resistance here instead, with a negative conductance across
 * it, so the pair adds 4kT/Ron of noise and no load. It sits across the switch terminals and so
-* also counts the series resistance, a slight overestimate.
+* also counts the series resistance, a slight overestimate. The CTRIM switches in culvref_ctrim
+* are left out the same way and get no stand-in, because each is in series with megohms.
 .param ron_h4=1k ron_l0=1k ron_l8=1k ron_l16=1k ron_l24=1k ron_l32=1k ron_l40=1k ron_l48=1k ron_l56=1k
 Rsw_h4 xdut.vs xdut.xcore.g4 {ron_h4}
 Gsw_h4 xdut.vs xdut.xcore.g4 xdut.vs xdut.xcore.g4 {-1/ron_h4}
