@@ -1,5 +1,6 @@
 * culvref_core balance at the reset code, VREF swept
 .include nominal.spice
+.include ../spice/culvref_ctrim.spice
 
 * reset code 32: HI4 and LO0 high, the other lines low, all through the shifters' output resistance
 Vgate gate_high 0 {vdd}
@@ -29,6 +30,15 @@ Xcin_a va 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xcin_s vs 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 Xcore vref va vs top hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 culvref_core
+
+* CTAT weight legs on VA and TOP at their reset code 32: C5 high, C0 to C4 low
+Rc0 c0 0 10k
+Rc1 c1 0 10k
+Rc2 c2 0 10k
+Rc3 c3 0 10k
+Rc4 c4 0 10k
+Rc5 gate_high c5 10k
+Xctrim va top c0 c1 c2 c3 c4 c5 0 culvref_ctrim
 Vnom nominal 0 {vnom}
 
 .control
