@@ -470,3 +470,30 @@ and the hold's XMPD, XMND and XMPH matched no group, so from that merge on the b
 stopped on them (found by reading the script, not by a run). The hold devices now form a group
 of their own. ``signoff sim benches/block/blocks.toml amp_offset --corner tt`` then gave an offset
 sigma of 0.944 mV, of which the hold gives 0.012 mV (uncommitted tree on top of commit d59b098).
+
+Gate loop squeezed by the core's current
+----------------------------------------
+
+With Q1 at four times Q2's current the core draws about 16 uA from VREF instead of 6 uA, so
+MP_out runs at a higher current and the local loop through Cc crosses over higher. Scaling Cc
+with the feedback factor (0.66 to 0.86 pF, w = l = 20.5) kept the VREF line at 61 degrees or
+more at tt, but the MP_out gate probe fell to 51.7 degrees at -40 C, TRIM and CTRIM at 63
+(schematic core, Cff 0.20 pF). Going back down in Cc trades the two probes against each other:
+with Cc at 0.66 pF and Cff at 0.30 pF the gate read 54.1 degrees at ss_cold and -40 C, and with
+Cc at 0.63 pF and Cff at 0.35 pF the VREF line read 50.5 degrees at ff_hot, 125 C, code 0.
+
+Code 0 sets the VREF line's margin because the B side's balance ratio is highest there, so Cff is
+the knob for it. At ff_hot, 125 C, 5.5 V, Cff of 0.52 pF lifted code 0 from 50.5 to 56.3 degrees
+and 0.82 pF to 64.0 (Cc 0.63 pF), but the larger Cff also loads VREF and took the gate probe at
+-40 C from 77 down to 71 degrees. Cc is now 0.62 pF (w = l = 17.4) and Cff 0.52 pF (w = l = 16).
+Figures are from ``signoff sim signoff/culvref.toml loop`` on the extracted core unless noted.
+
+Loop bench powered up into a false solution
+-------------------------------------------
+
+At ss_cold, -40 C, 3.0 V with TRIM and CTRIM at 32, the loop bench's power-up transient jumped at
+3.67 us from VREF = 0.08 V to 1.5 V within 10 ns, with VDD near 1.1 V, and settled at 4.07 V over
+the 3.0 V supply. This is the false solution of the res_xhigh_po bodies, and the bench stopped on
+its operating-point check. The power-up transient now holds its step to 50 ns like the trim, tc
+and model benches, and the same deck then regulated at 1.246 V from 40 us on (Cc 0.63 pF, Cff
+0.35 pF, extracted core).

@@ -82,7 +82,7 @@ foreach {key length} $unit_l {
 }
 set pnp [device sky130_fd_pr__pnp_05v5_W3p40L3p40]
 set switch [device sky130_fd_pr__nfet_g5v0d10v5 w 2 l 0.5 guard 0 topc 1 botc 0]
-set mim [device sky130_fd_pr__cap_mim_m3_1 w 9.8 l 9.8]
+set mim [device sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
 
 # Unit geometry from the generator: the body is drawn 0.16 um short of l (the extractor
 # adds it back) and each head carries a 2.045 um metal1 pad.

@@ -11,7 +11,7 @@ P = dict(pnp="sky130_fd_pr__pnp_05v5_W3p40L3p40",
          rt_l=33.0, rt_par=2,
          rp_l=4.35,
          sw_w=2.0, sw_l=0.5,
-         cff_wl=9.8)
+         cff_wl=16.0)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -97,8 +97,9 @@ for group in range(8):
 w("")
 
 c = P["cff_wl"]
-w("* Cff, about 0.20 pF, 0.2 of the amplifier's input capacitance like the B side's balance ratio")
-w("* (R0 - x + re2)/(R2 + x), so the divider from VREF to VS stays flat past the crossover")
+w("* Cff, about 0.52 pF. The B side's balance ratio (R0 - x + re2)/(R2 + x) of 0.2 to 0.24 asks")
+w("* for at least 0.2 pF against the amplifier's input. More brings the VREF line's phase back at")
+w("* code 0, where the ratio is highest, but it loads VREF and costs margin at MP_out's gate.")
 w(f"XCFF VREF VS sky130_fd_pr__cap_mim_m3_1 w={c:g} l={c:g}")
 w("")
 

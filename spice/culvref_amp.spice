@@ -91,14 +91,18 @@ XMPH OUT1 hold_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps
 * volts of the ramp instead of waiting for XMND.
 XCH hold_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* pass device, 4 x 20/3, gm/ID 9 at 21 uA: pole near 3 MHz, gate capacitance sets the Cc loop
+* pass device, 4 x 20/3, about 28 uA (12 uA of rated load, 16 uA of core): gate capacitance sets the Cc loop
 XMPO0 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO1 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO2 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO3 VREF GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* cascode compensation into the OUT1-side fold node, 0.65 pF for 0.5 MHz crossover at ff_hot
-XCC VREF f2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* cascode compensation into the OUT1-side fold node, 0.62 pF
+* The core's feedback factor of about 0.13 would call for 0.85 pF to keep the VREF line crossover,
+* but the core's 16 uA through MP_out also speeds up the local loop through Cc, and at that size the
+* MP_out gate probe fell below 52 degrees at -40 C. So Cc stays near its old value and the VREF line
+* crosses at 0.4 to 0.75 MHz, with Cff in the core restoring its phase at code 0.
+XCC VREF f2 sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
 
 * wiring
 Cw_tail tail VSS 5f
