@@ -20,8 +20,8 @@ Rccd vccd_source vccd 10
 .param ron_h4=1k ron_l0=1k ron_l8=1k ron_l16=1k ron_l24=1k ron_l32=1k ron_l40=1k ron_l48=1k ron_l56=1k
 Rsw_h4 xdut.vs xdut.xcore.g4 {ron_h4}
 Gsw_h4 xdut.vs xdut.xcore.g4 xdut.vs xdut.xcore.g4 {-1/ron_h4}
-Rsw_l0 xdut.xcore.g0 xdut.xcore.top {ron_l0}
-Gsw_l0 xdut.xcore.g0 xdut.xcore.top xdut.xcore.g0 xdut.xcore.top {-1/ron_l0}
+Rsw_l0 xdut.xcore.g0 xdut.top {ron_l0}
+Gsw_l0 xdut.xcore.g0 xdut.top xdut.xcore.g0 xdut.top {-1/ron_l0}
 Rsw_l8 xdut.xcore.g1 xdut.xcore.tap8 {ron_l8}
 Gsw_l8 xdut.xcore.g1 xdut.xcore.tap8 xdut.xcore.g1 xdut.xcore.tap8 {-1/ron_l8}
 Rsw_l16 xdut.xcore.g2 xdut.xcore.tap16 {ron_l16}
@@ -43,7 +43,7 @@ Gsw_l56 xdut.xcore.g7 xdut.xcore.tap56 xdut.xcore.g7 xdut.xcore.tap56 {-1/ron_l5
 * by an ideal source. The copy's own noise ends in that source and never reaches VREF.
 Erep_h4 rep_h4 0 xdut.vs 0 1
 Xrep_h4 rep_h4 xdut.hi4 rep_h4 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Erep_l0 rep_l0 0 xdut.xcore.top 0 1
+Erep_l0 rep_l0 0 xdut.top 0 1
 Xrep_l0 rep_l0 xdut.lo0 rep_l0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Erep_l8 rep_l8 0 xdut.xcore.tap8 0 1
 Xrep_l8 rep_l8 xdut.lo0 rep_l8 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -497,3 +497,12 @@ the 3.0 V supply. This is the false solution of the res_xhigh_po bodies, and the
 its operating-point check. The power-up transient now holds its step to 50 ns like the trim, tc
 and model benches, and the same deck then regulated at 1.246 V from 40 us on (Cc 0.63 pF, Cff
 0.35 pF, extracted core).
+
+Noise bench stand-in on a net that moved
+----------------------------------------
+
+Once the core brought TOP out as a port, the net inside the extracted core took the parent's
+name, ``xdut.top``, and the noise deck's stand-in for the LO0 switch of group 0 and its
+on-resistance replica still named ``xdut.xcore.top``. That made a new node joined to nothing
+but those two elements, and the noise bench stopped at every corner on a singular matrix at that
+node before its power-up transient. Both now connect to ``xdut.top``.
