@@ -342,7 +342,7 @@ regulation at ff_hot, 125 C. The figures after are from ``signoff sim signoff/cu
 bias_startup vref psrr loop noise line --corner tt,ss_cold,ff_hot --samples 0`` at commit 5b8e8a7,
 the ones before from the same benches on commit 77fb202 (the peaks with the startup deck of
 5b8e8a7 on the amplifier of 77fb202).
-=======
+
 Amplifier offset returning as slope
 -----------------------------------
 
@@ -499,3 +499,39 @@ at the lowest codes by up to 0.15 % (``ctrim_k``, code 1). Each R3a switch is no
 the R3b switch (w = 1, l = 8 um) in parallel, so that channel and junction leakage and
 on-resistance all scale as the legs do, and ``ctrim_k`` reads the ratio within 0.002 % of 4 at
 every code and corner, with every step between 0.070 % and 0.0891 % of k.
+
+Gate loop squeezed by the core's current
+----------------------------------------
+
+With Q1 at four times Q2's current the core draws about 16 uA from VREF instead of 6 uA, so
+MP_out runs at a higher current and the local loop through Cc crosses over higher. Scaling Cc
+with the feedback factor (0.66 to 0.86 pF, w = l = 20.5) kept the VREF line at 61 degrees or
+more at tt, but the MP_out gate probe fell to 51.7 degrees at -40 C, TRIM and CTRIM at 63
+(schematic core, Cff 0.20 pF). Going back down in Cc trades the two probes against each other:
+with Cc at 0.66 pF and Cff at 0.30 pF the gate read 54.1 degrees at ss_cold and -40 C, and with
+Cc at 0.63 pF and Cff at 0.35 pF the VREF line read 50.5 degrees at ff_hot, 125 C, code 0.
+
+Code 0 sets the VREF line's margin because the B side's balance ratio is highest there, so Cff is
+the knob for it. At ff_hot, 125 C, 5.5 V, Cff of 0.52 pF lifted code 0 from 50.5 to 56.3 degrees
+and 0.82 pF to 64.0 (Cc 0.63 pF), but the larger Cff also loads VREF and took the gate probe at
+-40 C from 77 down to 71 degrees. Cc is now 0.62 pF (w = l = 17.4) and Cff 0.52 pF (w = l = 16).
+Figures are from ``signoff sim signoff/culvref.toml loop`` on the extracted core unless noted.
+
+Loop bench powered up into a false solution
+-------------------------------------------
+
+At ss_cold, -40 C, 3.0 V with TRIM and CTRIM at 32, the loop bench's power-up transient jumped at
+3.67 us from VREF = 0.08 V to 1.5 V within 10 ns, with VDD near 1.1 V, and settled at 4.07 V over
+the 3.0 V supply. This is the false solution of the res_xhigh_po bodies, and the bench stopped on
+its operating-point check. The power-up transient now holds its step to 50 ns like the trim, tc
+and model benches, and the same deck then regulated at 1.246 V from 40 us on (Cc 0.63 pF, Cff
+0.35 pF, extracted core).
+
+Noise bench stand-in on a net that moved
+----------------------------------------
+
+Once the core brought TOP out as a port, the net inside the extracted core took the parent's
+name, ``xdut.top``, and the noise deck's stand-in for the LO0 switch of group 0 and its
+on-resistance replica still named ``xdut.xcore.top``. That made a new node joined to nothing
+but those two elements, and the noise bench stopped at every corner on a singular matrix at that
+node before its power-up transient. Both now connect to ``xdut.top``.
