@@ -168,11 +168,11 @@ foreach pair 1 2 3 4 5
 * A loop whose low-frequency phase is near 180 degrees is positive, so its margin reads negative.
   alter @Vmain[acmag] = 1
   alter @Imain[acmag] = 0
-  ac dec 40 0.1 100meg
+  ac dec 20 0.1 100meg
   set voltage_run = $curplot
   alter @Vmain[acmag] = 0
   alter @Imain[acmag] = 1
-  ac dec 40 0.1 100meg
+  ac dec 20 0.1 100meg
   alter @Imain[acmag] = 0
   let tv = -{$voltage_run}.v(vref) / {$voltage_run}.v(vref_core)
   let ti = i(Vmain) / (1 - i(Vmain))
@@ -196,11 +196,11 @@ foreach pair 1 2 3 4 5
   set pm_main_value = "$&pm_main"
 
   alter @Vgate[acmag] = 1
-  ac dec 40 0.1 100meg
+  ac dec 20 0.1 100meg
   set voltage_run = $curplot
   alter @Vgate[acmag] = 0
   alter @Igate[acmag] = 1
-  ac dec 40 0.1 100meg
+  ac dec 20 0.1 100meg
   alter @Igate[acmag] = 0
   let tv = -{$voltage_run}.v(out1) / {$voltage_run}.v(gate)
   let ti = i(Vgate) / (1 - i(Vgate))
