@@ -21,7 +21,7 @@ import sys
 LIST = "noise_devices.txt"
 STAND_IN = re.compile(r"^onoise_rsw_([hl])(\d+)$")
 CHANNEL = re.compile(r"\.xdut\.x(core|ctrim)\.[^.]+\.msky130_fd_pr__nfet_g5v0d10v5\.id$")
-SWITCHES = 72 + 12
+SWITCHES = 72 + 30
 SWITCHES_ON = 9
 CELLS = "cells.spice"
 GROUPS = ("q1", "q2", "core_resistors", "core_switches", "ctrim", "amplifier", "other")

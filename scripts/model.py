@@ -153,7 +153,8 @@ def subckt_lines(netlist, cell):
 
 
 def end_units(netlist):
-    """Instances of R1's unit at VA and of R2's unit at TOP, where the branch currents are read."""
+    """Instances of R1's units at VA (one for each parallel string) and of R2's unit at TOP, where
+    the branch currents are read."""
     r1, r2 = [], []
     for line in subckt_lines(netlist, "culvref_core"):
         fields = line.split()
@@ -164,9 +165,9 @@ def end_units(netlist):
             r1.append(name)
         elif "top" in ends and not ends & {"bot", "tap1"}:
             r2.append(name)
-    if len(r1) != 1 or len(r2) != 1:
+    if not r1 or len(r2) != 1:
         raise ModelError(f"found {len(r1)} R1 units at VA and {len(r2)} R2 units at TOP in {netlist}")
-    return [f"@r.xcore.{name}.x0.rend1[i]" for name in (r1[0], r2[0])]
+    return [f"@r.xcore.{name}.x0.rend1[i]" for name in r1 + r2]
 
 
 # block simulations
@@ -225,8 +226,10 @@ def network(sim, temps, vref):
     if not np.allclose(read_temps, temps):
         raise ModelError("network sweep temperatures do not match")
     v_ref, v_a, v_top, v_e2 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    i1, i2 = np.abs(data[:, 4]), np.abs(data[:, 5])
-    v_taps = np.column_stack([v_top, data[:, 6:]])
+    strings = len(probes) - 1
+    i1 = np.abs(data[:, 4:4 + strings]).sum(axis=1)
+    i2 = np.abs(data[:, 4 + strings])
+    v_taps = np.column_stack([v_top, data[:, 5 + strings:]])
     result = {"i1": i1, "i2": i2, "r1": (v_ref - v_a) / i1, "r2": (v_ref - v_top) / i2,
               "x": (v_top[:, None] - v_taps[:, :CODES]) / i2[:, None], "r0": (v_top - v_e2) / i2}
     result["rt"] = (v_top - v_taps[:, CODES]) / i2

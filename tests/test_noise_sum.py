@@ -10,7 +10,9 @@ SCRIPT = os.path.join(ROOT, "benches", "noise_sum.py")
 SWITCH = "onoise.m.xdut.xcore.x{}.msky130_fd_pr__nfet_g5v0d10v5"
 
 
-CTRIM_SWITCH = "onoise.m.xdut.xctrim.xm3{}_b{}.msky130_fd_pr__nfet_g5v0d10v5"
+CTRIM_SWITCH = "onoise.m.xdut.xctrim.xm3{}.msky130_fd_pr__nfet_g5v0d10v5"
+# four R3a switch units and one R3b switch a bit, as in culvref_ctrim
+CTRIM_NAMES = [f"a_b{bit}_{unit}" for bit in range(6) for unit in range(4)] + [f"b_b{bit}" for bit in range(6)]
 CELLS = """.subckt culvref_core VREF VA VS TOP VSS
 XR1 VREF VA VSS sky130_fd_pr__res_xhigh_po_5p73 l=109.8
 X7 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -19,7 +21,7 @@ X8 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 """
 
 
-def device_list(switches=72, on_power=-1e-16, resistor=1e-12, stand_in=4e-15, ctrim_switches=12):
+def device_list(switches=72, on_power=-1e-16, resistor=1e-12, stand_in=4e-15, ctrim_switches=30):
     powers = {"onoise.r.xdut.xcore.xr1": resistor,
               "onoise_q.xdut.xcore.x7.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 3e-13,
               "onoise_q.xdut.xcore.x8.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 2e-13,
@@ -29,7 +31,7 @@ def device_list(switches=72, on_power=-1e-16, resistor=1e-12, stand_in=4e-15, ct
         powers[SWITCH.format(index)] = channel
         powers[SWITCH.format(index) + ".id"] = channel
     for index in range(ctrim_switches):
-        name = CTRIM_SWITCH.format("ab"[index // 6], index % 6)
+        name = CTRIM_SWITCH.format(CTRIM_NAMES[index])
         powers[name] = -3e-17
         powers[name + ".id"] = -3e-17
     for name in ["h4"] + [f"l{tap}" for tap in range(0, 64, 8)]:
@@ -57,7 +59,7 @@ def test_switch_channels_are_replaced_by_their_resistors(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["vn_1k_uv"] == pytest.approx((2e-12 + 9 * 4e-15) ** 0.5 * 1e6, rel=1e-5)
-    raw = 2e-12 + 9 * -1e-16 + 63 * 1e-20 - 12 * 3e-17
+    raw = 2e-12 + 9 * -1e-16 + 63 * 1e-20 - 30 * 3e-17
     assert values["vn_raw_uv"] == pytest.approx(raw ** 0.5 * 1e6, rel=1e-5)
 
 
@@ -101,4 +103,4 @@ def test_groups(tmp_path):
 
 
 def test_a_missing_ctrim_switch_fails(tmp_path):
-    assert run(tmp_path, device_list(ctrim_switches=11)).returncode != 0
+    assert run(tmp_path, device_list(ctrim_switches=29)).returncode != 0
