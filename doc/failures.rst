@@ -535,3 +535,26 @@ name, ``xdut.top``, and the noise deck's stand-in for the LO0 switch of group 0 
 on-resistance replica still named ``xdut.xcore.top``. That made a new node joined to nothing
 but those two elements, and the noise bench stopped at every corner on a singular matrix at that
 node before its power-up transient. Both now connect to ``xdut.top``.
+
+CTAT weight legs slowed every whole-circuit bench
+-------------------------------------------------
+
+The first culvref_ctrim drew every leg as its units in series, 158 res_xhigh_po devices in all,
+and the vref deck at tt took 24.9 s against 17.2 s with the legs left out (``signoff sim
+signoff/culvref.toml vref --corner tt --samples 0``, same tree). Every whole-circuit bench would
+have grown by about the same share. Each leg is now one device of the summed length: netgen adds
+the lengths of series units, so the drawn units will still match, and the device has the same
+body, area and mismatch. The vref deck then took 19.5 s, and ``ctrim_k`` gave the same k at
+every code and corner to within the missing inner heads (0.016 % of the LSB leg).
+
+Model and noise sum behind the redrawn core
+-------------------------------------------
+
+The first sign-off run after the core, the CTAT weight legs and the model were merged (run H,
+``signoff run signoff/culvref.toml`` at commit c3b5bfe) stopped the trim, tc2, model and seed
+benches at every corner with "found 2 R1 units at VA". The model read the branch current of R1
+from the one unit at VA, and R1 is now two strings in parallel. It now sums the units of every
+string at VA. The same run stopped the noise bench's post-processing, which expected 12 switches
+in culvref_ctrim while the legs now have 30 switch units (four on each R3a leg). Both were fixed
+at commit cbd22d6, and ``signoff sim signoff/culvref.toml model --corner tt`` then read
+agree_mv = 0.135 mV at the predicted pair (TRIM 36, CTRIM 20) and the noise bench 0.737 uV/rtHz.
