@@ -55,7 +55,8 @@ def main():
         if not np.all(np.isfinite(values)):
             print(f"{name}: the part has no branch solution at TRIM {trim}, CTRIM {ctrim}")
             continue
-        routes[name] = {"trim": trim, "ctrim": ctrim, "box_ppm": bench.box_ppm(values, vnom, span)}
+        routes[name] = {"trim": trim, "ctrim": ctrim, "box_ppm": bench.box_ppm(values, vnom, span),
+                        "vref_v": [float(value) for value in values]}
         print(f"{name}: TRIM {trim}, CTRIM {ctrim}, {values[TEMPS.index(model.TRIM_TEMP)]:.5f} V at 27 C, "
               f"{values.min():.5f} to {values.max():.5f} V over temperature")
         print(f"{figure} = {routes[name]['box_ppm']:.2f}")
@@ -65,7 +66,8 @@ def main():
     print(f"block simulations: {sim.cpu:.1f} s of CPU for the seed, {law['cpu_s']:.1f} s for the tt law")
 
     record = {"corner": corner, "seed": int(seed) if seed else None, "source": "model", "commit": model.commit(),
-              "readings_v": [float(cold), float(hot)], "one_reading": routes.get("one reading"),
+              "temps_c": [float(temp) for temp in TEMPS], "readings_v": [float(cold), float(hot)],
+              "one_reading": routes.get("one reading"),
               "two_readings": routes.get("two readings"),
               "best": None if best is None else {"trim": best[0], "ctrim": best[1], "box_ppm": best[2]}}
     folder = os.path.join(bench.ROOT, "build", "model", "seeds", corner, f"seed{int(seed):02d}" if seed else "none")
