@@ -6,7 +6,8 @@ usage: ctrim_gen.py OUTPUT.spice [key=value ...]"""
 import sys
 
 P = dict(unit_l=184.6, ratio=4, fixed=16,
-         sw_w=1.0, sw_l=8.0)
+         sw_w=1.0, sw_l=8.0,
+         drawn_a=188.76, drawn_b=742.47, pitch=0.83, switch_area=16.0, ring_routing=0.05)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -64,6 +65,22 @@ w("* Each switch sits at the top of its leg. With the switch at VSS an off leg s
 w("* TOP through its own capacitance and settled with 4RC/pi^2, 48 us for the R3b LSB leg, after")
 w("* power-up and after every code change. An off leg is now cut off and a leg turned on settles")
 w("* with RC/pi^2, 12 us at most.")
+w("")
+
+# area estimate
+# The block is not drawn yet. The drawn unit lengths (heads and contacts included), the pitch and
+# the switch footprint come from one of each placed with the kit's Magic generator.
+units = P["fixed"] + 2 ** BITS - 1
+area = {"r3a": units * P["drawn_a"] * P["pitch"], "r3b": units * P["drawn_b"] * P["pitch"],
+        "dummies": 2 * (P["drawn_a"] + P["drawn_b"]) * P["pitch"],
+        "switches": (P["ratio"] + 1) * BITS * P["switch_area"]}
+area["ring_routing"] = P["ring_routing"] * sum(area.values())
+w(f"* Area estimate from the kit's rules, not drawn: {units} R3a units of {P['drawn_a']:g} um and {units} R3b")
+w(f"* units of {P['drawn_b']:g} um at {P['pitch']:g} um pitch, a dummy unit at each end of both fields,")
+w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
+for name, value in area.items():
+    w(f"* {name}_um2 = {value:.0f}")
+w(f"* area_estimate_um2 = {sum(area.values()):.0f}")
 w("")
 
 

@@ -20,6 +20,7 @@ LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed trim logic"}
 LOGIC_ROWS = [("logic_bench", "testbench failures"), ("logic_setup_slack", "worst setup slack"),
               ("logic_hold_slack", "worst hold slack"), ("logic_route_violations", "violations after routing")]
 CODES = 64
+MODEL_BENCHES = ("model", "model_seeds")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -288,6 +289,73 @@ def read_trim_code(path):
     return int(codes[0])
 
 
+TC2_READINGS = re.compile(rf"^readings at TRIM 32, CTRIM 32, 3\.3 V: ({NUMBER}) V at 27 C, ({NUMBER}) V at 125 C$", re.M)
+TC2_PAIR = re.compile(r"^picked TRIM (\d+), CTRIM (\d+) from ", re.M)
+
+
+def read_tc2(path):
+    """Readings, picked pair, VREF over temperature and supply, box2 and error2 from a tc2 command log."""
+    text = read_text(path, "tc2 command log")
+    readings = TC2_READINGS.findall(text)
+    pairs = TC2_PAIR.findall(text)
+    if len(readings) != 1 or len(pairs) != 1:
+        fail(f"{path}: expected one pair of readings and one picked TRIM and CTRIM")
+    temps = [(number(temp, path), number(volts, path))
+             for temp, volts in re.findall(rf"^at ({NUMBER}) C: ({NUMBER}) V$", text, re.M)]
+    supplies = [(number(supply, path), number(volts, path))
+                for supply, volts in re.findall(rf"^at ({NUMBER}) V: ({NUMBER}) V$", text, re.M)]
+    if len(temps) < 2 or len(supplies) < 2:
+        fail(f"{path}: fewer than two temperatures or supplies after the pick")
+    figures = log_figures(path)
+    for name in ("box2_ppm", "error2_pct"):
+        if name not in figures:
+            fail(f"{path}: no line '{name} = number'")
+    return {"readings": tuple(number(v, path) for v in readings[0]), "trim": int(pairs[0][0]),
+            "ctrim": int(pairs[0][1]), "temps": [t for t, _ in temps], "vref": [v for _, v in temps],
+            "supplies": [s for s, _ in supplies], "vref_supply": [v for _, v in supplies],
+            "box2": figures["box2_ppm"], "error2": figures["error2_pct"]}
+
+
+# The post-processor also prints vn_raw_uv and vn_switches_uv, which are not part of the split.
+NOISE_GROUPS = [("q1", "Q1"), ("q2", "Q2"), ("core_resistors", "core resistors"),
+                ("core_switches", "tap mux switches"), ("ctrim", "culvref_ctrim"),
+                ("amplifier", "culvref_amp"), ("other", "other blocks")]
+NOISE_OTHERS = {"vn_1k_uv", "vn_raw_uv", "vn_switches_uv"}
+
+
+def read_noise(path):
+    """Total noise at 1 kHz and its split by device group from the noise bench's post-processor log."""
+    figures = log_figures(path)
+    names = {name for name in figures if re.fullmatch(r"vn_\w+_uv", name)}
+    known = NOISE_OTHERS | {f"vn_{group}_uv" for group, _ in NOISE_GROUPS}
+    missing = sorted(known - names)
+    if missing:
+        fail(f"{path}: no line {', '.join(missing)}")
+    if names - known:
+        fail(f"{path}: noise group {', '.join(sorted(names - known))} is not in the datasheet's split")
+    total = figures["vn_1k_uv"]
+    groups = {group: figures[f"vn_{group}_uv"] for group, _ in NOISE_GROUPS}
+    # the groups are powers that add up to the total, printed to six digits
+    if abs(math.sqrt(sum(value ** 2 for value in groups.values())) - total) > 1e-3 * total:
+        fail(f"{path}: the noise groups do not add up to vn_1k_uv = {total}")
+    return {"total": total, "groups": groups}
+
+
+CTRIM_AREA = ["r3a", "r3b", "dummies", "switches", "ring_routing"]
+
+
+def read_ctrim_area(path):
+    """Area estimate of culvref_ctrim, written into its netlist's comments by scripts/ctrim_gen.py."""
+    found = dict(re.findall(rf"^\* (\w+)_um2 = ({NUMBER})$", read_text(path, "culvref_ctrim netlist"), re.M))
+    missing = [name for name in CTRIM_AREA + ["area_estimate"] if name not in found]
+    if missing:
+        fail(f"{path}: no comment line '* {missing[0]}_um2 = number' (make ctrim-netlist)")
+    area = {name: number(found[name], path) for name in CTRIM_AREA + ["area_estimate"]}
+    if abs(sum(area[name] for name in CTRIM_AREA) - area["area_estimate"]) > len(CTRIM_AREA):
+        fail(f"{path}: the parts of the area estimate do not add up to area_estimate_um2")
+    return area
+
+
 LOOP_LINE = re.compile(rf"^code (\d+)(?:, ctrim (\d+))?: VREF line ({NUMBER}) deg at ({NUMBER}) hz, "
                        rf"MP_out gate ({NUMBER}) deg at ({NUMBER}) hz$", re.M | re.I)
 
@@ -419,21 +487,89 @@ def model_corners(models, corners):
     return by_corner
 
 
-def seed_summary(models):
-    """Box TC over the mismatch seeds, with the worst seed of each kind."""
-    seeds = [model["seed"] for model in models]
-    if None in seeds or len(set(seeds)) != len(seeds):
-        fail("the seed run's model files need distinct seeds")
-    summary = {"count": len(models), "corners": sorted({model["corner"] for model in models}),
-               "commits": sorted({model["commit"] for model in models})}
-    for kind in ("simulated", "restored"):
-        boxes = [model["box_ppm"][kind] for model in models]
-        top = max(models, key=lambda model: model["box_ppm"][kind])
-        summary[kind] = {"median": statistics.median(boxes), "worst": top["box_ppm"][kind],
-                         "seed": top["seed"], "over": sum(box > 50 for box in boxes)}
-    offsets = [model["vos_mv"] for model in models]
-    summary["vos"] = (min(offsets), max(offsets))
+SEED_ROUTES = [("one_reading", "one-reading route"), ("two_readings", "two-reading route")]
+
+
+def read_seed_trim(path):
+    """One seed_trim.json of the model's seed run, checked against what scripts/seed_trim.py writes."""
+    try:
+        record = json.loads(read_text(path, "seed file"))
+    except json.JSONDecodeError as error:
+        fail(f"{path}: not JSON ({error})")
+    if not isinstance(record, dict):
+        fail(f"{path}: not a JSON object")
+
+    def need(value, check, what):
+        if not check(value):
+            fail(f"{path}: {what}")
+
+    is_code = lambda value: isinstance(value, int) and not isinstance(value, bool) and 0 <= value < CODES
+    need(record.get("source"), lambda value: value == "model", "source is not 'model'")
+    need(record.get("corner"), lambda value: isinstance(value, str) and value, "no corner")
+    need(record.get("seed"), lambda value: isinstance(value, int) and not isinstance(value, bool), "no seed")
+    need(record.get("commit"), lambda value: isinstance(value, str) and value, "no commit")
+    temps = record.get("temps_c")
+    need(temps, lambda value: isinstance(value, list) and len(value) >= 2 and all(map(is_number, value)),
+         "no temps_c (a seed run before the curves were written; run make model-seeds)")
+    for route, _ in SEED_ROUTES:
+        if route not in record:
+            fail(f"{path}: no {route}")
+        value = record[route]
+        if value is None:
+            continue
+        need(value, lambda value: isinstance(value, dict) and is_code(value.get("trim"))
+             and is_code(value.get("ctrim")) and is_number(value.get("box_ppm")),
+             f"{route} is not null or a TRIM, CTRIM and box_ppm")
+        need(value.get("vref_v"), lambda curve: isinstance(curve, list) and len(curve) == len(temps)
+             and all(map(is_number, curve)), f"{route} has no vref_v of {len(temps)} voltages")
+    return record
+
+
+def read_seed_run(folder, corners):
+    """seed_trim.json of every seed at every corner, as make model-seeds writes them."""
+    paths = sorted(glob.glob(os.path.join(folder, "*", "seed*", "seed_trim.json")))
+    if not paths:
+        fail(f"missing the model's seed run: no {folder}/<corner>/seedNN/seed_trim.json (make model-seeds)")
+    by_corner = {}
+    for path in paths:
+        record = read_seed_trim(path)
+        corner = os.path.basename(os.path.dirname(os.path.dirname(path)))
+        if record["corner"] != corner:
+            fail(f"{path}: corner {record['corner']} in the folder of {corner}")
+        if corner not in corners:
+            fail(f"{path}: {corner} is not a corner of the specification")
+        by_corner.setdefault(corner, []).append(record)
+    missing = [corner for corner in corners if corner not in by_corner]
+    if missing:
+        fail(f"{folder}: the seed run has no seeds at {', '.join(missing)}")
+    for corner, records in by_corner.items():
+        seeds = [record["seed"] for record in records]
+        if len(set(seeds)) != len(seeds):
+            fail(f"{folder}/{corner}: a seed appears twice")
+        by_corner[corner] = sorted(records, key=lambda record: record["seed"])
+    return by_corner
+
+
+def seed_summary(records):
+    """Box over the seeds of one corner for each route: median, worst seed, count above 50 ppm/C, and
+    the seeds for which the route picked no codes."""
+    summary = {"count": len(records)}
+    for route, _ in SEED_ROUTES:
+        picked = [record for record in records if record[route] is not None]
+        boxes = [record[route]["box_ppm"] for record in picked]
+        top = max(picked, key=lambda record: record[route]["box_ppm"]) if picked else None
+        summary[route] = {"median": statistics.median(boxes) if boxes else None,
+                          "worst": top[route]["box_ppm"] if top else None, "seed": top["seed"] if top else None,
+                          "over": sum(box > 50 for box in boxes),
+                          "unpicked": [record["seed"] for record in records if record[route] is None]}
     return summary
+
+
+def seed_run_label(by_corner, folder):
+    commits = sorted({record["commit"] for records in by_corner.values() for record in records})
+    counts = sorted({len(records) for records in by_corner.values()})
+    seeds = " or ".join(str(count) for count in counts)
+    return f"model seed run in {folder}, {seeds} seeds a corner, model commit {', '.join(commits)}"
 
 
 # text
@@ -522,7 +658,7 @@ class Sheet:
             if not entries:
                 fail(f"{run.folder}: row {name} is {status} but has no values")
             result.update(entries=entries, worst=worst(entries, row),
-                          source=("model" if bench == "model" else LOGIC_SOURCES[bench]
+                          source=("model" if bench in MODEL_BENCHES else LOGIC_SOURCES[bench]
                                   if bench in LOGIC_SOURCES else self.source(run, bench)))
             result["corners"] = {corner: worst([e for e in entries if e["corner"] == corner], row)
                                  for corner in self.corners if any(e["corner"] == corner for e in entries)}
@@ -582,6 +718,25 @@ def plot_code(walks, caption, path):
     finish(plt, figure, [axis], "VREF against the trim code at 27 C, 3.3 V", caption, path)
 
 
+def plot_seeds(by_corner, vnom, caption, path):
+    plt, figure, axes = figure_axes(2, 4.6)
+    colors = {corner: f"C{index}" for index, corner in enumerate(by_corner)}
+    for axis, (route, title) in zip(axes, SEED_ROUTES):
+        for corner, records in by_corner.items():
+            label = corner
+            for record in records:
+                if record[route] is None:
+                    continue
+                axis.plot(record["temps_c"], [1e3 * v for v in record[route]["vref_v"]], color=colors[corner],
+                          linewidth=0.7, alpha=0.7, label=label)
+                label = None
+        axis.axhline(1e3 * vnom, color="grey", linestyle=":", linewidth=1)
+        axis.set_ylabel("VREF (mV)", fontsize=8)
+        axis.text(0.02, 0.04, title, transform=axis.transAxes, fontsize=7)
+    axes[-1].set_xlabel("temperature (C)", fontsize=8)
+    finish(plt, figure, axes, "VREF of each mismatch seed after trim, model", caption, path)
+
+
 def plot_psrr(curves, caption, path):
     plt, figure, (axis,) = figure_axes()
     for corner, (frequency, rejection) in curves.items():
@@ -630,6 +785,11 @@ ENTRIES = [
     ("VREF error against VNOM, untrimmed", "vref_corners", "%", "reset code"),
     ("error after trim", "trim_error", "%", "trimmed at 27 C, 3.3 V, worst of 3.0 to 5.5 V and 20 seeds"),
     ("box temperature coefficient", "tc_box", "ppm/C", "-40 to 125 C after trim"),
+    ("error after the two-reading trim", "error2", "%", "trimmed at 27 and 125 C, 27 C, worst of 3.0 to 5.5 V"),
+    ("box after the two-reading trim", "box2", "ppm/C", "-40 to 125 C, nominal part"),
+    ("box over seeds, two-reading trim", "seed_box2", "ppm/C", "model, worst seed"),
+    ("box over seeds, one-reading trim", "seed_box1", "ppm/C", "model, worst seed"),
+    ("CTRIM bit weight error", "ctrim_weight", "LSB", "27 C, TRIM 32, worst bit"),
     ("supply current", "supply_current", "uA", "3.3 V, 27 C, load current excluded"),
     ("supply rejection at 10 kHz", "psrr_10k", "dB", "rated load, reset code"),
     ("recovery to 0.1 % after a supply step", "line_recovery", "us", "VDD 3.0 to 5.5 V and back, 1 us edges"),
@@ -652,7 +812,8 @@ PINS = [
     ("VCCD", "supply", "1.6 to 1.95 V", "trim logic only, in either order with VDD"),
     ("VREF", "output", "VDD", "reference, rated load 10 pF in parallel with 100 kOhm"),
     ("TRIM[5:0]", "input", "VCCD", "trim code, unsigned, VREF rises with the code"),
-    ("RST_N", "input", "VCCD", "low forces the untrimmed code 32 whatever TRIM holds"),
+    ("CTRIM[5:0]", "input", "VCCD", "CTAT weight code, unsigned, k = R1/R3a rises with the code"),
+    ("RST_N", "input", "VCCD", "low forces TRIM and CTRIM to 32 whatever the pins hold (one-trim mode)"),
 ]
 
 CONDITIONS = [
@@ -661,23 +822,25 @@ CONDITIONS = [
     ("junction temperature", "-40", "27", "125", "C"),
     ("load capacitance at VREF", "", "10", "", "pF"),
     ("load resistance at VREF", "", "100", "", "kOhm"),
-    ("trim code", "0", "32 (reset)", "63", ""),
+    ("trim code TRIM", "0", "32 (reset)", "63", ""),
+    ("CTAT weight code CTRIM", "0", "32 (reset)", "63", ""),
 ]
 
 DIAGRAM = """\
           VDD 3.0 to 5.5 V
    +-------------+-----------------+----------------------------+
    |             |                 |                            |
- culvref_bias  culvref_startup   culvref_amp                      |
- beta multiplier kick, VREF      PMOS pair, folded cascode       |
-   |              pre-charge  -->  OUT1 ------------> MP_out -----+-- VREF
-   |                               ^ VS      ^ VA      Cc         |
-   |            culvref_core       |         |                    |
-   |              tap mux ---------+         R1, Q1 x1     R2, R0, Q2 x8
-   |              64-unit Rp across Rt
-   |                 ^ HI[7:0], LO[7:0] at VDD levels
- culvref_shift <-- SEL_HI, SEL_LO <-- culvref_trim <-- TRIM[5:0], RST_N (VCCD)
- level shifters, VCCD detector forcing code 32 while VCCD is low"""
+ culvref_bias  culvref_startup   culvref_amp                    |
+ beta multiplier kick, VREF      PMOS pair, folded cascode      |
+   |              pre-charge  -->  OUT1 ------------> MP_out ---+-- VREF
+   |                               ^ VS      ^ VA      Cc       |
+   |            culvref_core       |         |                  |
+   |              tap mux ---------+         R1, Q1 x1   R2, R0, Q2 x8, TOP
+   |              64-unit Rp across Rt       |                  |
+   |                 ^ HI[7:0], LO[7:0]    culvref_ctrim: R3a legs from VA and R3b legs
+   |                 |                     from TOP to VSS, switched by C[5:0]
+ culvref_shift <-- SEL_HI, SEL_LO, SEL_C <-- culvref_trim <-- TRIM[5:0], CTRIM[5:0], RST_N (VCCD)
+ level shifters, VCCD detector forcing both codes to 32 while VCCD is low"""
 
 
 def short(label):
@@ -734,7 +897,7 @@ def tagged(result):
     return f"{result['source']}, {short(result['run'].label)}"
 
 
-def collect(sheet, doc, plots):
+def collect(sheet, doc, plots, seeds):
     """Every figure and curve of the datasheet, its plots drawn into the folder plots."""
     data = {"rows": {}}
     for _, name, _, _ in ENTRIES:
@@ -775,6 +938,27 @@ def collect(sheet, doc, plots):
     caption = f"{data['tc_source'][0]}, {short(run.label)}"
     plot_temperature(data["tc"], caption, os.path.join(plots, "vref_temperature.png"))
     plot_code(data["walk"], caption, os.path.join(plots, "vref_code.png"))
+
+    # two-reading trim on transistors, nominal part at each corner
+    run = sheet.run_of_bench("tc2")
+    folders = by_corner(run.bench_runs("tc2"), corners)
+    missing = [c for c in corners if c not in folders]
+    if missing:
+        fail(f"{run.folder}: no tc2 run at {', '.join(missing)}")
+    data["tc2"] = {c: read_tc2(os.path.join(folders[c], "command.log")) for c in corners}
+    for name, key in (("box2", "box2"), ("error2", "error2")):
+        for corner, entry in data["rows"][name].get("corners", {}).items():
+            if abs(entry["value"] - data["tc2"][corner][key]) > 0.01:
+                fail(f"{folders[corner]}/command.log: {key} {data['tc2'][corner][key]} is not the row's "
+                     f"{entry['value']}")
+    data["tc2_source"] = (sheet.source(run, "tc2"), run)
+
+    # the model's seeds after both routes
+    by_seed_corner, seed_label = seeds
+    data["seeds"] = {c: seed_summary(by_seed_corner[c]) for c in corners}
+    data["seed_label"] = seed_label
+    plot_seeds({c: by_seed_corner[c] for c in corners}, nominal_voltage(), seed_label,
+               os.path.join(plots, "vref_seeds.png"))
 
     # supply rejection
     run = sheet.run_of_bench("psrr")
@@ -837,7 +1021,20 @@ def collect(sheet, doc, plots):
     plot_transient(curves, 50e-6, 180e-6, "Line transient, VDD 3.0 to 5.5 V and back with 1 us edges",
                    f"{data['line_source'][0]}, {short(run.label)}", os.path.join(plots, "line_transient.png"))
 
-    # the drawn core
+    # noise split by device group
+    run = sheet.run_of_bench("noise", "post.log")
+    folders = by_corner(run.bench_runs("noise"), corners)
+    missing = [c for c in corners if c not in folders]
+    if missing:
+        fail(f"{run.folder}: no noise run at {', '.join(missing)}")
+    data["noise"] = {c: read_noise(os.path.join(folders[c], "post.log")) for c in corners}
+    for corner, entry in data["rows"]["noise_1k"].get("corners", {}).items():
+        if abs(entry["value"] - data["noise"][corner]["total"]) > 1e-3 * entry["value"]:
+            fail(f"{folders[corner]}/post.log: vn_1k_uv {data['noise'][corner]['total']} is not the row's "
+                 f"{entry['value']}")
+    data["noise_source"] = (sheet.source(run, "noise"), run)
+
+    # the drawn core and the estimated CTAT weight legs
     report = sheet.core_run.report
     if report is None:
         fail(f"{sheet.core_run.folder}: no report.json")
@@ -852,6 +1049,7 @@ def collect(sheet, doc, plots):
             fail(f"{sheet.core_run.folder}/report.json: no single {check} item")
         drawn[check] = items[0]
     data["core"] = {"area": area, "wiring": wiring, "drawn": drawn}
+    data["ctrim_area"] = read_ctrim_area(os.path.join(ROOT, "spice", "culvref_ctrim.spice"))
     if not os.path.isfile(os.path.join(doc, "culvref_core_layout.png")):
         fail(f"missing the layout picture {os.path.join(doc, 'culvref_core_layout.png')} (make layout-png)")
     return data
@@ -874,16 +1072,22 @@ def render(sheet, data, model):
 
     add(heading("Design", "-"))
     add(f"culvref gives a trimmed {vnom:.3f} V reference (VNOM) from a 3.0 to 5.5 V supply. A Kuijk core of "
-        "pnp_05v5 transistors (one unit against eight) and res_xhigh_po resistors is held at balance by a "
+        "pnp_05v5 transistors (one unit against eight, Q1 at four times Q2's current because R1 = R2/4) and "
+        "res_xhigh_po resistors is held at balance by a "
         "folded-cascode error amplifier, whose PMOS output device drives VREF and forms the "
         "Miller-compensated second stage. The core and output stage are biased by a beta multiplier, and a "
         "start-up block kicks the bias and pre-charges VREF until the loop takes over.\n")
-    add("A 6-bit trim moves the amplifier's sense point along R0 through a 64-tap resistor string and a "
-        "two-level switch mux. VNOM sits between the core's simulated inflection voltage and the one with "
+    add("A 6-bit trim (TRIM) moves the amplifier's sense point along R0 through a 64-tap resistor string and "
+        "a two-level switch mux. VNOM sits between the core's simulated inflection voltage and the one with "
         "the resistors' temperature coefficient restored, so one trim at 27 C sets both the level and the "
-        "temperature coefficient. The code arrives on 1.8 V logic with its own supply (VCCD). Level shifters "
-        "bring it to VDD, and a detector holds the untrimmed code 32 while VCCD is low, so the two supplies "
-        "may come up in either order.\n")
+        "temperature coefficient. A second 6-bit code (CTRIM) sets the CTAT weight of culvref_ctrim, whose "
+        "binary legs R3a (VA to VSS) and R3b (TOP to VSS) make VREF = (1 + k)·VEB1 + G·ΔVEB with "
+        "k = R1/R3a. TRIM moves the gain G and CTRIM moves k, so a part read at 27 C and at 125 C can be "
+        "trimmed for both level and slope. With CTRIM at its reset code the part is trimmed once, which "
+        "is how every row of the locked specification is judged.\n")
+    add("Both codes arrive on 1.8 V logic with its own supply (VCCD). Level shifters bring them to VDD, and "
+        "a detector holds both codes at 32 while VCCD is low, so the two supplies may come up in either "
+        "order.\n")
     add("::\n\n" + "\n".join("   " + line for line in DIAGRAM.splitlines()) + "\n")
 
     add(heading("Pins", "-"))
@@ -929,8 +1133,8 @@ def render(sheet, data, model):
         "spread out.\n")
 
     add("The part is trimmed once at 27 C and 3.3 V: read VREF at code 32, pick the code nearest VNOM, "
-        "and write it to TRIM[5:0] with RST_N high. VREF rises with every code. The steps grow along the "
-        "range because the sense point also changes the gain R2/R0.")
+        "and write it to TRIM[5:0] with CTRIM[5:0] at 32 and RST_N high. VREF rises with every code. The "
+        "steps grow along the range because the sense point also changes the gain R2/R0.")
     if rows["trim_pick"]["status"] == "not measured":
         add("In this run the picker's code is not measured, so the error after trim is that of the best code, "
             "found by walking the codes until VREF crosses VNOM.")
@@ -960,8 +1164,51 @@ def render(sheet, data, model):
                      fmt(rows["tc_box"]["corners"][corner]["value"], "ppm/C")])
     add(table(["corner", "trim code", "lowest VREF", "highest VREF", "box, -40 to 125 C"], body))
     add(f"Source: tc bench, {tagged(rows['tc_box'])}. Each corner's part is trimmed at 27 C and 3.3 V "
-        "and then swept at the corner's VDD. The model's box over the mismatch seeds is under Model.\n")
+        "and then swept at the corner's VDD. The box over mismatch seeds is under Second trim temperature.\n")
     add(".. image:: vref_temperature.png\n")
+
+    add(heading("Second trim temperature", "~"))
+    add("In the two-reading route the part is read at the reset codes (TRIM and CTRIM at 32) at 27 C and at "
+        "125 C, both at 3.3 V. The picker (scripts/trim_pick.py) books both readings against the model's tt "
+        "law over temperature and gives the TRIM and CTRIM pair with the smallest predicted box. The tc2 "
+        "bench takes this route on the nominal part at each corner: both readings, each from its own "
+        "power-up, the picker's pair from the tt law built in the same run, then VREF from -40 to 125 C at "
+        "the corner's VDD and the 27 C error from 3.0 to 5.5 V.\n")
+    body = []
+    for corner in corners:
+        tc2 = data["tc2"][corner]
+        cold, hot = tc2["readings"]
+        body.append([corner, fmt(cold, "V"), fmt(hot, "V"), str(tc2["trim"]), str(tc2["ctrim"]),
+                     fmt(min(tc2["vref"]), "V"), fmt(max(tc2["vref"]), "V"), fmt(tc2["box2"], "ppm/C"),
+                     fmt(tc2["error2"], "%")])
+    add(table(["corner", "reading, 27 C", "reading, 125 C", "TRIM", "CTRIM", "lowest VREF", "highest VREF",
+               "box2", "error2"], body))
+    source, run = data["tc2_source"]
+    add(f"Source: tc2 bench, {source}, {short(run.label)}. Rows box2 ({limit_text(rows['box2']['row'])}) "
+        f"and error2 ({limit_text(rows['error2']['row'])}) are {status_text(rows['box2'])} and "
+        f"{status_text(rows['error2'])}.\n")
+    add("The tc rows hold a part without mismatch. Amplifier offset is trimmed out at 27 C but returns as "
+        "a slope, so each seed has a box of its own. The model's seed run stands each seed's own model in "
+        "for the part, trims it by both routes on the tt law and reads its box at the picked codes. A seed "
+        "whose reading lies outside what the picker accepts gets no codes and is counted apart.\n")
+    body = []
+    for corner in corners:
+        summary = data["seeds"][corner]
+        for route, title in SEED_ROUTES:
+            entry = summary[route]
+            if entry["worst"] is None:
+                body.append([corner, title, "no codes", "no codes", f"0 of {summary['count']}",
+                             f"{len(entry['unpicked'])} of {summary['count']}"])
+                continue
+            body.append([corner, title, fmt(entry["median"], "ppm/C"),
+                         f"{fmt(entry['worst'], 'ppm/C')} (seed {entry['seed']})",
+                         f"{entry['over']} of {summary['count'] - len(entry['unpicked'])}",
+                         (f"{len(entry['unpicked'])} (seed {', '.join(map(str, entry['unpicked']))})"
+                          if entry["unpicked"] else "none")])
+    add(table(["corner", "route", "median box", "worst box", "above 50 ppm/C", "seeds without codes"], body))
+    add(f"Source: model, {data['seed_label']}. The sign-off rows seed_box2 ({tagged(rows['seed_box2'])}) "
+        f"and seed_box1 ({tagged(rows['seed_box1'])}, stretch) are in the characteristics table.\n")
+    add(".. image:: vref_seeds.png\n")
 
     add(heading("Supply", "~"))
     body = []
@@ -993,7 +1240,14 @@ def render(sheet, data, model):
     add(f"The output noise density at 1 kHz is {densities} "
         f"({tagged(result)}), from ``.noise`` with each on mux switch's channel noise taken as the "
         f"thermal noise of its on-resistance. The stretch row asks for {limit_text(result['row'])} and is "
-        f"{result['status']}.\n")
+        f"{result['status']}. The split below gives each device group's own share at VREF. The shares add "
+        "as powers (root sum of squares) to the total.\n")
+    body = [[title] + [fmt(data["noise"][corner]["groups"][group], "uV/rtHz") for corner in corners]
+            for group, title in NOISE_GROUPS]
+    body.append(["total"] + [fmt(data["noise"][corner]["total"], "uV/rtHz") for corner in corners])
+    add(table(["device group"] + corners, body))
+    source, run = data["noise_source"]
+    add(f"Source: noise bench and its post-processor benches/noise_sum.py, {source}, {short(run.label)}.\n")
 
     add(heading("Stability", "~"))
     body = []
@@ -1062,8 +1316,15 @@ def render(sheet, data, model):
         "the R1, R2 and R0 field interleaved with dummies, and the PNP array in common centroid (Q1 in the "
         "centre, the eight Q2 units around it, sixteen dummies outside) in a substrate tap ring. The other "
         "blocks are not drawn yet, so the macro's own area is not known.\n")
+    add("culvref_ctrim is not drawn either. Its area is an estimate from the kit's rules, made by placing one "
+        "unit of each leg kind and one switch with the kit's Magic generator. scripts/ctrim_gen.py writes "
+        "it into the comments of spice/culvref_ctrim.spice, from which it is read here.\n")
     add(table(["figure", "value", "source"], [
         ["core area", f"{core['area']:,.0f} um2", f"extracted, {short(sheet.core_run.label)}"],
+        ["culvref_ctrim area", f"about {data['ctrim_area']['area_estimate']:,.0f} um2 "
+         f"(R3a legs {data['ctrim_area']['r3a']:,.0f}, R3b legs {data['ctrim_area']['r3b']:,.0f}, dummies "
+         f"{data['ctrim_area']['dummies']:,.0f}, switches {data['ctrim_area']['switches']:,.0f}, guard ring "
+         f"and routing {data['ctrim_area']['ring_routing']:,.0f})", "estimate from the kit's rules, not drawn"],
         ["Magic DRC", core["drawn"]["drc"]["text"], f"extracted, {short(sheet.core_run.label)}"],
         ["netgen LVS", core["drawn"]["lvs"]["text"], f"extracted, {short(sheet.core_run.label)}"],
         ["wiring capacitance", f"{core['wiring']:.1f} fF", f"extracted, {short(sheet.core_run.label)}"],
@@ -1123,9 +1384,9 @@ def render_model(model, corners):
         out.append("The model section was not generated for this edition: ``make datasheet`` was run with "
                    "``--no-model`` because the runs above hold no model files. The model's figures (the "
                    "predicted code, both inflection voltages and box temperature coefficients at each "
-                   "corner, and the box over the mismatch seeds) are therefore not given here.\n")
+                   "corner) are therefore not given here. The seed run is under Second trim temperature.\n")
         return out
-    by_corner, seeds, label = model
+    by_corner, label = model
     out.append("The model builds VREF as a + bT + cT ln T from block simulations at each corner (VEB and "
                "beta of the PNPs, the resistor network at every code, the amplifier's offset and noise) "
                "and predicts the trim code. It gives the box with the simulated resistors and with the "
@@ -1151,17 +1412,6 @@ def render_model(model, corners):
     if over:
         out.append(f"The restored box is above the specification's 50 ppm/C at {', '.join(over)}.\n")
 
-    out.append("The tc row holds a part without mismatch. Amplifier offset is trimmed out at 27 C but "
-               "returns as a slope, so each seed has a box of its own:\n")
-    body = []
-    for kind in ("simulated", "restored"):
-        s = seeds[kind]
-        body.append([kind, fmt(s["median"], "ppm/C"), f"{fmt(s['worst'], 'ppm/C')} (seed {s['seed']})",
-                     f"{s['over']} of {seeds['count']}"])
-    out.append(table(["resistors", "median box", "worst box", "seeds above 50 ppm/C"], body))
-    out.append(f"Source: model, seed run of {seeds['count']} seeds at {', '.join(seeds['corners'])}, model "
-               f"commit {', '.join(seeds['commits'])}. Offsets run from {seeds['vos'][0]:.2f} to "
-               f"{seeds['vos'][1]:.2f} mV.\n")
     return out
 
 
@@ -1172,7 +1422,8 @@ def main():
     parser.add_argument("--label", required=True, help="the run named beside the figures")
     parser.add_argument("--extra", nargs=2, action="append", default=[], metavar=("FOLDER", "LABEL"),
                         help="a later run of signoff/culvref.toml for benches or files the sign-off run lacks")
-    parser.add_argument("--seeds", default="build/model/seeds", help="folder of the model's seed run")
+    parser.add_argument("--seeds", default="build/model/seeds",
+                        help="folder of the model's seed run, <corner>/seedNN/seed_trim.json")
     parser.add_argument("--no-model", action="store_true", help="leave the model section out, and say so")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
@@ -1189,14 +1440,14 @@ def main():
         if not args.no_model:
             signoff_models = read_models(os.path.join(runs[0].folder, "spec", "model", "*", "model.json"),
                                          "sign-off model files (the model bench of signoff/culvref.toml)")
-            seed_models = read_models(os.path.join(args.seeds, "**", "model.json"),
-                                      "model files of the seed run (--seeds)")
-            model = (model_corners(signoff_models, corners), seed_summary(seed_models), args.label)
+            model = (model_corners(signoff_models, corners), args.label)
+        by_seed_corner = read_seed_run(args.seeds, corners)
+        seeds = (by_seed_corner, seed_run_label(by_seed_corner, args.seeds))
 
         sheet = Sheet(runs, core_run, rows, core_rows, corners)
         sheet.corner_specs = corner_specs
         with tempfile.TemporaryDirectory() as plots:
-            data = collect(sheet, args.out, plots)
+            data = collect(sheet, args.out, plots, seeds)
             text = render(sheet, data, model)
             for name in sorted(os.listdir(plots)):
                 shutil.move(os.path.join(plots, name), os.path.join(args.out, name))

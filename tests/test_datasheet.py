@@ -200,6 +200,76 @@ def test_walk_without_every_code_once_fails(tmp_path, edit):
         datasheet.read_walk(str(tmp_path / "walk.log"))
 
 
+def test_tc2_log():
+    tc2 = datasheet.read_tc2(case("tc2_command.log"))
+    assert tc2["readings"] == pytest.approx((1.19664, 1.19664))
+    assert (tc2["trim"], tc2["ctrim"]) == (47, 0)
+    assert len(tc2["temps"]) == 12 and tc2["temps"][0] == -40
+    assert tc2["vref"][-1] == pytest.approx(1.24551)
+    assert tc2["supplies"] == [3.0, 3.3, 5.5]
+    assert tc2["box2"] == pytest.approx(46.58)
+    assert tc2["error2"] == pytest.approx(0.1423)
+
+
+@pytest.mark.parametrize("drop", ["picked TRIM", "readings at", "box2_ppm", "at 3 V"])
+def test_tc2_log_missing_a_line_fails(tmp_path, drop):
+    lines = [line for line in open(case("tc2_command.log")).read().splitlines() if not line.startswith(drop)]
+    if drop == "at 3 V":
+        lines = [line for line in lines if not line.startswith("at 3.3 V")]
+    (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_tc2(str(tmp_path / "command.log"))
+
+
+def test_tc2_log_of_a_failed_pick_fails(tmp_path):
+    (tmp_path / "command.log").write_text(
+        "readings at TRIM 32, CTRIM 32, 3.3 V: 1.19664 V at 27 C, 1.19664 V at 125 C\n"
+        "trim_search: no code pair picked: the readings lie outside the span\n")
+    with pytest.raises(DatasheetError, match="picked TRIM"):
+        datasheet.read_tc2(str(tmp_path / "command.log"))
+
+
+# noise split
+
+def test_noise_split():
+    noise = datasheet.read_noise(case("noise_post.log"))
+    assert noise["total"] == pytest.approx(0.749474)
+    assert noise["groups"]["amplifier"] == pytest.approx(0.561146)
+    assert noise["groups"]["q1"] == pytest.approx(0.334399)
+    assert set(noise["groups"]) == {group for group, _ in datasheet.NOISE_GROUPS}
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda text: text.replace("vn_q2_uv = 0.363864\n", ""), "vn_q2_uv"),
+    (lambda text: text + "vn_shift_uv = 0.01\n", "vn_shift_uv"),
+    (lambda text: text.replace("vn_q2_uv = 0.363864", "vn_q2_uv = 0.036"), "add up"),
+    (lambda text: text.replace("vn_1k_uv = 0.749474", "vn_1k_uv = high"), "vn_1k_uv"),
+])
+def test_noise_split_that_does_not_hold_fails(tmp_path, edit, message):
+    (tmp_path / "post.log").write_text(edit(open(case("noise_post.log")).read()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_noise(str(tmp_path / "post.log"))
+
+
+# area estimate of the CTAT weight legs
+
+def test_ctrim_area_from_the_committed_netlist():
+    area = datasheet.read_ctrim_area(os.path.join(ROOT, "spice", "culvref_ctrim.spice"))
+    assert area["r3a"] == pytest.approx(79 * 188.76 * 0.83, abs=1)
+    assert area["r3b"] == pytest.approx(79 * 742.47 * 0.83, abs=1)
+    assert area["switches"] == 480
+    assert 60000 < area["area_estimate"] < 70000
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("* dummies_um2 =", "* dummy_um2 ="),
+                                  lambda text: text.replace("* switches_um2 = 480", "* switches_um2 = 4800")])
+def test_ctrim_area_garbled_fails(tmp_path, edit):
+    text = open(os.path.join(ROOT, "spice", "culvref_ctrim.spice")).read()
+    (tmp_path / "ctrim.spice").write_text(edit(text))
+    with pytest.raises(DatasheetError):
+        datasheet.read_ctrim_area(str(tmp_path / "ctrim.spice"))
+
+
 def test_loop_log_lowest_margin_in_both_orders(tmp_path):
     cases = datasheet.read_loop(case("loop_run.log"))
     assert len(cases) == 6
@@ -313,27 +383,82 @@ def test_not_a_number_in_a_model_fails(tmp_path):
         datasheet.read_model(path)
 
 
-@pytest.mark.parametrize("boxes", [(38.0, 61.5, 44.2), (61.5, 44.2, 38.0)])
-def test_seed_box_worst_in_both_orders(tmp_path, boxes):
-    models = []
-    for seed, box in zip((4, 9, 17), boxes):
-        path = write_model(tmp_path, f"seed{seed}", seed=seed, box_ppm={"simulated": box, "restored": box + 10},
-                           vos_mv=seed / 10)
-        models.append(datasheet.read_model(path))
-    summary = datasheet.seed_summary(models)
-    worst_seed = (4, 9, 17)[boxes.index(61.5)]
-    assert summary["simulated"]["worst"] == 61.5
-    assert summary["simulated"]["seed"] == worst_seed
-    assert summary["simulated"]["median"] == 44.2
-    assert summary["simulated"]["over"] == 1
-    assert summary["restored"]["over"] == 2
-    assert summary["vos"] == (0.4, 1.7)
+# the model's seed run
+
+def copy_seeds(tmp_path):
+    folder = tmp_path / "seeds"
+    shutil.copytree(case("seeds"), folder)
+    return folder
 
 
-def test_seeds_must_be_distinct(tmp_path):
-    models = [datasheet.read_model(write_model(tmp_path, f"copy{index}", seed=3)) for index in range(2)]
-    with pytest.raises(DatasheetError):
-        datasheet.seed_summary(models)
+def test_seed_run_by_corner():
+    by_corner = datasheet.read_seed_run(case("seeds"), CORNERS)
+    assert {corner: [record["seed"] for record in records] for corner, records in by_corner.items()} == {
+        "tt": [1, 2, 3], "ss_cold": [1, 2], "ff_hot": [2, 4, 7]}
+    label = datasheet.seed_run_label(by_corner, "seeds")
+    assert "2 or 3 seeds a corner" in label and "c2274f9" in label
+
+
+def test_seed_summary_of_both_routes():
+    by_corner = datasheet.read_seed_run(case("seeds"), CORNERS)
+    tt = datasheet.seed_summary(by_corner["tt"])
+    assert tt["two_readings"]["median"] == pytest.approx(32.4)
+    assert (tt["two_readings"]["worst"], tt["two_readings"]["seed"]) == (61.2, 2)
+    assert tt["two_readings"]["over"] == 1
+    assert tt["one_reading"]["unpicked"] == [3]
+    assert tt["one_reading"]["median"] == pytest.approx((120.5 + 95.0) / 2)
+    assert tt["one_reading"]["over"] == 2
+    hot = datasheet.seed_summary(by_corner["ff_hot"])
+    assert (hot["two_readings"]["worst"], hot["two_readings"]["seed"], hot["two_readings"]["over"]) == (55.5, 2, 2)
+
+
+def test_seed_worst_in_both_orders():
+    records = datasheet.read_seed_run(case("seeds"), CORNERS)["ff_hot"]
+    for ordered in (records, list(reversed(records))):
+        assert datasheet.seed_summary(ordered)["one_reading"]["seed"] == 7
+
+
+def test_seed_run_missing_a_corner_fails(tmp_path):
+    folder = copy_seeds(tmp_path)
+    shutil.rmtree(folder / "ss_cold")
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.read_seed_run(str(folder), CORNERS)
+
+
+def test_empty_seed_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="make model-seeds"):
+        datasheet.read_seed_run(str(tmp_path), CORNERS)
+
+
+def edit_seed(folder, corner, seed, change):
+    path = folder / corner / f"seed{seed:02d}" / "seed_trim.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda record: record.pop("temps_c"), "temps_c"),
+    (lambda record: record["two_readings"].pop("vref_v"), "vref_v"),
+    (lambda record: record["one_reading"].update(vref_v=[1.2]), "vref_v"),
+    (lambda record: record["two_readings"].update(ctrim=64), "two_readings"),
+    (lambda record: record.pop("one_reading"), "one_reading"),
+    (lambda record: record.update(source="transistors"), "source"),
+    (lambda record: record.update(corner="ff_hot"), "corner"),
+    (lambda record: record.update(seed=2), "twice"),
+])
+def test_seed_file_against_its_schema_fails(tmp_path, change, message):
+    folder = copy_seeds(tmp_path)
+    edit_seed(folder, "tt", 1, change)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_seed_run(str(folder), CORNERS)
+
+
+def test_seed_plot_is_drawn(tmp_path):
+    by_corner = datasheet.read_seed_run(case("seeds"), CORNERS)
+    datasheet.plot_seeds(by_corner, 1.244, "model, case seeds", str(tmp_path / "vref_seeds.png"))
+    assert (tmp_path / "vref_seeds.png").stat().st_size > 0
 
 
 def test_signoff_models_need_every_corner_and_agreement(tmp_path):
@@ -376,3 +501,15 @@ def test_peak_and_time_above_the_final_value():
     values = [0.0, 3.0, 1.5, 1.0, 1.0, 1.0]
     assert datasheet.peak(time, values) == (3.0, 1.0, 2.0)
     assert datasheet.peak(time, list(reversed(values[:3])) + values[3:])[:2] == (3.0, 1.0)
+
+
+def test_missing_seed_run_stops_the_datasheet(tmp_path):
+    for name in ("culvref", "culvref_core"):
+        shutil.copytree(case("run"), tmp_path / "signoff" / name)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "datasheet.py"),
+                             "--run", str(tmp_path / "signoff"), "--label", "case run", "--no-model",
+                             "--seeds", str(tmp_path / "seeds"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "seed run" in result.stderr
+    assert not (tmp_path / "datasheet.rst").exists()
