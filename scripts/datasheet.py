@@ -1206,8 +1206,9 @@ def render(sheet, data, model):
                          (f"{len(entry['unpicked'])} (seed {', '.join(map(str, entry['unpicked']))})"
                           if entry["unpicked"] else "none")])
     add(table(["corner", "route", "median box", "worst box", "above 50 ppm/C", "seeds without codes"], body))
-    add(f"Source: model, {data['seed_label']}. The sign-off rows seed_box2 ({tagged(rows['seed_box2'])}) "
-        f"and seed_box1 ({tagged(rows['seed_box1'])}, stretch) are in the characteristics table.\n")
+    add(f"Source: model, {data['seed_label']}. signoff's own rows seed_box2 and seed_box1 (stretch) take "
+        f"{rows['seed_box2']['row'].get('samples', 'the')} seeds a corner and are in the characteristics "
+        "table.\n")
     add(".. image:: vref_seeds.png\n")
 
     add(heading("Supply", "~"))
@@ -1236,12 +1237,11 @@ def render(sheet, data, model):
 
     add(heading("Noise", "~"))
     result = rows["noise_1k"]
-    densities = ", ".join(f"{fmt(entry['value'], 'uV/rtHz')} at {corner}" for corner, entry in result["corners"].items())
-    add(f"The output noise density at 1 kHz is {densities} "
-        f"({tagged(result)}), from ``.noise`` with each on mux switch's channel noise taken as the "
-        f"thermal noise of its on-resistance. The stretch row asks for {limit_text(result['row'])} and is "
-        f"{result['status']}. The split below gives each device group's own share at VREF. The shares add "
-        "as powers (root sum of squares) to the total.\n")
+    add("The output noise density at 1 kHz comes from ``.noise``, with each on mux switch's channel noise "
+        "taken as the thermal noise of its on-resistance and the kit's negative noise sources left out "
+        "(benches/noise_sum.py). The post-processor also splits the total by device group. Each group's "
+        f"share at VREF is listed below, and the shares add as powers to the total. The stretch row "
+        f"noise_1k asks for {limit_text(result['row'])} and is {result['status']}.\n")
     body = [[title] + [fmt(data["noise"][corner]["groups"][group], "uV/rtHz") for corner in corners]
             for group, title in NOISE_GROUPS]
     body.append(["total"] + [fmt(data["noise"][corner]["total"], "uV/rtHz") for corner in corners])
