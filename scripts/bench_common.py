@@ -113,11 +113,11 @@ def tran(end):
     return f"tran 0.2u {end:.9g} 0 {MAX_STEP:g}"
 
 
-def readings(tag, keys, ends):
+def readings(tag, keys, ends, first=0):
     """Average VREF over the window before each end time and over the window before that,
-    echoed for parse_results."""
+    echoed for parse_results; first numbers the measures after those of an earlier call."""
     lines = []
-    for index, (key, end) in enumerate(zip(keys, ends)):
+    for index, (key, end) in enumerate(zip(keys, ends), start=first):
         lines += [f"meas tran reading{index} avg v(vref) from={end - WINDOW:.9g} to={end:.9g}",
                   f"meas tran earlier{index} avg v(vref) from={end - 2 * WINDOW:.9g} to={end - WINDOW:.9g}",
                   f"echo \"result {tag} {key:g} $&reading{index} $&earlier{index}\""]
@@ -156,7 +156,8 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(text, name, workdir):
+def run(text, name, workdir, by_tag=False):
+    """The deck's readings as {key: VREF}, or as {tag: {key: VREF}} with by_tag."""
     path = os.path.join(workdir, name)
     open(path, "w").write(text)
     before = cpu_seconds()
@@ -165,15 +166,34 @@ def run(text, name, workdir):
     print(f"{name}: {cpu_seconds() - before:.1f} s of CPU")
     if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
         fail(f"ngspice failed in {name}, see {path}.log")
-    values = parse_results(result.stdout)
-    check_regulating(values, nominal_voltage(), name)
+    tagged = parse_tagged(result.stdout)
+    for values in tagged.values():
+        check_regulating(values, nominal_voltage(), name)
+    if by_tag:
+        return tagged
+    return merged(tagged)
+
+
+def merged(tagged):
+    values = {}
+    for readings_by_key in tagged.values():
+        for key, value in readings_by_key.items():
+            if key in values:
+                fail(f"two readings for {key:g}")
+            values[key] = value
     return values
 
 
 def parse_results(text):
-    """Readings echoed by the deck as 'result TAG KEY VALUE EARLIER'; any other result line is an
-    error, and so is a reading whose two windows differ by more than SETTLED."""
-    values = {}
+    """Readings echoed by the deck as 'result TAG KEY VALUE EARLIER', as {key: VREF}."""
+    return merged(parse_tagged(text))
+
+
+def parse_tagged(text):
+    """Readings echoed by the deck as 'result TAG KEY VALUE EARLIER', as {tag: {key: VREF}}; any
+    other result line is an error, and so is a reading whose two windows differ by more than
+    SETTLED."""
+    tagged = {}
     for line in text.splitlines():
         if not line.strip().startswith("result"):
             continue
@@ -181,6 +201,7 @@ def parse_results(text):
         if not match:
             fail(f"unreadable result line: {line.strip()}")
         key = float(match.group(2))
+        values = tagged.setdefault(match.group(1), {})
         if key in values:
             fail(f"two readings for {match.group(1)} {match.group(2)}")
         value, earlier = float(match.group(3)), float(match.group(4))
@@ -188,7 +209,7 @@ def parse_results(text):
             fail(f"VREF had not settled at {match.group(1)} {match.group(2)}: "
                  f"{earlier:.6f} V, then {value:.6f} V")
         values[key] = value
-    return values
+    return tagged
 
 
 def check_regulating(values, vnom, name):

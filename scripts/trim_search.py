@@ -3,10 +3,11 @@
 coefficient over -40 to 125 C at the corner's supply (tc), or both after the two-reading trim (tc2).
 
 The trim bench trims as in production: one reading at code 32, then the code that the picker
-(scripts/trim_pick.py) gives for it from the model's tt law, built in the same run. The error is
-taken at that code. Beside it, the bench walks out from the picked code until VREF - VNOM changes
-sign, which gives the brute-force best code because VREF is monotonic in the code, and prints how
-far the pick was from it. The tc bench walks all 64 codes and fails unless VREF rises with every
+(scripts/trim_pick.py) gives for it from the model's tt law, built in the same run. Beside it, the
+bench walks out from the picked code until VREF - VNOM changes sign, which gives the brute-force
+best code because VREF is monotonic in the code, and prints how far the pick was from it. The
+error is taken at the picked code, at the end of the walk's first run: it goes back to that code
+and steps the supply from 3.3 V to 3.0 V and then 5.5 V. The tc bench walks all 64 codes and fails unless VREF rises with every
 code, which is what the shorter walk relies on. Both hold CTRIM at its reset code.
 
 The tc2 bench takes the two production readings at the reset codes (27 C and 125 C, 3.3 V), picks
@@ -24,7 +25,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_common as bench  # noqa: E402
 import model  # noqa: E402
 import trim_pick  # noqa: E402
-from bench_common import (CODES, LINE_SUPPLIES, POWER_UP, SLOT, START_CODE, TEMPS, TRIM_SUPPLY,  # noqa: E402
+from bench_common import (CODES, LINE_SLOT, LINE_SUPPLIES, POWER_UP, SLOT, START_CODE, TEMPS, TRIM_SUPPLY,  # noqa: E402
                           TRIM_TEMP, box_ppm, cpu_seconds, environment, error_pct, netlist,
                           nominal_voltage, readings, require, run, tran)
 
@@ -34,14 +35,35 @@ HOT_TEMP = model.HOT_TEMP
 SMALLEST_STEP = 1.4e-3
 
 
-def search_deck(vccd, codes):
-    """Power up at the first code, then step through the others, one slot each, at 27 C and 3.3 V."""
+def search_deck(vccd, codes, line_code=None):
+    """Power up at the first code, then step through the others, one slot each, at 27 C and 3.3 V.
+
+    With line_code, the deck then goes back to that code for one slot and steps the supply to
+    each other line supply for LINE_SLOT, so that the error over supply at the picked code needs
+    no power-up of its own."""
     start = POWER_UP - SLOT
-    lines = netlist(vccd, [(0, 0), (10e-6, TRIM_SUPPLY)], codes, start, SLOT)
+    supply_points = [(0, 0), (10e-6, TRIM_SUPPLY)]
     ends = [start + (index + 1) * SLOT for index in range(len(codes))]
+    steps_codes = list(codes)
+    supply_ends = []
+    if line_code is not None:
+        steps_codes.append(line_code)
+        time = ends[-1] + SLOT
+        level = TRIM_SUPPLY
+        for supply in [value for value in LINE_SUPPLIES if value != TRIM_SUPPLY]:
+            supply_points += [(time, level), (time + 1e-6, supply)]
+            time += LINE_SLOT
+            level = supply
+            supply_ends.append((supply, time))
+    lines = netlist(vccd, supply_points, steps_codes, start, SLOT)
+    last = supply_ends[-1][1] if supply_ends else ends[-1]
     lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
-              tran(ends[-1])]
-    lines += readings("code", codes, ends) + [".endc", ".end"]
+              tran(last)]
+    lines += readings("code", codes, ends)
+    if supply_ends:
+        lines += readings("supply", [supply for supply, _ in supply_ends], [end for _, end in supply_ends],
+                          first=len(codes))
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -150,10 +172,18 @@ def main():
 
     def read(codes):
         read.runs += 1
-        found = run(search_deck(vccd, codes), f"search{read.runs}.sp", workdir)
+        line_code = read.line_code if read.line_code in codes else None
+        read.line_code = None
+        tagged = run(search_deck(vccd, codes, line_code), f"search{read.runs}.sp", workdir, by_tag=True)
+        found = tagged.get("code", {})
         require(found, [float(code) for code in codes], "codes")
+        if line_code is not None:
+            read.line = dict(tagged.get("supply", {}))
+            read.line[TRIM_SUPPLY] = found[float(line_code)]
         return {code: found[float(code)] for code in codes}
     read.runs = 0
+    read.line_code = None
+    read.line = None
 
     if args.mode == "tc2":
         reading, reading_hot = two_readings(vccd, workdir)
@@ -170,6 +200,7 @@ def main():
         reading = read([START_CODE])[START_CODE]
         print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
         code = picked_code(reading, vnom, workdir)
+        read.line_code = code
         readings_by_code = walk(read, code, vnom, around=1)
         print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
         best = pick(readings_by_code, vnom)
@@ -184,7 +215,11 @@ def main():
     print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
 
     if args.mode == "trim":
-        report_line(run(bench.line_deck(vccd, code), "after.sp", workdir), vnom, "error_pct")
+        if read.line is None:
+            bench.fail(f"the walk's first run did not read the supplies at code {code}")
+        report_line(read.line, vnom, "error_pct")
+        print(f"{read.runs} simulations, {cpu_seconds():.1f} s of CPU in all")
+        return
     else:
         report_temperatures(run(bench.temperature_deck(vccd, code, corner_vdd, TEMPS), "after.sp", workdir),
                             vnom, "box_ppm")
