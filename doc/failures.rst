@@ -558,3 +558,16 @@ string at VA. The same run stopped the noise bench's post-processing, which expe
 in culvref_ctrim while the legs now have 30 switch units (four on each R3a leg). Both were fixed
 at commit cbd22d6, and ``signoff sim signoff/culvref.toml model --corner tt`` then read
 agree_mv = 0.135 mV at the predicted pair (TRIM 36, CTRIM 20) and the noise bench 0.737 uV/rtHz.
+
+One device a leg put the leg's capacitance on TOP
+-------------------------------------------------
+
+With each CTAT weight leg as one device of the summed length, the loop bench at ff_hot, 125 C,
+code 0, CTRIM 63 read 50.02 degrees on the VREF line, against 55.16 at CTRIM 0 (``signoff sim
+signoff/culvref.toml loop``, every corner, commit 5158bfc). The kit's res_xhigh_po card puts half
+of a device's capacitance at each end, so the one device put half of the whole leg's, 1.6 pF for
+the R3b LSB leg, on the switch and so on TOP, where the drawn leg has only its first unit's share
+there and the rest behind that unit's 4 MOhm. Every leg of two or more units is now the unit at
+the switch and one device of the other units: the same body, area and mismatch, and the drawn
+leg's capacitance at the switch. The same bench at ff_hot then read 55.67 degrees at code 0,
+CTRIM 63 and 56.53 at code 0, CTRIM 0 (125 C), the worst of that corner.

@@ -50,10 +50,14 @@ w(f"* One R3a unit is {ua / 1e6:.3f} MOhm, so the LSB leg of 32 units gives k a 
 w(f"* R3b units are {P['ratio']} R3a units long, the ratio R2/R1, so that the current ratio of Q1 and Q2")
 w("* stays at four whatever the code. Every leg is units in series, so binary weights hold to the")
 w("* unit's matching. Steps, not levels, set the slope resolution: k runs linear in the code.")
-w("* A leg is drawn as its units in series, and netgen adds the lengths of series units, so one")
-w("* device of the summed length stands for them here. It has the same body, area and mismatch,")
-w("* lacks the inner heads (0.016 % of the LSB leg), and keeps the node count of every")
-w("* whole-circuit bench down: 158 unit devices made the vref deck 2.2 times slower.")
+w("* A leg is drawn as its units in series, and netgen adds the lengths of series units, so two")
+w("* devices stand for them here: the unit at the switch, then one device of the other units'")
+w("* summed length. They have the same body, area and mismatch, lack the inner heads (0.016 % of")
+w("* the LSB leg), and keep the node count of every whole-circuit bench down: 158 unit devices")
+w("* made the vref deck 2.2 times slower. The kit's card puts half of a device's capacitance at")
+w("* each end, so one device a leg put half of the leg's, up to 1.6 pF, on the switch and TOP:")
+w("* 5 degrees of margin at ff_hot with every leg on. With the unit apart, the switch sees the")
+w("* unit's share, as in the drawn leg, and the rest lies behind that unit's resistance.")
 fixed = 2 ** (BITS - 1) / P["fixed"]
 w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, "
   f"{(fixed + 32) * step * 100:.3f} % at the reset code 32, {(fixed + 63) * step * 100:.3f} % at code 63")
@@ -95,7 +99,11 @@ def leg(side, node, name, units, length, gate=None, switches=1):
               f"l={sl:g} as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} "
               f"pd={2 * (sw + 0.29):.3g}")
         w(f"Cw_{prefix} {top} VSS 2f")
-    w(f"XR{side}_{name} {top} VSS VSS {RES} l={units * length:.6g}")
+    if units == 1:
+        w(f"XR{side}_{name} {top} VSS VSS {RES} l={length:.6g}")
+        return
+    w(f"XR{side}_{name}_0 {top} {prefix}_m VSS {RES} l={length:.6g}")
+    w(f"XR{side}_{name} {prefix}_m VSS VSS {RES} l={(units - 1) * length:.6g}")
 
 
 for side, node, length, switches in (("3A", "VA", P["unit_l"], P["ratio"]),
