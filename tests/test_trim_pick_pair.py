@@ -21,7 +21,7 @@ def synthetic_law():
     """A Kuijk core by hand: VEB1 = VG0 - (VG0 - 0.70 V)·T/T0 - 3.5·Vt·ln(T/T0) with VG0 = 1.117 V
     and T0 = 27 C, delta VEB = Vt ln 32, k = 0.178 % + 0.0889 % a CTRIM code, G = 5.56 rising
     0.25 % a TRIM code. At the reset codes it reads 1.2594 V at 27 C and 0.53 mV more at 125 C,
-    close to the model's tt law, whose peak also lies between the two readings."""
+    so that its peak lies between the two readings."""
     kelvin = np.array(TEMPS)[:, None, None] + 273.15
     ratio = kelvin / 300.15
     thermal = model.BOLTZMANN * kelvin / model.CHARGE
@@ -117,9 +117,10 @@ def test_swapped_pair_fails():
         trim_pick.pick_pair(hot, cold, law, VNOM)
 
 
-@pytest.mark.xfail(strict=True, reason="a part near nominal reads nearly the same at 27 and 125 C at the reset "
-                   "codes (0.5 mV here, 0.2 mV in the model at tt and ss_cold as simulated), so its swapped "
-                   "pair lies inside the span and is booked as a PTAT scale error")
+@pytest.mark.xfail(strict=True, reason="the span takes in the model's reset difference both as simulated "
+                   "(+7.18 mV at tt) and with the body coefficient restored (-4.65 mV), so the swapped pair "
+                   "of a part near either, or of this part that reads 0.5 mV apart, lies inside it and is "
+                   "booked as a PTAT scale error")
 def test_swapped_pair_of_a_nominal_part_fails():
     law = synthetic_law()
     cold, hot = readings(part(law, 1.0, 1e-3))
