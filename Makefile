@@ -128,6 +128,8 @@ datasheet: $(READY)
 MODEL_CORNERS = tt ss_cold ff_hot
 SEED_SAMPLES ?= 20
 TC2_SAMPLES ?= 10
+# cores for the seed runs, one ngspice thread each
+SEED_JOBS ?= 2
 MEAS ?=
 
 .PHONY: model model-seeds tc2-seeds trim
@@ -139,11 +141,11 @@ model: $(READY) build/layout/culvref_core.gds
 
 model-seeds: $(READY)
 	rm -rf build/model/seeds
-	signoff sim benches/model/seeds.toml model_seeds --corner tt,ss_cold,ff_hot --samples $(SEED_SAMPLES) -j 2 \
+	signoff sim benches/model/seeds.toml model_seeds --corner tt,ss_cold,ff_hot --samples $(SEED_SAMPLES) -j $(SEED_JOBS) \
 	  --out build/signoff/model_seeds
 
 tc2-seeds: $(READY) build/layout/culvref_core.gds
-	signoff sim signoff/culvref.toml tc2 --corner tt,ss_cold,ff_hot --samples $(TC2_SAMPLES) -j 2 \
+	signoff sim signoff/culvref.toml tc2 --corner tt,ss_cold,ff_hot --samples $(TC2_SAMPLES) -j $(SEED_JOBS) \
 	  --out build/signoff/tc2_seeds
 
 trim: $(READY)
