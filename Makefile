@@ -132,12 +132,15 @@ TC2_SAMPLES ?= 10
 SEED_JOBS ?= 2
 MEAS ?=
 
-.PHONY: model model-seeds tc2-seeds trim
+.PHONY: model model-pair model-seeds tc2-seeds trim
 
 model: $(READY) build/layout/culvref_core.gds
 	@set -e; for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/culvref.toml model --corner $$corner --out build/signoff/model_$$corner; \
 	done
+
+model-pair: $(READY) build/layout/culvref_core.gds
+	signoff sim benches/model/pair.toml model_pair --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/model_pair
 
 model-seeds: $(READY)
 	rm -rf build/model/seeds
