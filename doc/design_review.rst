@@ -7,8 +7,10 @@ at the worst corner with real loads, the logic's sequences and the CPU time of t
 The plan was fixed for every case below and no limit was eased. A second reading of the plan later
 added two cases (S1 and S2), the review of the first whole circuit seven more (C1 to C7), the
 review of the plan for the drawn core, the model and the trim logic five (M1 to M5), and the
-review of the amplifier's later changes two (A1 and A2). The table keeps each case with the fix
-and the run that covers it. Run A is ``signoff run
+review of the amplifier's later changes two (A1 and A2), and the review of the plan for the
+second trim temperature and the lower noise gain five (D1 to D5), with one more row (O1) for the
+offset that the one trim leaves as slope. The table keeps each case with the fix and the run that
+covers it. Run A is ``signoff run
 signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
 clean clone at commit 0ad797b, with the extracted core in every whole-circuit bench. Run C, at
 commit db6950d (the same circuit), is ``signoff sim signoff/culvref.toml loop`` at every corner
@@ -16,7 +18,11 @@ with and without ``--schematic``, ``tc`` at every corner with ``--schematic``, a
 SIM_BENCHES="loop psrr"`` at ss and ff, each at -40 and 125 C and at 3.0 and 5.5 V, and at tt, 27
 C, 3.3 V. Run E is the whole of CI on a clean clone at commit 02dc855, with the model, the
 production trim, the trim logic's bench and flow, the stacked folding sinks and the power-up hold
-(see the README); ``make model-seeds`` was run on the same clone after it.
+(see the README); ``make model-seeds`` was run on the same clone after it. Run I is the whole of
+CI on a clean clone at commit 8c122cd, with Q1 at four times Q2's current, the redrawn core,
+culvref_ctrim and CTRIM at its reset code in every row of the specification; the model's seed run
+(``make model-seeds``, 20 seeds a corner) was run on the same clone after it, and ``make
+tc2-seeds`` (four seeds a corner) at commit 88801e6, on the same circuit as run I.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +243,68 @@ production trim, the trim logic's bench and flow, the stacked folding sinks and 
      - The comment now gives the current as it is; the release still has at least twice the
        margin needed with the whole tail on one side.
      - Run E: startup_peak 1.234 V at worst (ff_hot, 3.0 V), every start-up within its row.
+   * - D1
+     - R3 as shorted series segments is linear in the code, so k = R1/R3a is hyperbolic in it:
+       the top codes step by 28 and 18 ppm/C and the bottom by 0.1 ppm/C.
+     - serious (box over seeds)
+     - culvref_ctrim: six binary-weighted parallel legs a resistor, each switched to VSS at its
+       top, and a fixed leg, so that k is linear in the code; the reset code at the midpoint.
+     - Model bench, run I, tt, 27 C: k from 0.178 % at CTRIM 0 to 2.993 % at 32 and 5.739 % at
+       63, steps 0.070 to 0.089 %. Row ctrim_weight (each bit alone against its binary weight),
+       run I: 0.127 LSB at worst (ss_cold; 0.106 tt, 0.058 ff_hot). tc2 on seeds, as O1.
+   * - D2
+     - Series strings would hold about 20 MOhm (R3a) and 82 MOhm (R3b): 1.7 mm2 and 2,650 units
+       for LVS, extraction and every bench.
+     - serious (area, CI time)
+     - Legs of the 0.35 um res_xhigh_po; in the benches each leg is the unit at its switch and
+       one device of the other units (see the design failures: 158 unit devices made the vref
+       deck 2.2 times slower, and one device a leg put the leg's capacitance on TOP).
+     - Area estimate from the kit's rules in the generator: 66,241 um2, not drawn. That is 2.3
+       times the plan's 29,000 um2, which counted the body alone: a 0.35 um unit takes a 0.83 um
+       pitch. CI time: run I, 143.5 core-minutes (see D5).
+   * - D3
+     - The k range left out the resistor coefficient: the zero-TC voltage needs k = 1.17 % on
+       the simulated and 3.13 % on the restored resistors, and a 3 sigma offset adds 1.76 %.
+     - serious (box over seeds in silicon, vref_typical margin)
+     - k from 0.178 % to 5.739 % in 63 steps of at most 0.089 %; VNOM 1.244 V at the midpoint
+       of the inflection voltages at CTRIM's reset code, 16 mV inside vref_typical's 1.26 V.
+     - Model bench, run I: the nominal part's pair sits at CTRIM 18 to 22 as simulated and 43 to
+       48 restored (boxes 14.2 to 14.5 and 3.2 to 3.8 ppm/C). ``make model-seeds``: CTRIM 5 to
+       38 over 60 seeds as simulated. Not run: the seeds with the restored coefficient; from
+       those spreads the highest seed at ff_hot would sit one code past 63 (about 3 ppm/C, an
+       estimate). vref_typical, run I: 1.2438 V at tt.
+   * - D4
+     - With R2 = 4 R1 the B side's balance ratio becomes 0.20 to 0.24 while Cff stays at 0.14
+       of the input capacitance, and the margin at code 63, ss_cold, falls to about 45 degrees.
+     - fatal (phase_margin)
+     - Cff 0.52 pF and Cc 0.62 pF with the new feedback factor; the loop bench reads TRIM and
+       CTRIM 0 and 63 in four pairs and the reset codes.
+     - Loop bench, run I, extracted core, every corner at -40 and 125 C: worst 55.7 degrees
+       (ff_hot, 125 C, code 0, CTRIM 63); tt 62.7, ss_cold 56.1 (-40 C, gate probe, code 63,
+       CTRIM 63); phase_margin_ss_hot 66.8.
+   * - D5
+     - The CI budget left out tc2, the model's seeds and the extracted leaves, which brought it
+       to 164 core-minutes against 150.
+     - serious (CI aim)
+     - tc2 on the nominal part a corner in CI (signoff takes no row of one sample) and seeds by
+       ``make tc2-seeds``; the model's seeds on five seeds a corner in CI and 20 by ``make
+       model-seeds``; the trim bench takes the error over supply from its walk, without a
+       power-up of its own (69 to 48 s of CPU a seed).
+     - Run I: 21 min 28 s on 8 cores and 143.5 core-minutes (8501 s user, 111 s system).
+   * - O1
+     - After the one trim at 27 C the amplifier's offset, booked as a PTAT error, returns as
+       slope. The tc bench on four mismatch draws a corner, on the extracted core at commit
+       44473f2, read 25.9 to 94.2 ppm/C at tt, 27.9 to 100.4 at ss_cold and 22.9 to 86.5 at
+       ff_hot, five of the twelve above 50.
+     - serious (box of a trimmed part over mismatch; no row of the specification holds it)
+     - The second trim temperature: CTRIM, a second reading at 125 C at the reset codes, and the
+       two-reading picker (D1 to D3), with the lower noise gain, which also cuts the offset's
+       gain to VREF.
+     - ``make model-seeds``, 20 seeds a corner: one-trim route 17.1 to 77.1 ppm/C, 24 of 60
+       above 50 (on the pending list as model_seed_box); two-reading route 12.7 to 17.7 ppm/C.
+       ``make tc2-seeds``, four seeds a corner on transistors: box2 13.1 to 15.1 ppm/C, error2
+       0.023 to 0.079 %. Run I: seed_box2 13.0 to 15.8 ppm/C on five seeds a corner, box2 13.7
+       to 14.5 ppm/C on the nominal part.
 
 The first review also worked through, and found sound on paper, the sign of the loop at every
 code, the code-to-tap mapping and the reset code, the supply current, the trim range against

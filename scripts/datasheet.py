@@ -13,7 +13,8 @@ import tempfile
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["culvref_core", "culvref_shift", "culvref_amp", "culvref_bias", "culvref_startup", "culvref_trim"]
+CELLS = ["culvref_core", "culvref_ctrim", "culvref_shift", "culvref_amp", "culvref_bias", "culvref_startup",
+         "culvref_trim"]
 
 # command benches that simulate no analog cell, and what their figures come from
 LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed trim logic"}
@@ -578,7 +579,10 @@ DECIMALS = {"V": 4, "dB": 1, "deg": 1, "us": 1, "uA": 1, "ppm/C": 1, "uV/rtHz": 
 
 
 def fmt(value, unit=""):
-    if unit in DECIMALS:
+    if unit == "LSB" and not float(value).is_integer():
+        # a code distance is whole, a bit weight error is a fraction of an LSB
+        text = f"{value:.3g}"
+    elif unit in DECIMALS:
         text = f"{value:.{DECIMALS[unit]}f}"
     else:
         text = f"{value:.3g}"
@@ -794,7 +798,7 @@ ENTRIES = [
     ("supply rejection at 10 kHz", "psrr_10k", "dB", "rated load, reset code"),
     ("recovery to 0.1 % after a supply step", "line_recovery", "us", "VDD 3.0 to 5.5 V and back, 1 us edges"),
     ("output noise at 1 kHz", "noise_1k", "uV/rtHz", "rated load, reset code"),
-    ("phase margin", "phase_margin", "deg", "rated load, codes 0, 32 and 63, -40 and 125 C"),
+    ("phase margin", "phase_margin", "deg", "rated load, TRIM and CTRIM 0 and 63 in four pairs and 32, -40 and 125 C"),
     ("phase margin, ss at 125 C", "phase_margin_ss_hot", "deg", "ss, 125 C, 5.5 V"),
     ("start-up time to 1 %", "startup", "us", "10 us VDD ramp from zero to 3.0 and to 5.5 V"),
     ("start-up final value against VNOM", "startup_level", "%", "as start-up"),
@@ -1303,8 +1307,9 @@ def render(sheet, data, model):
         body.append([what, value, f"{limit} {result['row'].get('unit', '')}".strip(), result["status"],
                      tagged(result)])
     add("The trim decoder is combinational: code = RST_N ? TRIM : 32, with SEL_HI one-hot of the upper "
-        "three bits and SEL_LO of the lower three. Its testbench drives every code with RST_N high and "
-        "low and counts any unknown output after reset as a failure; the stock OpenROAD flow hardens it "
+        "three bits and SEL_LO of the lower three, and SEL_C = RST_N ? CTRIM : 32 for the legs of "
+        "culvref_ctrim. Its testbench drives every TRIM and every CTRIM code with RST_N high and low and "
+        "counts any unknown output after reset as a failure; the stock OpenROAD flow hardens it "
         "for sky130hd and times it at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) views "
         "with a 5 % derate against a virtual clock.\n")
     add(table(["figure", "value", "limit", "status", "source"], body))
