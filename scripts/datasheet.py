@@ -426,14 +426,20 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def read_model(path):
-    """One model.json, checked against the model's schema."""
+def read_json_object(path, what):
+    """A JSON file that holds one object, or a stop that names the file."""
     try:
-        model = json.loads(read_text(path, "model file"))
+        value = json.loads(read_text(path, what))
     except json.JSONDecodeError as error:
         fail(f"{path}: not JSON ({error})")
-    if not isinstance(model, dict):
+    if not isinstance(value, dict):
         fail(f"{path}: not a JSON object")
+    return value
+
+
+def read_model(path):
+    """One model.json, checked against the model's schema."""
+    model = read_json_object(path, "model file")
 
     def need(key, check, what):
         if key not in model:
@@ -493,12 +499,7 @@ SEED_ROUTES = [("one_reading", "one-reading route"), ("two_readings", "two-readi
 
 def read_seed_trim(path):
     """One seed_trim.json of the model's seed run, checked against what scripts/seed_trim.py writes."""
-    try:
-        record = json.loads(read_text(path, "seed file"))
-    except json.JSONDecodeError as error:
-        fail(f"{path}: not JSON ({error})")
-    if not isinstance(record, dict):
-        fail(f"{path}: not a JSON object")
+    record = read_json_object(path, "seed file")
 
     def need(value, check, what):
         if not check(value):
