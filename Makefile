@@ -132,19 +132,19 @@ TC2_SAMPLES ?= 10
 SEED_JOBS ?= 2
 MEAS ?=
 
-.PHONY: model model-pair model-seeds tc2-seeds trim
+.PHONY: model model-seeds tc2-seeds trim
 
+# MODEL_PAIR=1 has the bench also run the whole circuit at the predicted TRIM and CTRIM pair,
+# which sign-off leaves out for time.
 model: $(READY) build/layout/culvref_core.gds
 	@set -e; for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/culvref.toml model --corner $$corner --out build/signoff/model_$$corner; \
+	  MODEL_PAIR=1 signoff sim signoff/culvref.toml model --corner $$corner --out build/signoff/model_$$corner; \
 	done
-
-model-pair: $(READY) build/layout/culvref_core.gds
-	signoff sim benches/model/pair.toml model_pair --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/model_pair
 
 model-seeds: $(READY)
 	rm -rf build/model/seeds
-	signoff sim benches/model/seeds.toml model_seeds --corner tt,ss_cold,ff_hot --samples $(SEED_SAMPLES) -j $(SEED_JOBS) \
+	signoff sim signoff/culvref.toml model_seeds --schematic --corner tt,ss_cold,ff_hot --samples $(SEED_SAMPLES) \
+	  -j $(SEED_JOBS) \
 	  --out build/signoff/model_seeds
 
 tc2-seeds: $(READY) build/layout/culvref_core.gds

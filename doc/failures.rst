@@ -571,3 +571,16 @@ there and the rest behind that unit's 4 MOhm. Every leg of two or more units is 
 the switch and one device of the other units: the same body, area and mismatch, and the drawn
 leg's capacitance at the switch. The same bench at ff_hot then read 55.67 degrees at code 0,
 CTRIM 63 and 56.53 at code 0, CTRIM 0 (125 C), the worst of that corner.
+
+CI over its CPU aim with the CTAT weight legs
+---------------------------------------------
+
+With culvref_ctrim, the six added shifters and the redrawn core, each whole-circuit deck took about
+1.6 times its time at commit 44473f2, and the benches of ``signoff/culvref.toml`` summed to 133
+core-minutes when run one after another (``signoff sim signoff/culvref.toml BENCH`` at commit
+5158bfc), with the trim bench's 60 seeds at 61.7 of them. With the faults, the core's configuration,
+the build and the tests that would have passed 150. Cause: each trim seed powered the circuit up
+three times, once for the reading, once for the walk and once more for the error over supply. The
+walk's first run now goes back to the picked code and steps the supply, so the error over supply
+needs no power-up of its own: 69 to 48 s of CPU a seed, the same figures at ss_cold seeds 1 and 2.
+Run I then took 143.5 core-minutes in all.

@@ -48,7 +48,7 @@ def array(name, top, bottom, series, parallel, length, note):
 # Every resistor is the same wide unit, so width bias and head share track between R2 and R0.
 # Few long units keep the count (and simulation time) down while R2 and R0 keep their area.
 # R1 and R2 use the same four units each: R1 wired two by two is R2/4, so Q1 runs at four
-# times Q2's current and the gain from the amplifier's input to VREF falls from about 9 to 6.
+# times Q2's current and the gain from the amplifier's input to VREF falls from about 9 to 5.
 area = lambda series, parallel, length: series * parallel * res_width * length
 r1 = P["r1_ser"] * unit_ohms(P["r12_l"]) / P["r1_par"]
 r2 = P["r2_ser"] * unit_ohms(P["r12_l"])

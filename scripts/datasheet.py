@@ -228,6 +228,15 @@ def by_corner(folders, corners):
     return keyed
 
 
+def every_corner(run, bench, corners):
+    """Run folders of a bench keyed by corner, or a stop when a corner has none."""
+    folders = by_corner(run.bench_runs(bench), corners)
+    missing = [c for c in corners if c not in folders]
+    if missing:
+        fail(f"{run.folder}: no {bench} run at {', '.join(missing)}")
+    return folders
+
+
 def log_figures(path):
     """The last 'name = number' line of each name in a log."""
     figures = {}
@@ -946,10 +955,7 @@ def collect(sheet, doc, plots, seeds):
 
     # two-reading trim on transistors, nominal part at each corner
     run = sheet.run_of_bench("tc2")
-    folders = by_corner(run.bench_runs("tc2"), corners)
-    missing = [c for c in corners if c not in folders]
-    if missing:
-        fail(f"{run.folder}: no tc2 run at {', '.join(missing)}")
+    folders = every_corner(run, "tc2", corners)
     data["tc2"] = {c: read_tc2(os.path.join(folders[c], "command.log")) for c in corners}
     for name, key in (("box2", "box2"), ("error2", "error2")):
         for corner, entry in data["rows"][name].get("corners", {}).items():
@@ -1028,10 +1034,7 @@ def collect(sheet, doc, plots, seeds):
 
     # noise split by device group
     run = sheet.run_of_bench("noise", "post.log")
-    folders = by_corner(run.bench_runs("noise"), corners)
-    missing = [c for c in corners if c not in folders]
-    if missing:
-        fail(f"{run.folder}: no noise run at {', '.join(missing)}")
+    folders = every_corner(run, "noise", corners)
     data["noise"] = {c: read_noise(os.path.join(folders[c], "post.log")) for c in corners}
     for corner, entry in data["rows"]["noise_1k"].get("corners", {}).items():
         if abs(entry["value"] - data["noise"][corner]["total"]) > 1e-3 * entry["value"]:

@@ -5,7 +5,8 @@ one corner.
 Runs as the signoff command bench `model`: the blocks are simulated through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, then the whole circuit at the predicted TRIM code with CTRIM at its reset code
 over temperature, and agree_mv is the worst distance between the two. --model-only leaves the
-transistor run out, and --pair adds one at the code pair predicted for two readings."""
+transistor run out, and --pair (or MODEL_PAIR=1 in the environment, as make model sets it) adds
+one at the code pair predicted for two readings, which sign-off leaves out for time."""
 import argparse
 import json
 import math
@@ -96,6 +97,15 @@ class Simulator:
             raise ModelError(f"ngspice failed in {name}, see {path}.log")
         return result.stdout
 
+    def sweep(self, name, body, columns):
+        """Run a deck whose control lines append to {name}.txt with wrdata, written afresh: its
+        output, the scale and the columns."""
+        path = os.path.join(self.workdir, f"{name}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        text = self.run(name, body)
+        return (text,) + self.table(f"{name}.txt", columns)
+
     def table(self, name, columns):
         """Columns of a wrdata file, every other column being the scale."""
         path = os.path.join(self.workdir, name)
@@ -180,11 +190,7 @@ def pnp_sweeps(sim, temps):
     sweep = f"dc Ie1 {SWEEP_START:g} {SWEEP_STOP + SWEEP_STEP / 2:g} {SWEEP_STEP:g}"
     body += temp_loop(temps, lambda temp: sweep, "wrdata pnp.txt v(e1) i(Vb1) v(e8) i(Vb8)")
     body += ["quit", ".endc"]
-    path = os.path.join(sim.workdir, "pnp.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    sim.run("pnp", body)
-    currents, data = sim.table("pnp.txt", 4)
+    _, currents, data = sim.sweep("pnp", body, 4)
     points = int(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP)) + 1
     if len(currents) != points * len(temps):
         raise ModelError(f"PNP sweep has {len(currents)} points, {points * len(temps)} expected")
@@ -218,11 +224,7 @@ def network(sim, temps, vref):
     body += temp_loop(temps, lambda temp: f"dc temp {temp:g} {temp:g} 1",
                       "wrdata network.txt " + " ".join(columns))
     body += ["quit", ".endc"]
-    path = os.path.join(sim.workdir, "network.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    sim.run("network", body)
-    read_temps, data = sim.table("network.txt", len(columns))
+    _, read_temps, data = sim.sweep("network", body, len(columns))
     if not np.allclose(read_temps, temps):
         raise ModelError("network sweep temperatures do not match")
     v_ref, v_a, v_top, v_e2 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
@@ -269,11 +271,7 @@ def ctrim_legs(sim, temps, va, top):
             body += [f"alter Vc{bit} dc = {sim.vdd if state == bit + 1 else 0:g}" for bit in range(6)]
             body += [f"dc temp {temp:g} {temp:g} 1", "wrdata legs.txt i(Va) i(Vtop) v(va) v(top)"]
     body += ["quit", ".endc"]
-    path = os.path.join(sim.workdir, "legs.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    sim.run("legs", body)
-    read_temps, data = sim.table("legs.txt", 4)
+    _, read_temps, data = sim.sweep("legs", body, 4)
     if len(read_temps) != 7 * len(temps) or not np.allclose(read_temps, np.repeat(temps, 7)):
         raise ModelError(f"the legs' sweep has {len(read_temps)} points, {7 * len(temps)} expected")
     states = data.reshape(len(temps), 7, 4)
@@ -316,11 +314,7 @@ def amplifier(sim, temps, va, vnom, core_current, noise_temp=None):
                  f"noise v(vref) Va lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
                  "print inoise_spectrum onoise_spectrum"]
     body += ["quit", ".endc"]
-    path = os.path.join(sim.workdir, "amp.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    text = sim.run("amp", body)
-    read_temps, data = sim.table("amp.txt", 3)
+    text, read_temps, data = sim.sweep("amp", body, 3)
     if not np.allclose(read_temps, temps):
         raise ModelError("amplifier sweep temperatures do not match")
     if np.any(data[:, 2] < MIN_BIAS):
@@ -537,6 +531,11 @@ def fit_curve(temps_c, vref):
     return tuple(float(value) for value in solution)
 
 
+def reaches(vref_27c, vnom):
+    """Whether VNOM lies within the code range at 27 C, to half a step beyond each end."""
+    return vref_27c[0] - (vref_27c[1] - vref_27c[0]) / 2 <= vnom <= vref_27c[-1] + (vref_27c[-1] - vref_27c[-2]) / 2
+
+
 def nearest_code(vref_27c, vnom):
     return int(np.argmin(np.abs(np.asarray(vref_27c) - vnom)))
 
@@ -560,7 +559,7 @@ def best_pair(vref, temps, vnom):
     best = None
     for ctrim in range(vref.shape[2]):
         column = at_trim_temp[:, ctrim]
-        if not column[0] - (column[1] - column[0]) / 2 <= vnom <= column[-1] + (column[-1] - column[-2]) / 2:
+        if not reaches(column, vnom):
             continue
         if np.any(np.isnan(column)):
             continue
@@ -660,8 +659,8 @@ def agreement(model_values, transistor):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="leave out the transistor run")
-    parser.add_argument("--pair", action="store_true",
-                        help="also run the transistors at the predicted code pair")
+    parser.add_argument("--pair", action="store_true", default=os.environ.get("MODEL_PAIR") == "1",
+                        help="also run the transistors at the predicted code pair (MODEL_PAIR=1)")
     args = parser.parse_args()
     workdir = bench.environment("SIGNOFF_DIR")
     corner = bench.environment("SIGNOFF_CORNER")

@@ -6,7 +6,8 @@ in for the part. Its VREF at the reset codes gives the readings (27 C alone, and
 both at 3.3 V), the picker turns them into codes on the nominal tt law built in this run, and the
 part's own model gives the box from -40 to 125 C at those codes.
 
-Runs as the signoff command bench `model_seeds` (benches/model/seeds.toml)."""
+Runs as the signoff command bench `model_seeds` of signoff/culvref.toml, on five seeds a corner
+there and on 20 in make model-seeds (with --schematic: the block simulations are all at DC)."""
 import json
 import os
 import sys

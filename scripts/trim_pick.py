@@ -22,6 +22,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import bench_common as bench  # noqa: E402
 import model  # noqa: E402
 
 CODES = model.CODES
@@ -30,7 +31,7 @@ TRIM_TEMP = model.TRIM_TEMP
 HOT_TEMP = model.HOT_TEMP
 
 # A reading further than this from VNOM is not a regulating part.
-PLAUSIBLE = 0.10
+PLAUSIBLE = bench.PLAUSIBLE
 
 # How far the 27 C minus 125 C difference at the reset codes may lie from the tt law's: the
 # lowest and highest of the model's reset difference at tt, ss_cold and ff_hot, as simulated and
@@ -63,7 +64,7 @@ def reading_value(text, what="the VREF reading at code 32 in volts, as MEAS=1.22
 
 
 def hot_value(text):
-    return reading_value(text, "the second reading, at 125 C with the reset codes, as MEAS_HOT=1.2102")
+    return reading_value(text, "the second reading, at 125 C with the reset codes, as MEAS_HOT=1.2150")
 
 
 # one reading
@@ -89,12 +90,10 @@ def pick(reading, law, vnom):
     """Code whose predicted VREF lies nearest vnom; ReadingError if no code brings it there."""
     check_law(law)
     vref = predicted(reading_value(reading), law)
-    low = vref[0] - (vref[1] - vref[0]) / 2
-    high = vref[-1] + (vref[-1] - vref[-2]) / 2
-    if not low <= vnom <= high:
+    if not model.reaches(vref, vnom):
         raise ReadingError(f"no code brings a part that reads {reading} V at code 32 to {vnom} V: "
                            f"it would span {vref[0]:.4f} to {vref[-1]:.4f} V")
-    return min(range(CODES), key=lambda code: abs(vref[code] - vnom))
+    return model.nearest_code(vref, vnom)
 
 
 # two readings

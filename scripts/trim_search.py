@@ -7,8 +7,9 @@ The trim bench trims as in production: one reading at code 32, then the code tha
 bench walks out from the picked code until VREF - VNOM changes sign, which gives the brute-force
 best code because VREF is monotonic in the code, and prints how far the pick was from it. The
 error is taken at the picked code, at the end of the walk's first run: it goes back to that code
-and steps the supply from 3.3 V to 3.0 V and then 5.5 V. The tc bench walks all 64 codes and fails unless VREF rises with every
-code, which is what the shorter walk relies on. Both hold CTRIM at its reset code.
+and steps the supply from 3.3 V to 3.0 V and then 5.5 V. The tc bench walks all 64 codes and
+fails unless VREF rises with every code, which is what the shorter walk relies on. Both hold
+CTRIM at its reset code.
 
 The tc2 bench takes the two production readings at the reset codes (27 C and 125 C, 3.3 V), picks
 TRIM and CTRIM from them on the model's tt law over temperature, built in the same run, and then
@@ -67,14 +68,19 @@ def search_deck(vccd, codes, line_code=None):
     return "\n".join(lines) + "\n"
 
 
-def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0):
+def around_codes(start, around, codes=CODES):
+    return [code for code in range(start - around, start + around + 1) if 0 <= code < codes]
+
+
+def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0, first=None):
     """Readings from the start code out to the first code where VREF - vnom has changed sign.
 
     read(list of codes) returns {code: VREF}. Each call is one transient from power-up, so
     each is asked for enough codes to reach the sign change at the smallest step a code. The
-    first call reads the start code and `around` codes on each side of it."""
-    first_codes = [code for code in range(start - around, start + around + 1) if 0 <= code < codes]
-    found = read(first_codes)
+    walk starts from the start code and `around` codes on each side of it, as read already
+    (first) or by a first call."""
+    first_codes = around_codes(start, around, codes)
+    found = dict(first) if first is not None else read(first_codes)
     require(found, first_codes, "codes")
     check_monotonic(found)
     distances = [found[code] - vnom for code in first_codes]
@@ -88,13 +94,13 @@ def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0):
         batch = [code + direction * k for k in range(1, count + 1) if 0 <= code + direction * k < codes]
         if not batch:
             bench.fail(f"VREF - VNOM keeps its sign from code {start} to code {code}, "
-                     "the end of the code range")
+                       "the end of the code range")
         new = read(batch)
         require(new, batch, "codes")
         for next_code in batch:
             if (new[next_code] - found[code]) * direction <= 0:
                 bench.fail(f"VREF does not rise with the code from code {min(code, next_code)} "
-                         f"to {max(code, next_code)} ({found[code]:.5f} V, {new[next_code]:.5f} V)")
+                           f"to {max(code, next_code)} ({found[code]:.5f} V, {new[next_code]:.5f} V)")
             found[next_code] = new[next_code]
             code = next_code
             if (found[code] - vnom) * first <= 0:
@@ -107,7 +113,7 @@ def check_monotonic(found):
     for low, high in zip(codes, codes[1:]):
         if found[high] <= found[low]:
             bench.fail(f"VREF is not monotonic in the code: code {low:g} reads "
-                     f"{found[low]:.5f} V, code {high:g} reads {found[high]:.5f} V")
+                       f"{found[low]:.5f} V, code {high:g} reads {found[high]:.5f} V")
 
 
 def pick(readings, vnom):
@@ -170,20 +176,21 @@ def main():
     corner_vdd = float(environment("SIGNOFF_VDD"))
     vnom = nominal_voltage()
 
-    def read(codes):
+    def read_with_supplies(codes, line_code=None):
+        """{code: VREF} at 3.3 V, and with line_code {supply: VREF} at that code."""
         read.runs += 1
-        line_code = read.line_code if read.line_code in codes else None
-        read.line_code = None
         tagged = run(search_deck(vccd, codes, line_code), f"search{read.runs}.sp", workdir, by_tag=True)
         found = tagged.get("code", {})
         require(found, [float(code) for code in codes], "codes")
+        line = None
         if line_code is not None:
-            read.line = dict(tagged.get("supply", {}))
-            read.line[TRIM_SUPPLY] = found[float(line_code)]
-        return {code: found[float(code)] for code in codes}
+            line = dict(tagged.get("supply", {}))
+            line[TRIM_SUPPLY] = found[float(line_code)]
+        return {code: found[float(code)] for code in codes}, line
+
+    def read(codes):
+        return read_with_supplies(codes)[0]
     read.runs = 0
-    read.line_code = None
-    read.line = None
 
     if args.mode == "tc2":
         reading, reading_hot = two_readings(vccd, workdir)
@@ -200,8 +207,8 @@ def main():
         reading = read([START_CODE])[START_CODE]
         print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
         code = picked_code(reading, vnom, workdir)
-        read.line_code = code
-        readings_by_code = walk(read, code, vnom, around=1)
+        first, line = read_with_supplies(around_codes(code, 1), line_code=code)
+        readings_by_code = walk(read, code, vnom, around=1, first=first)
         print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
         best = pick(readings_by_code, vnom)
         print(f"brute-force best code {best}: {readings_by_code[best]:.5f} V")
@@ -215,9 +222,7 @@ def main():
     print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
 
     if args.mode == "trim":
-        if read.line is None:
-            bench.fail(f"the walk's first run did not read the supplies at code {code}")
-        report_line(read.line, vnom, "error_pct")
+        report_line(line, vnom, "error_pct")
         print(f"{read.runs} simulations, {cpu_seconds():.1f} s of CPU in all")
         return
     else:

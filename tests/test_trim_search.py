@@ -119,6 +119,16 @@ def test_walk_upward_stops_past_the_sign_change():
     assert log[0] == [32]
 
 
+def test_walk_from_readings_already_taken_reads_only_past_them():
+    vnom = linear(36) + 0.0006
+    log = []
+    first = {code: linear(code) for code in trim_search.around_codes(32, 1)}
+    found = trim_search.walk(reader(linear, log), 32, vnom, around=1, first=first)
+    assert sorted(found) == [31, 32, 33, 34, 35, 36, 37]
+    assert log and all(code > 33 for codes in log for code in codes)
+    assert trim_search.around_codes(0, 1) == [0, 1] and trim_search.around_codes(63, 1) == [62, 63]
+
+
 def test_walk_downward_stops_past_the_sign_change():
     vnom = linear(20) + 0.0004
     found = trim_search.walk(reader(linear), 32, vnom)

@@ -51,9 +51,10 @@ configurations, each ending SIGNOFF PASS. Every whole-circuit bench of `signoff/
 simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
 as schematics with estimated wire loads. CTRIM is at its reset code (32, the one-trim mode) in
 every row of the specification. The worst figure over the row's corners, temperatures, supplies
-and seeds is shown, with the other corners beside it. The commits after run I change documents,
-the datasheet and its generator, and add `make model-pair` with its configuration, which CI does
-not run.
+and seeds is shown, with the other corners beside it. Run J, the same
+after the review of the change (shared helpers in the model, the picker and the datasheet
+generator, and `make model` and `make model-seeds` through `signoff/culvref.toml`), is given in the
+CI section.
 
 "extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
 C-extracted layout and the other blocks are schematics. signoff's own table (`spec/table.md`,
@@ -200,10 +201,9 @@ it predicts for a nominal part:
 | ff_hot | +6.24 / -6.08 mV | TRIM 36, CTRIM 22, 14.2 ppm/C | TRIM 26, CTRIM 48, 3.2 ppm/C |
 
 All from run I's model bench. A pair where the legs starve Q1 (no branch solution inside the PNP
-sweep) is left out of every search; one at CTRIM's reset code stops the model. `make model-pair`
-(`benches/model/pair.toml`, not part of CI) runs the model bench with the whole circuit also at
-the predicted pair and holds agree_pair_mv to the 2 mV of model_agreement: 0.122 mV at tt, 0.164 at ss_cold and 0.082 at ff_hot, against 0.135, 0.170 and 0.090 at
-the one-trim code (`make model-pair` at commit 2556add, 6 min 47 s on 3 cores and 19.3 core-minutes).
+sweep) is left out of every search; one at CTRIM's reset code stops the model. `make model`
+(not part of CI) runs the model bench with the whole circuit also at the predicted pair
+(`MODEL_PAIR=1`) and prints agree_pair_mv beside agree_mv: MAKE_MODEL_PAIR_FIGURES.
 
 `make trim MEAS=1.2213 MEAS_HOT=1.2150` takes both readings at the reset codes (27 C and 125 C,
 3.3 V). It builds the model's tt law over temperature (about 13 s of CPU) and books the two
@@ -228,7 +228,8 @@ VDD (box2_ppm) and the 27 C error from 3.0 to 5.5 V (error2_pct). Its rows box2 
 the project's own and run on the nominal part at each corner in CI: signoff takes no row of one
 sample, and two seeds a corner would cost about 35 core-minutes. `make tc2-seeds` runs seeds
 (`TC2_SAMPLES`, 10 by default; `SEED_JOBS` cores, 2 by default). `make model-seeds` runs the model
-alone over 20 seeds at tt, ss_cold and ff_hot (`benches/model/seeds.toml`, `scripts/seed_trim.py`).
+alone over 20 seeds at tt, ss_cold and ff_hot (the bench model_seeds of `signoff/culvref.toml` with
+`--schematic` and `--samples 20`, `scripts/seed_trim.py`).
 Each seed's own model stands in for the part and is trimmed by both routes on the tt law. It prints
 seed_box2_ppm (row seed_box2, at most 50 ppm/C) and seed_box1_ppm (stretch), and writes
 `build/model/seeds/<corner>/seedNN/seed_trim.json`. CI runs both rows on five seeds a corner.
@@ -368,9 +369,8 @@ the model's seeds on five a corner (see the design review, D5). The margin to 15
 | `make layout` | draws the core (`layout/culvref_core.tcl` in Magic) and runs `signoff run signoff/culvref_core.toml --only drawn`: Magic DRC, the KLayout deck, netgen LVS and C extraction |
 | `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
-| `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures and agree_mv; constants in `build/model/<corner>/` |
-| `make model-pair` | the bench `model` with the whole circuit also at the predicted TRIM and CTRIM pair, at tt, ss_cold and ff_hot (`benches/model/pair.toml`), printing agree_pair_mv |
-| `make model-seeds` | the model alone over 20 mismatch seeds at tt, ss_cold and ff_hot (`benches/model/seeds.toml`), each trimmed by both routes on the tt law, into `build/model/seeds/`; `SEED_JOBS=8` runs it on 8 cores (2 by default) |
+| `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures, agree_mv at the predicted TRIM code and agree_pair_mv at the predicted TRIM and CTRIM pair; constants in `build/model/<corner>/` |
+| `make model-seeds` | the bench `model_seeds` over 20 mismatch seeds at tt, ss_cold and ff_hot on the schematic core, each seed trimmed by both routes on the tt law, into `build/model/seeds/`; `SEED_JOBS=8` runs it on 8 cores (2 by default) |
 | `make tc2-seeds` | the bench tc2 at the three corners over `TC2_SAMPLES` seeds (10) into `build/signoff/tc2_seeds`, on `SEED_JOBS` cores (2) |
 | `make trim MEAS=1.2213` | the code for one reading of VREF at code 32, 27 C and 3.3 V, from the model's tt law |
 | `make trim MEAS=1.2213 MEAS_HOT=1.2150` | TRIM and CTRIM for two readings at the reset codes, 27 C and 125 C, 3.3 V, from the model's tt law over temperature |
