@@ -125,7 +125,7 @@ datasheet: $(READY)
 # VREF model at each corner (with its agreement run), the model over mismatch seeds trimmed by
 # both routes, the two-reading route on transistors over more seeds, and the trim picker on the
 # model's tt law (MEAS_HOT, when given even empty, selects the two-reading route)
-MODEL_CORNERS = tt ss_cold ff_hot
+MODEL_CORNERS = tt,ss_cold,ff_hot
 SEED_SAMPLES ?= 20
 TC2_SAMPLES ?= 10
 # cores for the seed runs, one ngspice thread each
@@ -137,9 +137,7 @@ MEAS ?=
 # MODEL_PAIR=1 has the bench also run the whole circuit at the predicted TRIM and CTRIM pair,
 # which sign-off leaves out for time.
 model: $(READY) build/layout/culvref_core.gds
-	@set -e; for corner in $(MODEL_CORNERS); do \
-	  MODEL_PAIR=1 signoff sim signoff/culvref.toml model --corner $$corner --out build/signoff/model_$$corner; \
-	done
+	MODEL_PAIR=1 signoff sim signoff/culvref.toml model --corner $(MODEL_CORNERS) -j 3 --out build/signoff/model
 
 model-seeds: $(READY)
 	rm -rf build/model/seeds

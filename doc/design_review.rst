@@ -290,7 +290,9 @@ tc2-seeds`` (four seeds a corner) at commit 88801e6, on the same circuit as run 
        ``make tc2-seeds``; the model's seeds on five seeds a corner in CI and 20 by ``make
        model-seeds``; the trim bench takes the error over supply from its walk, without a
        power-up of its own (69 to 48 s of CPU a seed).
-     - Run I: 21 min 28 s on 8 cores and 143.5 core-minutes (8501 s user, 111 s system).
+     - Run I: 21 min 28 s on 8 cores and 143.5 core-minutes (8501 s user, 111 s system). Run J,
+       the same simulations at commit eb6c627: 24 min 1 s and 156.6 core-minutes, over the
+       aim; on the pending list as ci_cpu_time.
    * - O1
      - After the one trim at 27 C the amplifier's offset, booked as a PTAT error, returns as
        slope. The tc bench on four mismatch draws a corner, on the extracted core at commit
