@@ -203,7 +203,8 @@ it predicts for a nominal part:
 All from run I's model bench. A pair where the legs starve Q1 (no branch solution inside the PNP
 sweep) is left out of every search; one at CTRIM's reset code stops the model. `make model`
 (not part of CI) runs the model bench with the whole circuit also at the predicted pair
-(`MODEL_PAIR=1`) and prints agree_pair_mv beside agree_mv: MAKE_MODEL_PAIR_FIGURES.
+(`MODEL_PAIR=1`) and prints agree_pair_mv beside agree_mv: 0.122 mV at tt, 0.164 at ss_cold and 0.082 at ff_hot, against 0.135, 0.170 and
+0.090 at the one-trim code (`make model` on the clean clone of run J, updated to commit cc495d2, 7 min 40 s on 3 cores).
 
 `make trim MEAS=1.2213 MEAS_HOT=1.2150` takes both readings at the reset codes (27 C and 125 C,
 3.3 V). It builds the model's tt law over temperature (about 13 s of CPU) and books the two
@@ -318,7 +319,7 @@ missing, so neither needs a system-wide pip. `.ci/run` installs what is missing,
 source and runs `make test`.
 
 The other targets run on their own from a clean clone as well: `make layout`, `make model` (the
-model bench at the three corners, about 10 minutes), `make trim MEAS=1.2213` (a code for one
+model bench at the three corners on three cores, about 8 minutes), `make trim MEAS=1.2213` (a code for one
 reading, in seconds) and `make trim MEAS=1.2213 MEAS_HOT=1.2150` (TRIM and CTRIM for two readings,
 in about 15 s). `make datasheet` reads the sign-off runs that `make test` leaves in
 `build/signoff/` and the seed run of `make model-seeds`, so it comes after both. `make layout`
@@ -354,6 +355,17 @@ which goes back to the picked code and steps the supply, in place of a power-up 
 48 s of CPU a seed, with the same figures at the two ss_cold seeds compared. tc2 runs on the nominal part and
 the model's seeds on five a corner (see the design review, D5). The margin to 150 core-minutes is
 6.5; runs E to G on one circuit varied by up to 20 % for reasons not traced.
+
+Run J, `.ci/run` on another clean clone with an empty HOME at commit eb6c627, after the review of
+the change (shared helpers in the model, the picker and the datasheet generator; no deck and no
+circuit changed), was green: SIGNOFF PASS on both configurations, and every one of the 215
+figures in `values.csv` of `signoff/culvref.toml` equal to run I's. It took 24 min 1 s and 156.6
+core-minutes (9280 s user, 117 s system), over the 150 core-minute aim: the rows took 19 min 49 s
+against run I's 17 min 56 s and the faults 148 s against 110 s, and the trim bench's own CPU count
+read 57.3 core-minutes against 54.1, the tc2 bench's 16.4 against 13.1, on the same simulations.
+The CPU time of the same work thus lies on both sides of the aim from one run to the next, and
+it is on `signoff/pending` as ci_cpu_time. On a 2-core machine run J's work would take about 79
+minutes (not run there), inside the 120-minute stop.
 
 ## Make targets
 
