@@ -550,22 +550,22 @@ def inflection(temps, vref, vnom):
 
 
 def best_pair(vref, temps, vnom):
-    """(TRIM, CTRIM, box in ppm/C) of the smallest box over temps among the pairs nearest VNOM at
-    27 C: for each CTRIM the TRIM nearest VNOM, where VNOM lies within the TRIM range, then the
-    CTRIM with the smallest box. None when no CTRIM reaches VNOM."""
+    """(TRIM, CTRIM, box in ppm/C) of the smallest box over temps among the pairs whose box is
+    centred on VNOM: for each CTRIM the TRIM that puts the middle of the highest and lowest VREF
+    nearest VNOM, where VNOM lies within the TRIM range, then the CTRIM with the smallest box.
+    A pair with no solution at some temperature is never taken. None when no CTRIM reaches VNOM."""
     vref = np.asarray(vref)
     span = max(temps) - min(temps)
-    at_trim_temp = vref[list(temps).index(TRIM_TEMP)]
+
+    # The box is centred rather than 27 C put on VNOM: the curvature holds 27 C near the top of
+    # the bow, so a pair aimed at 27 C leaves both ends of the range below VNOM.
+    middle = (vref.max(axis=0) + vref.min(axis=0)) / 2
     best = None
     for ctrim in range(vref.shape[2]):
-        column = at_trim_temp[:, ctrim]
-        if not reaches(column, vnom):
+        valid = np.flatnonzero(np.isfinite(middle[:, ctrim]))
+        if len(valid) < 2 or not reaches(middle[valid, ctrim], vnom):
             continue
-        if np.any(np.isnan(column)):
-            continue
-        trim = nearest_code(column, vnom)
-        if np.any(np.isnan(vref[:, trim, ctrim])):
-            continue
+        trim = int(valid[nearest_code(middle[valid, ctrim], vnom)])
         box = bench.box_ppm(vref[:, trim, ctrim], vnom, span)
         if best is None or box < best[2]:
             best = (trim, ctrim, float(box))
