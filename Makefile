@@ -124,7 +124,8 @@ datasheet: $(READY)
 
 # VREF model at each corner (with its agreement run), the model over mismatch seeds trimmed by
 # both routes, the two-reading route on transistors over more seeds, and the trim picker on the
-# model's tt law (MEAS_HOT, when given even empty, selects the two-reading route)
+# model's tt law (MEAS_HOT, when given even empty, selects the two-reading route, and VERIFY,
+# when given even empty, checks a reading at the programmed codes)
 MODEL_CORNERS = tt,ss_cold,ff_hot
 SEED_SAMPLES ?= 20
 TC2_SAMPLES ?= 10
@@ -149,5 +150,8 @@ tc2-seeds: $(READY) build/layout/culvref_core.gds
 	signoff sim signoff/culvref.toml tc2 --corner tt,ss_cold,ff_hot --samples $(TC2_SAMPLES) -j $(SEED_JOBS) \
 	  --out build/signoff/tc2_seeds
 
+TRIM_OPTIONS = $(if $(filter undefined,$(origin MEAS_HOT)),,--hot "$(MEAS_HOT)") \
+  $(if $(filter undefined,$(origin VERIFY)),,--verify "$(VERIFY)")
+
 trim: $(READY)
-	$(PYTHON) scripts/trim_pick.py "$(MEAS)" $(if $(filter undefined,$(origin MEAS_HOT)),,--hot "$(MEAS_HOT)")
+	$(PYTHON) scripts/trim_pick.py "$(MEAS)" $(TRIM_OPTIONS)

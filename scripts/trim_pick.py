@@ -1,18 +1,25 @@
 #!/usr/bin/env python3
-"""Trim codes for readings of VREF at the reset codes (TRIM 32, CTRIM 32) and 3.3 V.
+"""Trim codes for readings of VREF at the reset codes (TRIM 32, CTRIM 32) and 3.3 V, the VREF that
+the model predicts at those codes, and the bin of the part.
 
 One reading at 27 C gives TRIM alone, with CTRIM left at its reset code. The reading's whole
 distance from the law at code 32 is taken as a scale error of the PTAT part of VREF, which is
-how offset, resistor-ratio and PNP-ratio errors all act at 27 C.
+how offset, resistor-ratio and PNP-ratio errors all act at 27 C. It cannot see the box, so the
+part is rejected on level alone.
 
 A second reading at 125 C (--hot) gives TRIM and CTRIM. The two readings are booked as a PTAT
 scale error and a constant error at the amplifier's input, and every code pair is predicted from
-them: for each CTRIM the TRIM nearest VNOM at 27 C, then the CTRIM with the smallest box from
--40 to 125 C.
+them: for each CTRIM the TRIM that centres the box from -40 to 125 C on VNOM, then the CTRIM with
+the smallest box. The part is rejected when that pair's predicted 27 C error or box misses the
+specification's limit.
 
-The law is the model's at nominal tt, built by its own block simulations unless --law names a
-file."""
+A reading at the programmed codes (--verify, 27 C, 3.3 V) rejects the part when it lies further
+from the prediction than the model's mismatch seeds allow.
+
+Exit status 2 is a bad reading or law, 3 a rejected part. The law is the model's at nominal tt,
+built by its own block simulations unless --law names a file."""
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -46,8 +53,68 @@ DIFFERENCE_BELOW = -15.8e-3
 DIFFERENCE_ABOVE = 3.3e-3
 
 
+# the specification's accuracy at 27 C after trim and box from -40 to 125 C
+LEVEL_LIMIT = 0.005
+BOX_LIMIT = model.BOX_LIMIT
+
+# How far a reading at the programmed codes (27 C, 3.3 V) may lie from the prediction there. Over
+# 20 mismatch seeds at each of tt, ss_cold and ff_hot, each seed's own model at its picked codes
+# lay -0.043 to +0.167 mV from the prediction after one reading (mean +0.034, sigma 0.046) and
+# -0.253 to +0.238 mV after two (mean -0.012, sigma 0.119). That is the bench model_seeds with
+# --schematic --samples 20, uncommitted tree of this picker on top of commit 13513a2. Each spread
+# is its mean plus four sigma (0.22 and 0.49 mV), plus the model's worst distance from the
+# transistors at ss_cold (agree_mv 0.170 mV in run I, agree_pair_mv 0.164 mV from make model at
+# commit cc495d2), rounded up. A tester's own repeatability is not in it.
+VERIFY_SPREAD_ONE = 0.4e-3
+VERIFY_SPREAD_TWO = 0.7e-3
+
+BAD_READING = 2
+REJECTED = 3
+
+
 class ReadingError(ValueError):
-    pass
+    status = BAD_READING
+
+
+class PartRejected(ReadingError):
+    status = REJECTED
+
+    def __init__(self, message, chosen=None):
+        super().__init__(message)
+        self.chosen = chosen
+
+
+@dataclasses.dataclass
+class Pick:
+    """Codes to program and the VREF that the law predicts there: at 27 C, and with two readings
+    over the law's temperatures."""
+    trim: int
+    ctrim: int
+    vnom: float
+    vref_27c: float
+    curve: list = None
+    temps: list = None
+    notes: list = dataclasses.field(default_factory=list)
+
+    @property
+    def error_pct(self):
+        return abs(self.vref_27c - self.vnom) / self.vnom * 100
+
+    @property
+    def box_ppm(self):
+        return bench.box_ppm(self.curve, self.vnom, max(self.temps) - min(self.temps))
+
+    @property
+    def accuracy_pct(self):
+        return bench.error_pct(self.curve, self.vnom)
+
+    def figures(self):
+        """(name, value, format) of every predicted figure."""
+        rows = [("predicted_vref_27c_v", self.vref_27c, ".5f"), ("predicted_error_27c_pct", self.error_pct, ".4f")]
+        if self.curve is not None:
+            rows += [("predicted_low_v", min(self.curve), ".5f"), ("predicted_high_v", max(self.curve), ".5f"),
+                     ("predicted_box_ppm", self.box_ppm, ".2f"), ("predicted_accuracy_pct", self.accuracy_pct, ".4f")]
+        return rows
 
 
 def reading_value(text, what="the VREF reading at code 32 in volts, as MEAS=1.2213"):
@@ -86,14 +153,28 @@ def predicted(reading, law):
     return [ctat + scale * ptat for ctat, ptat in zip(law["ctat_v"], law["ptat_v"])]
 
 
-def pick(reading, law, vnom):
-    """Code whose predicted VREF lies nearest vnom; ReadingError if no code brings it there."""
+def choose_code(reading, law, vnom):
+    """Pick for one reading at code 32: the code whose predicted VREF lies nearest vnom, at an end
+    of the range when vnom lies past it. PartRejected when even that code misses LEVEL_LIMIT."""
     check_law(law)
-    vref = predicted(reading_value(reading), law)
+    value = reading_value(reading)
+    if abs(value - vnom) > PLAUSIBLE * vnom:
+        raise ReadingError(f"the reading {value} V is more than {PLAUSIBLE:.0%} from VNOM {vnom} V")
+    vref = predicted(value, law)
+    code = model.nearest_code(vref, vnom)
+    chosen = Pick(code, START_CODE, vnom, float(vref[code]))
     if not model.reaches(vref, vnom):
-        raise ReadingError(f"no code brings a part that reads {reading} V at code 32 to {vnom} V: "
-                           f"it would span {vref[0]:.4f} to {vref[-1]:.4f} V")
-    return model.nearest_code(vref, vnom)
+        chosen.notes.append(f"TRIM at code {code}, the end of its range: VNOM lies past it")
+    if chosen.error_pct > LEVEL_LIMIT * 100:
+        raise PartRejected(f"part rejected: no code brings a part that reads {value} V at code {START_CODE} within "
+                           f"{LEVEL_LIMIT:.1%} of {vnom} V (it would span {vref[0]:.4f} to {vref[-1]:.4f} V)", chosen)
+    return chosen
+
+
+def pick(reading, law, vnom):
+    """Code for one reading at code 32; ReadingError for a bad reading, PartRejected for a part
+    that no code brings within LEVEL_LIMIT of vnom."""
+    return choose_code(reading, law, vnom).trim
 
 
 # two readings
@@ -138,9 +219,59 @@ def book(reading, reading_hot, law):
     return scale, constant, ctat + scale * ptat + constant * gain
 
 
-def pick_pair(reading, reading_hot, law, vnom):
-    """(TRIM, CTRIM) for a part that reads `reading` at 27 C and `reading_hot` at 125 C at the
-    reset codes; ReadingError for a bad or implausible pair of readings."""
+def bin_score(curve, temps, vnom):
+    """The larger of the predicted 27 C error and box, each as a fraction of its limit: a part
+    passes both bins at 1 or below."""
+    curve = np.asarray(curve)
+    level = abs(curve[list(temps).index(TRIM_TEMP)] - vnom) / vnom / LEVEL_LIMIT
+    return max(level, bench.box_ppm(curve, vnom, max(temps) - min(temps)) / BOX_LIMIT)
+
+
+def middle(vref):
+    """Middle of the highest and lowest VREF over temperature, [TRIM, CTRIM]."""
+    return (vref.max(axis=0) + vref.min(axis=0)) / 2
+
+
+def clamped_pair(vref, temps, vnom):
+    """(TRIM, CTRIM) that comes nearest to passing both bins: at each CTRIM the TRIM that puts the
+    middle of the box nearest VNOM, an end of the range when VNOM lies past it, then the CTRIM
+    with the smallest bin_score. None when no pair has a solution."""
+    centre = middle(vref)
+    best, best_score = None, None
+    for ctrim in range(vref.shape[2]):
+        valid = np.flatnonzero(np.isfinite(centre[:, ctrim]))
+        if not len(valid):
+            continue
+        trim = int(valid[model.nearest_code(centre[valid, ctrim], vnom)])
+        score = bin_score(vref[:, trim, ctrim], temps, vnom)
+        if best is None or score < best_score:
+            best, best_score = (trim, ctrim), score
+    return best
+
+
+def programmed_pair(vref, temps, vnom):
+    """The pair to program for a part's predicted VREF: model.best_pair's, or clamped_pair's when
+    no CTRIM brings the part to VNOM or best_pair's misses a bin that clamped_pair's comes nearer
+    to. A part whose own best k lies past an end of CTRIM gets the end code from best_pair
+    already; one that needs TRIM past an end is held there rather than moved to a CTRIM far from
+    its best k."""
+    found = model.best_pair(vref, temps, vnom)
+    pair = None if found is None else found[:2]
+
+    def score(codes):
+        return bin_score(vref[:, codes[0], codes[1]], temps, vnom)
+    if pair is None or score(pair) > 1:
+        fallback = clamped_pair(vref, temps, vnom)
+        if fallback is not None and (pair is None or score(fallback) < score(pair)):
+            pair = fallback
+    return pair
+
+
+def choose_pair(reading, reading_hot, law, vnom):
+    """Pick for a part that reads `reading` at 27 C and `reading_hot` at 125 C at the reset codes:
+    the pair with the box centred on vnom, clamped at the ends of both ranges, and its predicted
+    VREF. ReadingError for a bad or implausible pair of readings, PartRejected when the pair's
+    predicted 27 C error misses LEVEL_LIMIT or its box BOX_LIMIT."""
     check_law(law)
     temps = check_grid(law)
     cold_value, hot = reading_value(reading), hot_value(reading_hot)
@@ -154,10 +285,53 @@ def pick_pair(reading, reading_hot, law, vnom):
                            f"{low * 1e3:+.2f} to {high * 1e3:+.2f} mV that the model allows: are the readings "
                            "swapped or taken at other codes?")
     scale, constant, vref = book(cold_value, hot, law)
-    found = model.best_pair(vref, temps, vnom)
+    found = programmed_pair(vref, temps, vnom)
     if found is None:
-        raise ReadingError(f"no code pair brings a part that reads {cold_value} V and {hot} V to {vnom} V")
-    return found[0], found[1]
+        raise ReadingError(f"no code pair has a solution for a part that reads {cold_value} V and {hot} V")
+    trim, ctrim = found
+    curve = [float(value) for value in vref[:, trim, ctrim]]
+    chosen = Pick(trim, ctrim, vnom, curve[temps.index(TRIM_TEMP)], curve, list(temps))
+    if ctrim in (0, CODES - 1):
+        chosen.notes.append(f"CTRIM at code {ctrim}, the end of its range: the part's own best k may lie past it")
+    centre = middle(vref)[:, ctrim]
+    if trim in (0, CODES - 1) and not model.reaches(centre[np.isfinite(centre)], vnom):
+        chosen.notes.append(f"TRIM at code {trim}, the end of its range: VNOM lies past it at CTRIM {ctrim}")
+    misses = []
+    if chosen.error_pct > LEVEL_LIMIT * 100:
+        misses.append(f"a 27 C error of {chosen.error_pct:.3f} %, over {LEVEL_LIMIT:.1%}")
+    if chosen.box_ppm > BOX_LIMIT:
+        misses.append(f"a box from {min(temps):g} to {max(temps):g} C of {chosen.box_ppm:.1f} ppm/C, "
+                      f"over {BOX_LIMIT:g} ppm/C")
+    if misses:
+        where = ", clamped at the end of a range," if chosen.notes else ""
+        raise PartRejected(f"part rejected: the pair it would program{where} predicts " + " and ".join(misses),
+                           chosen)
+    return chosen
+
+
+def pick_pair(reading, reading_hot, law, vnom):
+    """(TRIM, CTRIM) of choose_pair."""
+    chosen = choose_pair(reading, reading_hot, law, vnom)
+    return chosen.trim, chosen.ctrim
+
+
+# verifying reading
+
+def verify_spread(chosen):
+    return VERIFY_SPREAD_TWO if chosen.curve is not None else VERIFY_SPREAD_ONE
+
+
+def verify(chosen, text):
+    """Distance in volts of a reading at the programmed codes (27 C, 3.3 V) from the prediction.
+    ReadingError for a garbled reading, PartRejected beyond the spread of its route."""
+    value = reading_value(text, "the reading at the programmed codes, 27 C, 3.3 V, in volts, as VERIFY=1.2442")
+    distance = value - chosen.vref_27c
+    spread = verify_spread(chosen)
+    if abs(distance) > spread:
+        raise PartRejected(f"part rejected: the reading at the programmed codes, {value} V, lies "
+                           f"{distance * 1e3:+.2f} mV from the predicted {chosen.vref_27c:.5f} V, beyond the "
+                           f"{spread * 1e3:.2f} mV that the model's mismatch seeds allow", chosen)
+    return distance
 
 
 # law files
@@ -200,15 +374,21 @@ def write_law(law, path, note):
     open(path, "w").write("\n".join(lines) + "\n")
 
 
+def print_figures(chosen):
+    for name, value, style in chosen.figures():
+        print(f"{name} = {value:{style}}")
+
+
 def stop(error):
     print(f"trim_pick: {error}", file=sys.stderr)
-    sys.exit(2)
+    sys.exit(getattr(error, "status", BAD_READING))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("reading", nargs="?", help="VREF at the reset codes, 27 C, 3.3 V, in volts")
     parser.add_argument("--hot", help="VREF at the reset codes, 125 C, 3.3 V, in volts")
+    parser.add_argument("--verify", help="VREF at the programmed codes, 27 C, 3.3 V, in volts")
     parser.add_argument("--law", help="a law file in place of the simulated tt law")
     parser.add_argument("--workdir", default=os.path.join(ROOT, "build", "trim_pick"))
     parser.add_argument("--write-law", help="write the simulated tt law to this file (.csv for one "
@@ -221,6 +401,8 @@ def main():
             reading_value(args.reading)
             if args.hot is not None:
                 hot_value(args.hot)
+            if args.verify is not None:
+                reading_value(args.verify, "the reading at the programmed codes, 27 C, 3.3 V, in volts, as VERIFY=1.2442")
         except ReadingError as error:
             stop(error)
     if args.law:
@@ -241,21 +423,40 @@ def main():
                   "model's nominal tt law, written by scripts/trim_pick.py --write-law")
         print(f"law written to {args.write_law}")
         return
-    try:
-        if args.hot is None:
-            code, ctrim = pick(args.reading, law, law["vnom"]), START_CODE
-        else:
-            code, ctrim = pick_pair(args.reading, args.hot, law, law["vnom"])
-    except ReadingError as error:
-        stop(error)
     if args.hot is None:
         print(f"reading {reading_value(args.reading)} V at code {START_CODE}, VNOM {law['vnom']} V")
-        print(f"code {code}")
     else:
         print(f"readings {reading_value(args.reading)} V at 27 C and {hot_value(args.hot)} V at 125 C "
               f"at TRIM {START_CODE}, CTRIM {START_CODE}, VNOM {law['vnom']} V")
-        print(f"TRIM {code}")
-        print(f"CTRIM {ctrim}")
+    try:
+        if args.hot is None:
+            chosen = choose_code(args.reading, law, law["vnom"])
+        else:
+            chosen = choose_pair(args.reading, args.hot, law, law["vnom"])
+    except PartRejected as error:
+        print_figures(error.chosen)
+        stop(error)
+    except ReadingError as error:
+        stop(error)
+    print_figures(chosen)
+
+    # The verifying reading is taken with the codes already programmed; a rejected part still
+    # gets no code, so that the test program cannot log it as trimmed.
+    if args.verify is not None:
+        try:
+            distance = verify(chosen, args.verify)
+        except ReadingError as error:
+            stop(error)
+        print(f"verify_mv = {distance * 1e3:+.3f}")
+        print(f"the reading at the programmed codes lies within the {verify_spread(chosen) * 1e3:.2f} mV "
+              "that the model's mismatch seeds allow")
+    for note in chosen.notes:
+        print(f"note: {note}")
+    if args.hot is None:
+        print(f"code {chosen.trim}")
+    else:
+        print(f"TRIM {chosen.trim}")
+        print(f"CTRIM {chosen.ctrim}")
 
 
 if __name__ == "__main__":

@@ -107,3 +107,63 @@ def test_command_prints_the_code():
                              "1.2213"], capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.strip().splitlines()[-1] == f"code {trim_pick.pick(1.2213, trim_pick.read_law(CASE), VNOM)}"
+
+
+def reading_past_the_end(code):
+    """The reading at code 32 that puts VNOM at a code past either end of the linear law."""
+    return 0.7 + 0.516 * 0.532 / (0.5 * (1 + 0.002 * code))
+
+
+def run_picker(*arguments, law=CASE):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim_pick.py"), "--law", law, *arguments],
+                          capture_output=True, text=True)
+
+
+def code_lines(stdout):
+    return [line for line in stdout.splitlines() if line.startswith("code")]
+
+
+@pytest.mark.parametrize("past, end", [(-1.5, 0), (64.5, 63)])
+def test_a_part_past_an_end_is_trimmed_at_that_end(past, end):
+    chosen = trim_pick.choose_code(reading_past_the_end(past), linear_law(), VNOM)
+    assert chosen.trim == end
+    assert chosen.notes
+    assert 0 < chosen.error_pct <= trim_pick.LEVEL_LIMIT * 100
+
+
+@pytest.mark.parametrize("past", [-8, 72])
+def test_a_part_that_no_code_brings_within_the_limit_is_rejected(tmp_path, past):
+    reading = reading_past_the_end(past)
+    with pytest.raises(trim_pick.PartRejected):
+        trim_pick.choose_code(reading, linear_law(), VNOM)
+    law = str(tmp_path / "law.csv")
+    trim_pick.write_law(linear_law(), law, "linear law of the tests")
+    result = run_picker(f"{reading:.6f}", law=law)
+    assert result.returncode == trim_pick.REJECTED
+    assert not code_lines(result.stdout)
+    assert "part rejected" in result.stderr
+
+
+def test_command_prints_the_predicted_vref():
+    result = run_picker("1.2213")
+    assert result.returncode == 0, result.stderr
+    chosen = trim_pick.choose_code(1.2213, trim_pick.read_law(CASE), VNOM)
+    assert f"predicted_vref_27c_v = {chosen.vref_27c:.5f}" in result.stdout.splitlines()
+    assert f"predicted_error_27c_pct = {chosen.error_pct:.4f}" in result.stdout.splitlines()
+    assert not any(line.startswith("predicted_box") for line in result.stdout.splitlines())
+
+
+@pytest.mark.parametrize("fraction, status", [(0.0, 0), (0.9, 0), (-0.9, 0), (1.2, 3), (-1.2, 3)])
+def test_a_verifying_reading_after_one_reading(fraction, status):
+    chosen = trim_pick.choose_code(1.2213, trim_pick.read_law(CASE), VNOM)
+    verifying = chosen.vref_27c + fraction * trim_pick.VERIFY_SPREAD_ONE
+    result = run_picker("1.2213", "--verify", f"{verifying:.6f}")
+    assert result.returncode == status, result.stderr
+    assert code_lines(result.stdout) == ([f"code {chosen.trim}"] if status == 0 else [])
+
+
+@pytest.mark.parametrize("verifying", ["", "x", "1.2.4", "0"])
+def test_a_garbled_verifying_reading_after_one_reading(verifying):
+    result = run_picker("1.2213", "--verify", verifying)
+    assert result.returncode == trim_pick.BAD_READING
+    assert not code_lines(result.stdout)
