@@ -45,13 +45,14 @@ def main():
     # both routes on the tt law, each reported even when the other fails
     span = max(TEMPS) - min(TEMPS)
     routes = {}
-    for name, figure, choose in (("one reading", "seed_box1_ppm", lambda: (trim_pick.pick(cold, law, vnom), START_CODE)),
-                                 ("two readings", "seed_box2_ppm", lambda: trim_pick.pick_pair(cold, hot, law, vnom))):
+    for name, figure, choose in (("one reading", "seed_box1_ppm", lambda: trim_pick.choose_code(cold, law, vnom)),
+                                 ("two readings", "seed_box2_ppm", lambda: trim_pick.choose_pair(cold, hot, law, vnom))):
         try:
-            trim, ctrim = choose()
+            chosen = choose()
         except trim_pick.ReadingError as error:
             print(f"{name}: no codes picked: {error}")
             continue
+        trim, ctrim = chosen.trim, chosen.ctrim
         values = part[:, trim, ctrim]
         if not np.all(np.isfinite(values)):
             print(f"{name}: the part has no branch solution at TRIM {trim}, CTRIM {ctrim}")
@@ -61,6 +62,11 @@ def main():
         print(f"{name}: TRIM {trim}, CTRIM {ctrim}, {values[TEMPS.index(model.TRIM_TEMP)]:.5f} V at 27 C, "
               f"{values.min():.5f} to {values.max():.5f} V over temperature")
         print(f"{figure} = {routes[name]['box_ppm']:.2f}")
+
+        # the verifying reading's distance from the picker's prediction, at the picked codes
+        part_27c = float(values[TEMPS.index(model.TRIM_TEMP)])
+        routes[name].update({"vref_predicted_27c_v": chosen.vref_27c, "verify_mv": (part_27c - chosen.vref_27c) * 1e3})
+        print(f"{name}: predicted {chosen.vref_27c:.5f} V at 27 C, the part {routes[name]['verify_mv']:+.3f} mV from it")
     best = model.best_pair(part, TEMPS, vnom)
     if best is not None:
         print(f"the part's own best pair: TRIM {best[0]}, CTRIM {best[1]}, {best[2]:.2f} ppm/C")
