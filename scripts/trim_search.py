@@ -12,8 +12,9 @@ fails unless VREF rises with every code, which is what the shorter walk relies o
 CTRIM at its reset code.
 
 The tc2 bench takes the two production readings at the reset codes (27 C and 125 C, 3.3 V), picks
-TRIM and CTRIM from them on the model's tt law over temperature, built in the same run, and then
-measures the box and the error over supply at that pair.
+TRIM and CTRIM from them on the model's tt law over temperature, built in the same run, checks the
+reading at that pair (27 C, 3.3 V) against the picker's prediction as production's verifying
+reading, and then measures the box, the accuracy over temperature and the error over supply there.
 
 Runs as a signoff command bench: it simulates the cells of $SIGNOFF_NETLIST with the corner's
 $SIGNOFF_HEADER, one ngspice process at a time, and prints its figures."""
@@ -134,15 +135,31 @@ def picked_code(reading, vnom, workdir):
 
 def picked_pair(reading, reading_hot, vnom, workdir):
     """The production picker's code pair for two readings at the reset codes, from the tt law over
-    temperature built in this run."""
+    temperature built in this run, with its prediction; a rejected part stops the bench."""
     try:
         law = model.tt_law(os.path.join(workdir, "law"), temps=model.TEMPS)
-        pair = trim_pick.pick_pair(reading, reading_hot, law, vnom)
+        chosen = trim_pick.choose_pair(reading, reading_hot, law, vnom)
     except (model.ModelError, trim_pick.ReadingError) as error:
         bench.fail(f"no code pair picked: {error}")
-    print(f"picked TRIM {pair[0]}, CTRIM {pair[1]} from the model's tt law over temperature "
+    print(f"picked TRIM {chosen.trim}, CTRIM {chosen.ctrim} from the model's tt law over temperature "
           f"({law['cpu_s']:.1f} s of CPU)")
-    return pair
+    for name, value, style in chosen.figures():
+        print(f"{name} = {value:{style}}")
+    for note in chosen.notes:
+        print(f"note: {note}")
+    return chosen
+
+
+def verified(chosen, reading):
+    """The verifying reading at the programmed codes against the picker's prediction; a rejected
+    part stops the bench."""
+    try:
+        distance = trim_pick.verify(chosen, reading)
+    except trim_pick.ReadingError as error:
+        bench.fail(str(error))
+    print(f"verifying reading at TRIM {chosen.trim}, CTRIM {chosen.ctrim}, {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V: "
+          f"{reading:.5f} V, within {trim_pick.verify_spread(chosen) * 1e3:.2f} mV of the prediction")
+    print(f"verify_mv = {distance * 1e3:+.4f}")
 
 
 def two_readings(vccd, workdir):
@@ -196,10 +213,18 @@ def main():
         reading, reading_hot = two_readings(vccd, workdir)
         print(f"readings at TRIM {START_CODE}, CTRIM {START_CODE}, {TRIM_SUPPLY:g} V: {reading:.5f} V at "
               f"{TRIM_TEMP:g} C, {reading_hot:.5f} V at {HOT_TEMP:g} C")
-        code, ctrim = picked_pair(reading, reading_hot, vnom, workdir)
+        chosen = picked_pair(reading, reading_hot, vnom, workdir)
+        code, ctrim = chosen.trim, chosen.ctrim
+
+        # The supply run comes first: its 3.3 V reading at 27 C is the verifying reading, and a
+        # rejected part then costs no temperature run.
+        line = run(bench.line_deck(vccd, code, ctrim), "after_line.sp", workdir)
+        require(line, list(LINE_SUPPLIES), "supplies")
+        verified(chosen, line[TRIM_SUPPLY])
         temperatures = run(bench.temperature_deck(vccd, code, corner_vdd, TEMPS, ctrim), "after_temps.sp", workdir)
         report_temperatures(temperatures, vnom, "box2_ppm")
-        report_line(run(bench.line_deck(vccd, code, ctrim), "after_line.sp", workdir), vnom, "error2_pct")
+        print(f"accuracy2_pct = {error_pct(temperatures.values(), vnom):.4f}")
+        report_line(line, vnom, "error2_pct")
         print(f"4 simulations, {cpu_seconds():.1f} s of CPU in all")
         return
 
