@@ -447,7 +447,7 @@ def main():
             distance = verify(chosen, args.verify)
         except ReadingError as error:
             stop(error)
-        print(f"verify_mv = {distance * 1e3:+.3f}")
+        print(f"verify_mv = {distance * 1e3:+.4f}")
         print(f"the reading at the programmed codes lies within the {verify_spread(chosen) * 1e3:.2f} mV "
               "that the model's mismatch seeds allow")
     for note in chosen.notes:
