@@ -253,8 +253,9 @@ def programmed_pair(vref, temps, vnom):
     """The pair to program for a part's predicted VREF: model.best_pair's, or clamped_pair's when
     no CTRIM brings the part to VNOM or best_pair's misses a bin that clamped_pair's comes nearer
     to. A part whose own best k lies past an end of CTRIM gets the end code from best_pair
-    already; one that needs TRIM past an end is held there rather than moved to a CTRIM far from
-    its best k."""
+    already. One that needs TRIM past an end at its best k is moved by best_pair to a CTRIM that
+    reaches VNOM, and when that costs it a bin, the pair held at the TRIM end is taken instead if
+    it comes nearer to passing."""
     found = model.best_pair(vref, temps, vnom)
     pair = None if found is None else found[:2]
 
