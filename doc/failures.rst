@@ -584,3 +584,48 @@ three times, once for the reading, once for the walk and once more for the error
 walk's first run now goes back to the picked code and steps the supply, so the error over supply
 needs no power-up of its own: 69 to 48 s of CPU a seed, the same figures at ss_cold seeds 1 and 2.
 Run I then took 143.5 core-minutes in all.
+
+Two-reading pair aimed at 27 C
+------------------------------
+
+The two-reading picker first took, for each CTRIM, the TRIM that put VREF at 27 C nearest VNOM.
+The curvature holds 27 C near the top of the bow, so both ends of the temperature range fell
+below VNOM. On the nominal tt part ``tc2`` picked TRIM 36, CTRIM 20 and read 1.24027 to 1.24314 V
+from -40 to 125 C, a worst distance from VNOM of 0.30 % with box2 at 13.98 ppm/C (``signoff sim
+signoff/culvref.toml tc2 --corner tt`` at commit 13513a2). The picker now takes the TRIM that puts
+the middle of the highest and lowest VREF over temperature nearest VNOM. The same bench then picks
+TRIM 37, CTRIM 22 and reads 1.24346 to 1.24636 V: a worst distance of 0.19 % (accuracy2_pct), box2
+14.13 ppm/C, and error2 0.19 % instead of 0.070 %, because 27 C now sits about half the bow above
+VNOM (commit fd869fe). Over the model's 20 seeds a corner the box after the two readings is 13.3 to
+17.9 ppm/C at tt, 13.1 to 19.1 at ss_cold and 12.6 to 15.1 at ff_hot, against 13.1 to 16.0, 13.3
+to 17.7 and 12.7 to 15.3 with the old aim (``make model-seeds`` on the clone of run I), and the
+worst distance from VNOM over
+temperature is 0.20, 0.21 and 0.21 % (``signoff sim signoff/culvref.toml model_seeds --schematic
+--samples 20`` at each corner, uncommitted tree on top of commit 13513a2 with the new picker).
+
+Bins blind to a swapped pair
+----------------------------
+
+A swapped pair of readings near the nominal part lies inside the span of differences that the
+picker accepts, and a bin on the predicted figures cannot see it either, because the prediction
+is built from the same wrong readings. The nominal tt part's readings swapped (``make trim
+MEAS=1.23673 MEAS_HOT=1.24379``) give TRIM 26, CTRIM 63 with a predicted box of 20.6 ppm/C and a
+27 C error of 0.20 %, so both bins pass it. On transistors that pair reads 1.25387 V at 27 C and
+3.3 V, 7.35 mV above the prediction (the trim benches' temperature deck at that pair and 27 C
+alone, on the header and extracted netlist of the tc2 run at tt, commit fd869fe, which reads
+1.24634 V at TRIM 37, CTRIM 22 as tc2 does). The first picker's TRIM 25, CTRIM 63 for the same
+readings had read 1.2521 V and 104.7 ppm/C. The trim now ends with a verifying reading at the programmed codes,
+and a part further from the prediction than the model's seeds allow (0.7 mV after two readings,
+0.4 mV after one) is rejected with exit status 3. The picker's tests hold a synthetic equivalent:
+a law that reads 7.05 mV apart at the reset codes, whose swapped pair passes the bins at CTRIM 63
+with a predicted box of 27 ppm/C while the part's own is 95 ppm/C, and is caught 7.3 mV from its
+prediction.
+
+Picker notes read as codes
+--------------------------
+
+The first notes for a pair at the end of a range began with the code ("CTRIM at code 63, ...")
+and were printed before the verifying reading. A rejected part's output then held a line that a
+test program taking lines beginning with TRIM or CTRIM would read as a code to program. The test
+of the swapped pair found it. Notes now begin with "note:" and are printed only for a part that
+is trimmed.
