@@ -283,9 +283,8 @@ def read_tc(path):
 
 
 def read_walk(path):
-    """VREF at every code from the tc bench's 64-code walk."""
-    # each reading is echoed with the window before it, which the bench has already held to it
-    pairs = re.findall(rf"^result code (\d+) ({NUMBER}) {NUMBER}$", read_text(path, "tc walk log"), re.M)
+    """VREF at every code from the tc bench's operating points at all 64 codes."""
+    pairs = re.findall(rf"^at code (\d+): ({NUMBER}) V$", read_text(path, "tc command log"), re.M)
     walk = {int(code): number(volts, path) for code, volts in pairs}
     if len(pairs) != CODES or sorted(walk) != list(range(CODES)):
         fail(f"{path}: the walk does not hold each of the {CODES} codes once")
@@ -947,7 +946,7 @@ def collect(sheet, doc, plots, seeds):
     if missing:
         fail(f"{run.folder}: no tc run at {', '.join(missing)}")
     data["tc"] = {c: read_tc(os.path.join(folders[c], "command.log")) for c in corners}
-    data["walk"] = {c: read_walk(os.path.join(folders[c], "search1.sp.log")) for c in corners}
+    data["walk"] = {c: read_walk(os.path.join(folders[c], "command.log")) for c in corners}
     data["tc_source"] = (sheet.source(run, "tc"), run)
     caption = f"{data['tc_source'][0]}, {short(run.label)}"
     plot_temperature(data["tc"], caption, os.path.join(plots, "vref_temperature.png"))

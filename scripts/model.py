@@ -640,11 +640,13 @@ def commit():
     return head + ("+dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
-def transistor_run(corner_vdd, vccd, code, workdir, ctrim=START_CODE, name="transistors.sp"):
-    """The whole circuit at one code pair over the model's temperatures, each from power-up."""
-    deck = bench.temperature_deck(vccd, code, corner_vdd, TEMPS, ctrim)
-    values = bench.run(deck, name, workdir)
+def transistor_run(corner_vdd, vccd, code, workdir, ctrim=START_CODE, name="transistors"):
+    """The whole circuit at one code pair over the model's temperatures, one power-up at 27 C and
+    an operating point at each temperature."""
+    route = bench.DcRoute(vccd, workdir, bench.Point(code, ctrim, TRIM_TEMP, corner_vdd), name)
+    values = route.read({temp: bench.Point(code, ctrim, temp, corner_vdd) for temp in TEMPS}, name)
     bench.require(values, TEMPS, "temperatures")
+    route.report()
     return [values[temp] for temp in TEMPS]
 
 
@@ -781,7 +783,7 @@ def main():
         agree = agreement(simulated["vref"][:, code], transistor)
         print(f"agree_mv = {agree:.4f}")
     if args.pair and pair is not None:
-        transistor_pair = transistor_run(corner_vdd, vccd, pair[0], workdir, pair[1], "transistors_pair.sp")
+        transistor_pair = transistor_run(corner_vdd, vccd, pair[0], workdir, pair[1], "transistors_pair")
         print(f"at TRIM {pair[0]}, CTRIM {pair[1]}")
         agree_pair = agreement(model["simulated"]["vref"][:, pair[0], pair[1]], transistor_pair)
         print(f"agree_pair_mv = {agree_pair:.4f}")

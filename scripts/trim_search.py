@@ -6,17 +6,19 @@ The trim bench trims as in production: one reading at code 32, then the code tha
 (scripts/trim_pick.py) gives for it from the model's tt law, built in the same run. Beside it, the
 bench walks out from the picked code until VREF - VNOM changes sign, which gives the brute-force
 best code because VREF is monotonic in the code, and prints how far the pick was from it. The
-error is taken at the picked code, at the end of the walk's first run: it goes back to that code
-and steps the supply from 3.3 V to 3.0 V and then 5.5 V. The tc bench walks all 64 codes and
-fails unless VREF rises with every code, which is what the shorter walk relies on. Both hold
-CTRIM at its reset code.
+error is taken at the picked code over 3.0 to 5.5 V. The tc bench trims the same way, programs
+the brute-force best code, checks that VREF rises with every one of the 64 codes, which is what
+the short walk relies on, and reads the box at the corner's supply. Both hold CTRIM at its reset
+code.
 
 The tc2 bench takes the two production readings at the reset codes (27 C and 125 C, 3.3 V), picks
 TRIM and CTRIM from them on the model's tt law over temperature, built in the same run, and then
 measures the box and the error over supply at that pair.
 
-Runs as a signoff command bench: it simulates the cells of $SIGNOFF_NETLIST with the corner's
-$SIGNOFF_HEADER, one ngspice process at a time, and prints its figures."""
+Each run powers the circuit up once, at the reset codes, 27 C and 3.3 V, and takes every reading
+as an operating point from there (bench_common.DcRoute). Runs as a signoff command bench: it
+simulates the cells of $SIGNOFF_NETLIST with the corner's $SIGNOFF_HEADER, one ngspice process at
+a time, and prints its figures."""
 import argparse
 import math
 import os
@@ -26,46 +28,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_common as bench  # noqa: E402
 import model  # noqa: E402
 import trim_pick  # noqa: E402
-from bench_common import (CODES, LINE_SLOT, LINE_SUPPLIES, POWER_UP, SLOT, START_CODE, TEMPS, TRIM_SUPPLY,  # noqa: E402
-                          TRIM_TEMP, box_ppm, cpu_seconds, environment, error_pct, netlist,
-                          nominal_voltage, readings, require, run, tran)
+from bench_common import (CODES, LINE_SUPPLIES, START_CODE, TEMPS, TRIM_SUPPLY, TRIM_TEMP, DcRoute,  # noqa: E402
+                          Point, box_ppm, cpu_seconds, environment, error_pct, nominal_voltage, require)
 
 HOT_TEMP = model.HOT_TEMP
 
 # smallest VREF step a code at 27 C, used only to size each walk run
 SMALLEST_STEP = 1.4e-3
-
-
-def search_deck(vccd, codes, line_code=None):
-    """Power up at the first code, then step through the others, one slot each, at 27 C and 3.3 V.
-
-    With line_code, the deck then goes back to that code for one slot and steps the supply to
-    each other line supply for LINE_SLOT, so that the error over supply at the picked code needs
-    no power-up of its own."""
-    start = POWER_UP - SLOT
-    supply_points = [(0, 0), (10e-6, TRIM_SUPPLY)]
-    ends = [start + (index + 1) * SLOT for index in range(len(codes))]
-    steps_codes = list(codes)
-    supply_ends = []
-    if line_code is not None:
-        steps_codes.append(line_code)
-        time = ends[-1] + SLOT
-        level = TRIM_SUPPLY
-        for supply in [value for value in LINE_SUPPLIES if value != TRIM_SUPPLY]:
-            supply_points += [(time, level), (time + 1e-6, supply)]
-            time += LINE_SLOT
-            level = supply
-            supply_ends.append((supply, time))
-    lines = netlist(vccd, supply_points, steps_codes, start, SLOT)
-    last = supply_ends[-1][1] if supply_ends else ends[-1]
-    lines += [".control", "set num_threads=1", "save v(vref)", f"option temp={TRIM_TEMP:g}",
-              tran(last)]
-    lines += readings("code", codes, ends)
-    if supply_ends:
-        lines += readings("supply", [supply for supply, _ in supply_ends], [end for _, end in supply_ends],
-                          first=len(codes))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def around_codes(start, around, codes=CODES):
@@ -75,10 +44,10 @@ def around_codes(start, around, codes=CODES):
 def walk(read, start, vnom, codes=CODES, step=SMALLEST_STEP, around=0, first=None):
     """Readings from the start code out to the first code where VREF - vnom has changed sign.
 
-    read(list of codes) returns {code: VREF}. Each call is one transient from power-up, so
-    each is asked for enough codes to reach the sign change at the smallest step a code. The
-    walk starts from the start code and `around` codes on each side of it, as read already
-    (first) or by a first call."""
+    read(list of codes) returns {code: VREF}. Each call is one ngspice run, so each is asked for
+    enough codes to reach the sign change at the smallest step a code. The walk starts from the
+    start code and `around` codes on each side of it, as read already (first) or by a first
+    call."""
     first_codes = around_codes(start, around, codes)
     found = dict(first) if first is not None else read(first_codes)
     require(found, first_codes, "codes")
@@ -145,12 +114,20 @@ def picked_pair(reading, reading_hot, vnom, workdir):
     return pair
 
 
-def two_readings(vccd, workdir):
-    """VREF at the reset codes and 3.3 V at 27 C and at 125 C, each from its own power-up."""
+def two_readings(route):
+    """VREF at the reset codes and 3.3 V at 27 C and at 125 C."""
     temps = [TRIM_TEMP, HOT_TEMP]
-    values = run(bench.temperature_deck(vccd, START_CODE, TRIM_SUPPLY, temps), "readings.sp", workdir)
+    values = route.read({temp: Point(START_CODE, START_CODE, temp, TRIM_SUPPLY) for temp in temps}, "readings")
     require(values, temps, "readings")
     return values[TRIM_TEMP], values[HOT_TEMP]
+
+
+def at_supplies(route, code, ctrim, name):
+    return route.read({supply: Point(code, ctrim, TRIM_TEMP, supply) for supply in LINE_SUPPLIES}, name)
+
+
+def at_temperatures(route, code, ctrim, supply, name):
+    return route.read({temp: Point(code, ctrim, temp, supply) for temp in TEMPS}, name)
 
 
 def report_line(values, vnom, name):
@@ -175,60 +152,50 @@ def main():
     vccd = float(environment("SIGNOFF_VCCD"))
     corner_vdd = float(environment("SIGNOFF_VDD"))
     vnom = nominal_voltage()
-
-    def read_with_supplies(codes, line_code=None):
-        """{code: VREF} at 3.3 V, and with line_code {supply: VREF} at that code."""
-        read.runs += 1
-        tagged = run(search_deck(vccd, codes, line_code), f"search{read.runs}.sp", workdir, by_tag=True)
-        found = tagged.get("code", {})
-        require(found, [float(code) for code in codes], "codes")
-        line = None
-        if line_code is not None:
-            line = dict(tagged.get("supply", {}))
-            line[TRIM_SUPPLY] = found[float(line_code)]
-        return {code: found[float(code)] for code in codes}, line
+    route = DcRoute(vccd, workdir, Point(START_CODE, START_CODE, TRIM_TEMP, TRIM_SUPPLY))
 
     def read(codes):
-        return read_with_supplies(codes)[0]
+        read.runs += 1
+        points = {code: Point(code, START_CODE, TRIM_TEMP, TRIM_SUPPLY) for code in codes}
+        return route.read(points, f"codes{read.runs}")
     read.runs = 0
 
     if args.mode == "tc2":
-        reading, reading_hot = two_readings(vccd, workdir)
+        reading, reading_hot = two_readings(route)
         print(f"readings at TRIM {START_CODE}, CTRIM {START_CODE}, {TRIM_SUPPLY:g} V: {reading:.5f} V at "
               f"{TRIM_TEMP:g} C, {reading_hot:.5f} V at {HOT_TEMP:g} C")
         code, ctrim = picked_pair(reading, reading_hot, vnom, workdir)
-        temperatures = run(bench.temperature_deck(vccd, code, corner_vdd, TEMPS, ctrim), "after_temps.sp", workdir)
-        report_temperatures(temperatures, vnom, "box2_ppm")
-        report_line(run(bench.line_deck(vccd, code, ctrim), "after_line.sp", workdir), vnom, "error2_pct")
-        print(f"4 simulations, {cpu_seconds():.1f} s of CPU in all")
+        report_temperatures(at_temperatures(route, code, ctrim, corner_vdd, "after_temps"), vnom, "box2_ppm")
+        report_line(at_supplies(route, code, ctrim, "after_line"), vnom, "error2_pct")
+        route.report()
+        print(f"{route.simulations} simulations, {cpu_seconds():.1f} s of CPU in all")
         return
 
-    if args.mode == "trim":
-        reading = read([START_CODE])[START_CODE]
-        print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
-        code = picked_code(reading, vnom, workdir)
-        first, line = read_with_supplies(around_codes(code, 1), line_code=code)
-        readings_by_code = walk(read, code, vnom, around=1, first=first)
-        print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
-        best = pick(readings_by_code, vnom)
-        print(f"brute-force best code {best}: {readings_by_code[best]:.5f} V")
-        print(f"pick_miss_lsb = {abs(code - best)}")
-    else:
-        readings_by_code = read(list(range(CODES)))
-        check_monotonic(readings_by_code)
-        print(f"VREF rises with every code, from {readings_by_code[0]:.5f} V at code 0 "
-              f"to {readings_by_code[CODES - 1]:.5f} V at code {CODES - 1}")
-        code = pick(readings_by_code, vnom)
-    print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
+    reading = read([START_CODE])[START_CODE]
+    print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
+    picked = picked_code(reading, vnom, workdir)
+    readings_by_code = walk(read, picked, vnom, around=1)
+    print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
+    best = pick(readings_by_code, vnom)
+    print(f"brute-force best code {best}: {readings_by_code[best]:.5f} V")
 
     if args.mode == "trim":
-        report_line(line, vnom, "error_pct")
-        print(f"{read.runs} simulations, {cpu_seconds():.1f} s of CPU in all")
-        return
+        print(f"pick_miss_lsb = {abs(picked - best)}")
+        code = picked
+        print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
+        report_line(at_supplies(route, code, START_CODE, "line"), vnom, "error_pct")
     else:
-        report_temperatures(run(bench.temperature_deck(vccd, code, corner_vdd, TEMPS), "after.sp", workdir),
-                            vnom, "box_ppm")
-    print(f"{read.runs + 1} simulations, {cpu_seconds():.1f} s of CPU in all")
+        every_code = read(list(range(CODES)))
+        check_monotonic(every_code)
+        for key, volts in sorted(every_code.items()):
+            print(f"at code {key}: {volts:.6f} V")
+        print(f"VREF rises with every code, from {every_code[0]:.5f} V at code 0 "
+              f"to {every_code[CODES - 1]:.5f} V at code {CODES - 1}")
+        code = best
+        print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
+        report_temperatures(at_temperatures(route, code, START_CODE, corner_vdd, "temps"), vnom, "box_ppm")
+    route.report()
+    print(f"{route.simulations} simulations, {cpu_seconds():.1f} s of CPU in all")
 
 
 if __name__ == "__main__":

@@ -47,24 +47,6 @@ def test_a_code_and_a_supply_of_one_value_stay_apart():
         bench_common.parse_results(text)
 
 
-def test_the_walk_deck_ends_with_the_supply_steps_at_the_picked_code(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    deck = trim_search.search_deck(1.8, [27, 28, 29], line_code=28)
-    measures = [line for line in deck.splitlines() if line.startswith("meas tran reading")]
-    assert [line.split()[2] for line in measures] == [f"reading{k}" for k in range(5)]
-    echoes = [line for line in deck.splitlines() if line.startswith("echo")]
-    assert [line.split()[2:4] for line in echoes] == [["code", "27"], ["code", "28"], ["code", "29"],
-                                                      ["supply", "3"], ["supply", "5.5"]]
-    # code 28 comes back in the fourth slot, and the supply leaves 3.3 V only after it
-    start = bench_common.POWER_UP - bench_common.SLOT
-    back = start + 3 * bench_common.SLOT
-    assert f"{back + bench_common.EDGE:.9g} 0)" in deck.split("Vt0 ")[1].splitlines()[0]
-    supply = deck.split("Vdd vdd_source 0 ")[1].splitlines()[0]
-    assert f"{back + bench_common.SLOT:.9g} 3.3" in supply
-    assert trim_search.search_deck(1.8, [32]).count("supply") == 0
-
-
 @pytest.mark.parametrize("text", ["result code 0 1.2150 1.2140\n", "result code 0 1.2140 1.2150\n"])
 def test_unsettled_reading_fails(text):
     with pytest.raises(SystemExit, match="not settled"):
