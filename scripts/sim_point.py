@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Run the whole-circuit decks at one process corner, temperature and supply through signoff sim."""
+"""Run the whole-circuit decks at one process corner, temperature and supply through signoff sim,
+side by side on the machine's cores, one ngspice thread each."""
 import argparse
 import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 TEMP_RANGE = (-40.0, 125.0)
 VDD_RANGE = (3.0, 5.5)
@@ -90,14 +92,29 @@ def main():
     args = parser.parse_args()
     check(args)
     point, netlists = write_point(args)
-    print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V ({netlists})")
+    print(f"process {args.corner}, {args.temp:g} C, VDD {args.vdd:g} V, VCCD {VCCD:g} V ({netlists})", flush=True)
+    results = run_all(point, args.benches, os.cpu_count() or 1)
     failed = []
-    for name in args.benches:
-        result = subprocess.run(["signoff", "sim", point, name, "--corner", "point"])
+    for name, result in zip(args.benches, results):
+        print(f"== {name}")
+        print(result.stdout + result.stderr, end="", flush=True)
         if result.returncode != 0:
             failed.append(name)
     if failed:
         sys.exit(f"sim: {' '.join(failed)} did not run")
+
+
+def run_all(point, benches, cores):
+    """Every bench through signoff sim, at most cores at a time, each into a run folder of its own
+    so that no two runs empty each other's; the results in bench order."""
+    stem = os.path.splitext(point)[0]
+
+    def one(name):
+        return subprocess.run(["signoff", "sim", point, name, "--corner", "point", "--out", f"{stem}_{name}"],
+                              capture_output=True, text=True)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(cores, len(benches)))) as pool:
+        return list(pool.map(one, benches))
 
 
 if __name__ == "__main__":
