@@ -22,6 +22,9 @@ Xq1 0 0 nq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .tran 50n 150u 0 50n
 
+* KLU solver
+.option klu
+
 .control
 set num_threads=1
 run

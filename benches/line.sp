@@ -10,6 +10,9 @@ Rccd vccd_source vccd 10
 
 .include culvref_reset.spice
 
+* KLU solver
+.option klu
+
 .control
 set num_threads=1
 save v(vref) v(vdd)

@@ -14,6 +14,9 @@ Rccd vccd_source vccd 10
 * every analysis leaves its own operating point as a plot, to be checked
 .option keepopinfo
 
+* KLU solver
+.option klu
+
 .control
 set num_threads=1
 

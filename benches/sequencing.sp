@@ -27,6 +27,9 @@ Xdut vdd 0 vccd vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n
 Cload vref 0 10p
 Rload vref 0 100k
 
+* KLU solver
+.option klu
+
 .control
 set num_threads=1
 save v(vref)
