@@ -174,7 +174,14 @@ def main():
     reading = read([START_CODE])[START_CODE]
     print(f"reading at code {START_CODE}: {reading:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
     picked = picked_code(reading, vnom, workdir)
-    readings_by_code = walk(read, picked, vnom, around=1)
+    # the trim bench reads the picked code's supplies with the walk's first codes, in one run
+    points = {code: Point(code, START_CODE, TRIM_TEMP, TRIM_SUPPLY) for code in around_codes(picked, 1)}
+    if args.mode == "trim":
+        points.update({("supply", supply): Point(picked, START_CODE, TRIM_TEMP, supply) for supply in LINE_SUPPLIES})
+    read.runs += 1
+    first = route.read(points, f"codes{read.runs}")
+    readings_by_code = walk(read, picked, vnom, around=1,
+                            first={code: first[code] for code in around_codes(picked, 1)})
     print("walk: " + ", ".join(f"code {key} {volts:.5f} V" for key, volts in sorted(readings_by_code.items())))
     best = pick(readings_by_code, vnom)
     print(f"brute-force best code {best}: {readings_by_code[best]:.5f} V")
@@ -183,7 +190,7 @@ def main():
         print(f"pick_miss_lsb = {abs(picked - best)}")
         code = picked
         print(f"code {code}: {readings_by_code[code]:.5f} V at {TRIM_TEMP:g} C, {TRIM_SUPPLY:g} V")
-        report_line(at_supplies(route, code, START_CODE, "line"), vnom, "error_pct")
+        report_line({supply: first[("supply", supply)] for supply in LINE_SUPPLIES}, vnom, "error_pct")
     else:
         every_code = read(list(range(CODES)))
         check_monotonic(every_code)
