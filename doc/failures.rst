@@ -584,3 +584,20 @@ three times, once for the reading, once for the walk and once more for the error
 walk's first run now goes back to the picked code and steps the supply, so the error over supply
 needs no power-up of its own: 69 to 48 s of CPU a seed, the same figures at ss_cold seeds 1 and 2.
 Run I then took 143.5 core-minutes in all.
+
+Operating points at a new code from the power-up's nodesets
+-----------------------------------------------------------
+
+The trim, tc, tc2 and model benches now take their DC points as operating points from one power-up
+transient, with a nodeset on every node and Newton iteration first (``optran``). With every node
+at its power-up value (code 32, tt, 27 C, 3.3 V), the op at code 0 went into gmin stepping, failed
+it, overflowed in the res_xhigh_po body and ended with every node at NaN, because the trim
+decoder, the level shifters and the select lines held code 32. With those nodes left free,
+codes 0, 15, 48 and 63 converged by Newton, but codes 30, 31 and 34 and the supplies 3.0 and 5.5 V
+went to gmin stepping. The logic now takes its nodesets from an op of the trim decoder and the
+level shifters alone at the point's codes and the power-up's supply, and VDD keeps its nodeset at
+the power-up's supply, so that the first iterations settle at the power-up's state with the new
+code and Newton then takes the step in supply. Every code and supply of the trim and tc benches
+at tt then converged by Newton. The -40 C point still leaves Newton iteration from the 27 C
+nodesets at tt, so it is taken from a power-up of its own in every run of tc, tc2 and the model,
+by the rule that any point whose op used gmin or source stepping is redone by transient.
