@@ -643,7 +643,7 @@ def commit():
 def transistor_run(corner_vdd, vccd, code, workdir, ctrim=START_CODE, name="transistors"):
     """The whole circuit at one code pair over the model's temperatures, one power-up at 27 C and
     an operating point at each temperature."""
-    route = bench.DcRoute(vccd, workdir, bench.Point(code, ctrim, TRIM_TEMP, corner_vdd), name)
+    route = bench.DcRoute(vccd, workdir, bench.Point(code, ctrim, TRIM_TEMP, corner_vdd), f"{name}_powerup")
     values = route.read({temp: bench.Point(code, ctrim, temp, corner_vdd) for temp in TEMPS}, name)
     bench.require(values, TEMPS, "temperatures")
     route.report()
