@@ -57,6 +57,9 @@ reset
 * stepping only if it fails and a 1 ns transient as the last resort, and the checks below
 * judge where it landed.
 optran 1 1 0 1n 1n 0
+* Newton stops once a step is within reltol, so from nodesets this near it could stop short of the
+* answer; the op alone runs tighter than the sign-off options
+option reltol=1e-6
 op
 
 * VREF within 5 % of VNOM and 1 % of the power-up's value, VA within 0.3 to 1.0 V and within

@@ -601,3 +601,16 @@ code and Newton then takes the step in supply. Every code and supply of the trim
 at tt then converged by Newton. The -40 C point still leaves Newton iteration from the 27 C
 nodesets at tt, so it is taken from a power-up of its own in every run of tc, tc2 and the model,
 by the rule that any point whose op used gmin or source stepping is redone by transient.
+
+Operating points stopping short of their answer
+-----------------------------------------------
+
+The model bench at ff_hot read VREF from its operating points 20 uV below the settled transient at
+50 C and 36 uV below at 110 C (1.2429648 against 1.2429851 V at 50 C), while its other
+temperatures agreed within 4 uV; every check of those points passed. Newton iteration stops once
+a step lies within reltol of the node voltage, and with the sign-off options' 1e-4 that is 124 uV
+on VREF, so an op started from nodesets close to its answer could stop short of it. The ops of the
+DC route and of the vref deck now run at a reltol of 1e-6, and the same ops then read 1.2429851 V
+at 50 C and agreed with the transient at every temperature but -40 C, which is redone by
+transient anyway (the model's transistor run at ff_hot, rerun on its own ops deck). The power-up
+transients keep the sign-off options.

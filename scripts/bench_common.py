@@ -256,6 +256,11 @@ DC_TRAN_LIMIT = 0.1e-3
 # supply, so the first iterations settle there and Newton then takes the step to the point's
 # supply: at 3.0 and 5.5 V with VDD left free it went to gmin stepping.
 DEVICE_NODE = re.compile(r"#\w")
+
+# Newton iteration stops once a step is within reltol of the node voltage, so an op that starts
+# near its answer can stop short of it: with the sign-off options' 1e-4 the ops at ff_hot read
+# VREF up to 36 uV off the settled transient (50 and 110 C). The ops alone run at OP_RELTOL.
+OP_RELTOL = 1e-6
 LOGIC_BLOCKS = ("Xtrim", "Xshift")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op|DC solution failed|"
                       r"could not be simulated", re.I)
@@ -422,7 +427,8 @@ def ops_deck(vccd, analog, logic, points, stem):
             lines += [f"alterparam dc_{name}={value:g}" for name, value in sources(vccd, point)[1].items()]
             lines += [f"alterparam ns{k}={logic[index][name]:.10g}" for k, name in enumerate(names)]
             lines += ["reset"]
-        lines += ["optran 1 1 0 1n 1n 0", f"alter vdd dc={point.supply:g}", f"option temp={point.temp:g}", "op",
+        lines += ["optran 1 1 0 1n 1n 0", f"option reltol={OP_RELTOL:g}", f"alter vdd dc={point.supply:g}",
+                  f"option temp={point.temp:g}", "op",
                   f"write {stem}_{index}.raw", "destroy all"]
     lines += [f"echo \"point {len(points)} begins\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -154,7 +154,7 @@ def test_the_ops_deck_sets_the_logic_by_parameter(monkeypatch):
     # one reset, where the code changes, and every op with Newton first and its own supply
     assert deck.count("reset") == 1
     assert deck.split("point 2 begins")[1].split("reset")[0].count("alterparam ns1=0") == 1
-    assert deck.count("optran 1 1 0 1n 1n 0") == 3
+    assert deck.count("optran 1 1 0 1n 1n 0") == 3 and deck.count("option reltol=1e-06") == 3
     assert [line for line in deck.splitlines() if line.startswith("alter vdd")] == [
         "alter vdd dc=3.3", "alter vdd dc=5.5", "alter vdd dc=3.3"]
     assert deck.count("write codes_") == 3 and ".option klu" in deck
