@@ -92,9 +92,6 @@ Vnom nominal 0 {vnom}
 * every analysis leaves its own operating point as a plot, to be checked
 .option keepopinfo
 
-* KLU solver
-.option klu
-
 .control
 set num_threads=1
 

@@ -14,9 +14,6 @@ Rccd vccd_source vccd 10
 * every analysis leaves its own operating point as a plot, to be checked
 .option keepopinfo
 
-* KLU solver
-.option klu
-
 .control
 set num_threads=1
 

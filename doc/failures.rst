@@ -614,3 +614,26 @@ DC route and of the vref deck now run at a reltol of 1e-6, and the same ops then
 at 50 C and agreed with the transient at every temperature but -40 C, which is redone by
 transient anyway (the model's transistor run at ff_hot, rerun on its own ops deck). The power-up
 transients keep the sign-off options.
+
+KLU in the AC analyses of the loop bench
+----------------------------------------
+
+With the KLU solver for the whole loop deck, the loop bench at tt and 125 C read the pair TRIM 63,
+CTRIM 63 at 29.5 degrees at MP_out's gate (crossover 726 kHz) and 90.0 degrees in the VREF line
+(crossover 13 kHz), against 74.0 and 68.5 degrees with the default solver on the same tree
+(``signoff sim signoff/culvref.toml loop --corner tt``, both). Its operating point passed the check
+and the other four pairs read the same to the last digit, so only the AC solution was off. The
+loop and psrr decks keep the default solver, and KLU is used for transient decks and operating
+points alone, as the noise deck already did for its own reason.
+
+Newton first from the vref deck's nodesets
+------------------------------------------
+
+The vref deck now takes VREF from an operating point with nodesets from its power-up on the 42
+nodes of the psrr deck. With Newton iteration first, seed 17 of 20 at tt overflowed in the
+res_xhigh_po body of an off CTAT weight leg, whose nodes float and have no nodeset (``Error:
+8.40147e+240, 2 out of range for ^``), and that error voids the run; gmin stepping then found the
+regulating state. The vref deck's op now starts in gmin stepping as the sign-off options have it,
+still from the nodesets and under the same checks, and seed 17 then read 1.2411842 V without the
+error, 4 uV from its transient. The DC route of the command benches sets a nodeset on every node
+and keeps Newton first.
