@@ -53,12 +53,12 @@ foreach node $nodes
 end
 reset
 
-* The sign-off options skip Newton iteration (noopiter). optran puts it first again, with gmin
-* stepping only if it fails and a 1 ns transient as the last resort, and the checks below
-* judge where it landed.
-optran 1 1 0 1n 1n 0
-* Newton stops once a step is within reltol, so from nodesets this near it could stop short of the
-* answer; the op alone runs tighter than the sign-off options
+* Gmin stepping first, as the sign-off options have it, from the nodesets. Newton first from
+* these 42 nodesets overflowed in the res_xhigh_po body of an off CTAT weight leg, whose nodes
+* float, in 1 of 20 seeds at tt, and that error voids the run. The checks below judge where it
+* landed. Newton stops once a step is within reltol, so the op runs tighter than the sign-off
+* options, to avoid stopping short of the answer.
+optran 0 1 0 1n 1n 0
 option reltol=1e-6
 op
 
