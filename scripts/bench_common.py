@@ -545,5 +545,6 @@ class DcRoute:
         difference = self.dc_tran_mv()
         print(f"at {describe(self.start)}: {self.tran_vref:.6f} V after the power-up, "
               f"{self.done[self.start]:.6f} V as an operating point")
+        print(f"{len(self.done)} operating points, {self.redone} of them taken from a power-up of their own")
         print(f"dc_tran_mv = {difference:.3g}")
         return difference
