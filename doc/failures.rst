@@ -610,10 +610,10 @@ The model bench at ff_hot read VREF from its operating points 20 uV below the se
 temperatures agreed within 4 uV; every check of those points passed. Newton iteration stops once
 a step lies within reltol of the node voltage, and with the sign-off options' 1e-4 that is 124 uV
 on VREF, so an op started from nodesets close to its answer could stop short of it. The ops of the
-DC route and of the vref deck now run at a reltol of 1e-6, and the same ops then read 1.2429851 V
-at 50 C and agreed with the transient at every temperature but -40 C, which is redone by
-transient anyway (the model's transistor run at ff_hot, rerun on its own ops deck). The power-up
-transients keep the sign-off options.
+DC route now run at a reltol of 1e-6, and the same ops then read 1.2429851 V
+at 50 C and 1.2388034 V at 110 C, the transient's values. Rerun whole at ff_hot and ss_cold,
+the model bench's transistor readings then agree with the earlier transients' at every temperature within
+10 uV, the resolution of their printout. The power-up transients keep the sign-off options.
 
 KLU in the AC analyses of the loop bench
 ----------------------------------------
@@ -626,14 +626,17 @@ and the other four pairs read the same to the last digit, so only the AC solutio
 loop and psrr decks keep the default solver, and KLU is used for transient decks and operating
 points alone, as the noise deck already did for its own reason.
 
-Newton first from the vref deck's nodesets
-------------------------------------------
+Operating point of the vref deck
+--------------------------------
 
-The vref deck now takes VREF from an operating point with nodesets from its power-up on the 42
+The vref deck was to take VREF from an operating point with nodesets from its power-up on the 42
 nodes of the psrr deck. With Newton iteration first, seed 17 of 20 at tt overflowed in the
 res_xhigh_po body of an off CTAT weight leg, whose nodes float and have no nodeset (``Error:
 8.40147e+240, 2 out of range for ^``), and that error voids the run; gmin stepping then found the
-regulating state. The vref deck's op now starts in gmin stepping as the sign-off options have it,
-still from the nodesets and under the same checks, and seed 17 then read 1.2411842 V without the
-error, 4 uV from its transient. The DC route of the command benches sets a nodeset on every node
-and keeps Newton first.
+regulating state. With gmin stepping first, seed 17 ran clean, but seed 19 overflowed in a body of
+the core during true gmin stepping (``Error: 1.54803e+164``). The command benches set a nodeset
+on every node and met no such error, but a plain deck cannot name the extracted core's nodes. The
+vref deck therefore reads VREF and the VDD current from its power-up transient, now 60 us long
+with the last 5 us averaged, and stops unless VREF moved less than 50 uV from the 5 us before.
+Where both ran, the operating point and the transient's window agreed within 4.2 uV (seed 17 at
+tt; 2.3 uV at tt, 0.9 uV at ss_cold and 0.4 uV at ff_hot without mismatch).
