@@ -629,3 +629,59 @@ and were printed before the verifying reading. A rejected part's output then hel
 test program taking lines beginning with TRIM or CTRIM would read as a code to program. The test
 of the swapped pair found it. Notes now begin with "note:" and are printed only for a part that
 is trimmed.
+
+Operating points at a new code from the power-up's nodesets
+-----------------------------------------------------------
+
+The trim, tc, tc2 and model benches now take their DC points as operating points from one power-up
+transient, with a nodeset on every node and Newton iteration first (``optran``). With every node
+at its power-up value (code 32, tt, 27 C, 3.3 V), the op at code 0 went into gmin stepping, failed
+it, overflowed in the res_xhigh_po body and ended with every node at NaN, because the trim
+decoder, the level shifters and the select lines held code 32. With those nodes left free,
+codes 0, 15, 48 and 63 converged by Newton, but codes 30, 31 and 34 and the supplies 3.0 and 5.5 V
+went to gmin stepping. The logic now takes its nodesets from an op of the trim decoder and the
+level shifters alone at the point's codes and the power-up's supply, and VDD keeps its nodeset at
+the power-up's supply, so that the first iterations settle at the power-up's state with the new
+code and Newton then takes the step in supply. Every code and supply of the trim and tc benches
+at tt then converged by Newton. The -40 C point still leaves Newton iteration from the 27 C
+nodesets at tt, so it is taken from a power-up of its own in every run of tc, tc2 and the model,
+by the rule that any point whose op used gmin or source stepping is redone by transient.
+
+Operating points stopping short of their answer
+-----------------------------------------------
+
+The model bench at ff_hot read VREF from its operating points 20 uV below the settled transient at
+50 C and 36 uV below at 110 C (1.2429648 against 1.2429851 V at 50 C), while its other
+temperatures agreed within 4 uV; every check of those points passed. Newton iteration stops once
+a step lies within reltol of the node voltage, and with the sign-off options' 1e-4 that is 124 uV
+on VREF, so an op started from nodesets close to its answer could stop short of it. The ops of the
+DC route now run at a reltol of 1e-6, and the same ops then read 1.2429851 V
+at 50 C and 1.2388034 V at 110 C, the transient's values. Rerun whole at ff_hot and ss_cold,
+the model bench's transistor readings then agree with the earlier transients' at every temperature within
+10 uV, the resolution of their printout. The power-up transients keep the sign-off options.
+
+KLU in the AC analyses of the loop bench
+----------------------------------------
+
+With the KLU solver for the whole loop deck, the loop bench at tt and 125 C read the pair TRIM 63,
+CTRIM 63 at 29.5 degrees at MP_out's gate (crossover 726 kHz) and 90.0 degrees in the VREF line
+(crossover 13 kHz), against 74.0 and 68.5 degrees with the default solver on the same tree
+(``signoff sim signoff/culvref.toml loop --corner tt``, both). Its operating point passed the check
+and the other four pairs read the same to the last digit, so only the AC solution was off. The
+loop and psrr decks keep the default solver, and KLU is used for transient decks and operating
+points alone, as the noise deck already did for its own reason.
+
+Operating point of the vref deck
+--------------------------------
+
+The vref deck was to take VREF from an operating point with nodesets from its power-up on the 42
+nodes of the psrr deck. With Newton iteration first, seed 17 of 20 at tt overflowed in the
+res_xhigh_po body of an off CTAT weight leg, whose nodes float and have no nodeset (``Error:
+8.40147e+240, 2 out of range for ^``), and that error voids the run; gmin stepping then found the
+regulating state. With gmin stepping first, seed 17 ran clean, but seed 19 overflowed in a body of
+the core during true gmin stepping (``Error: 1.54803e+164``). The command benches set a nodeset
+on every node and met no such error, but a plain deck cannot name the extracted core's nodes. The
+vref deck therefore reads VREF and the VDD current from its power-up transient, now 60 us long
+with the last 5 us averaged, and stops unless VREF moved less than 50 uV from the 5 us before.
+Where both ran, the operating point and the transient's window agreed within 4.2 uV (seed 17 at
+tt; 2.3 uV at tt, 0.9 uV at ss_cold and 0.4 uV at ff_hot without mismatch).
