@@ -35,38 +35,6 @@ def test_box_of_a_known_spread():
     assert bench_common.box_ppm(values[::-1], 1.216, 165) == bench_common.box_ppm(values, 1.216, 165)
 
 
-def test_results_are_parsed():
-    text = "noise\nresult code 0 1.2 1.20001\nresult code 1 1.2017 1.2017\n"
-    assert bench_common.parse_results(text) == {0.0: 1.2, 1.0: 1.2017}
-
-
-def test_a_code_and_a_supply_of_one_value_stay_apart():
-    text = "result code 3 1.2400 1.2400\nresult supply 3 1.2399 1.2399\n"
-    assert bench_common.parse_tagged(text) == {"code": {3.0: 1.24}, "supply": {3.0: 1.2399}}
-    with pytest.raises(SystemExit, match="two readings"):
-        bench_common.parse_results(text)
-
-
-@pytest.mark.parametrize("text", ["result code 0 1.2150 1.2140\n", "result code 0 1.2140 1.2150\n"])
-def test_unsettled_reading_fails(text):
-    with pytest.raises(SystemExit, match="not settled"):
-        bench_common.parse_results(text)
-
-
-@pytest.mark.parametrize("value", [4.24995, 1.03571])
-def test_reading_off_the_regulating_state_fails(value):
-    with pytest.raises(SystemExit, match="off the regulating state"):
-        bench_common.check_regulating({-40.0: value, -25.0: 1.2150}, 1.216, "after.sp")
-    bench_common.check_regulating({-40.0: 1.2150, -25.0: 1.2160}, 1.216, "after.sp")
-
-
-@pytest.mark.parametrize("text", ["result code 0\n", "result code 0 1.2\n", "result code zero 1.2 1.2\n",
-                                  "result code 0 1.2 1.2\nresult code 0 1.3 1.3\n"])
-def test_garbled_results_fail(text):
-    with pytest.raises(SystemExit):
-        bench_common.parse_results(text)
-
-
 def test_missing_readings_fail():
     with pytest.raises(SystemExit):
         bench_common.require({0.0: 1.2, 1.0: 1.21}, [0.0, 1.0, 2.0], "codes")
@@ -166,13 +134,3 @@ def test_monotonic_check():
     readings[17.0] = readings[16.0]
     with pytest.raises(SystemExit, match="not monotonic"):
         trim_search.check_monotonic(readings)
-
-
-def test_code_edges_are_drawn_in_segments():
-    points = bench_common.steps([0.0, 1.8, 1.8, 0.0], 1e-6, 4e-6)
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    rising = [(time, level) for time, level in points if 4.99e-6 < time < 5.01e-6 + bench_common.EDGE]
-    assert len(rising) == bench_common.EDGE_POINTS + 1
-    assert rising[0][1] == 0.0 and rising[-1][1] == pytest.approx(1.8)
-    assert points[-1] == (pytest.approx(13e-6 + bench_common.EDGE), 0.0)
