@@ -8,7 +8,7 @@ Rccd vccd_source vccd 10
 
 * CTRIM steps 1, 2, 4, 8, 16, 32, 0 in one transient, so that each bit is set alone and turned on
 * once. An off leg is cut off at once by its switch, but a leg turned on charges its string and
-* settles with RC/pi^2 of the R3b string, about 17 us for bit 0 and 4 us for bit 1 at ss. So the
+* settles with RC/pi^2 of the R3b string, about 9 us for bit 0 and 2 us for bit 1 at ss. So the
 * power-up carries code 1 and lasts 80 us, bit 1 has 20 us, and the rest 10 us each. Edges take
 * 1 us, so that the decoder, shifters and leg switches move over many time steps.
 .param edge = 1u

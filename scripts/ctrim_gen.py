@@ -1,13 +1,24 @@
 #!/usr/bin/env python3
-"""Writes the culvref_ctrim netlist: the CTAT weight legs R3a (VA) and R3b (TOP), each a fixed
-leg and six binary-weighted legs switched to VSS.
+"""Writes the culvref_ctrim netlist: the CTAT weight legs R3a (VA) and R3b (TOP), each six
+binary-weighted legs switched to VSS, with an optional fixed leg.
 
 usage: ctrim_gen.py OUTPUT.spice [key=value ...]"""
 import sys
 
-P = dict(unit_l=184.6, ratio=4, fixed=16,
-         sw_w=1.0, sw_l=8.0,
-         drawn_a=188.76, drawn_b=742.47, pitch=0.83, switch_area=16.0, ring_routing=0.05)
+# The step of k and the reset code come from the model's seed run (make model-seeds, 20 seeds a
+# corner, both resistor laws) on legs of 0.12 % a step with VNOM at 1.244 V. The picked k had a
+# mean of 1.69 to 2.09 % and a sigma of 0.66 to 0.78 % as simulated, and 4.39 to 4.98 % with
+# 0.64 to 0.76 % with the body coefficient restored, so 3 sigma needs k from -0.66 % (ss_cold,
+# simulated) to 6.91 % (ff_hot, restored), and every k rises by 0.083 % for each mV of VNOM.
+# Without a fixed leg the reset code is 32 steps, and VNOM follows the reset k by about 1.25 mV
+# for 0.1 %, so the step is the widest that keeps VREF at the reset codes 8 mV inside
+# vref_typical's 1.26 V at tt: 0.125 %, VNOM 1.254 V. The needed range is then 0.17 to 7.74 %,
+# whose midpoint is the reset k, the simulated ss_cold tail at code 1.4 and the restored ff_hot
+# tail at code 62 (61 would need VREF 1 mV closer to 1.26 V). A fixed leg would raise both the
+# reset k and VNOM, and k cannot go below zero.
+P = dict(step_pct=0.125, ratio=4, fixed=0,
+         sw_w=1.0, sw_l=8.0, wide_from=4,
+         heads_l=4.16, cap_per_um=0.0285, pitch=0.83, switch_area=16.0, ring_routing=0.05)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
 for arg in sys.argv[2:]:
@@ -33,11 +44,18 @@ def unit_ohms(length, width=0.35):
     return 2000 * (length - 0.0592) / effective_width(width) + 2 * head_ohms(width)
 
 
+def unit_length(ohms, width=0.35):
+    return 0.0592 + (ohms - 2 * head_ohms(width)) * effective_width(width) / 2000
+
+
 lines = []
 w = lines.append
-ua = unit_ohms(P["unit_l"])
+# The LSB leg is 32 units, so the unit follows from the step of k.
+ua = R1_OHMS / (2 ** (BITS - 1) * P["step_pct"] / 100)
+unit_l = round(unit_length(ua), 2)
+ua = unit_ohms(unit_l)
 # An R3b unit has one pair of heads, not four, so its body is lengthened by the missing heads.
-ub_l = 0.0592 + (P["ratio"] * ua - 2 * head_ohms()) * effective_width() / 2000
+ub_l = unit_length(P["ratio"] * ua)
 ub = unit_ohms(ub_l)
 step = R1_OHMS / (2 ** (BITS - 1) * ua)
 
@@ -58,41 +76,48 @@ w("* made the vref deck 2.2 times slower. The kit's card puts half of a device's
 w("* each end, so one device a leg put half of the leg's, up to 1.6 pF, on the switch and TOP:")
 w("* 5 degrees of margin at ff_hot with every leg on. With the unit apart, the switch sees the")
 w("* unit's share, as in the drawn leg, and the rest lies behind that unit's resistance.")
-fixed = 2 ** (BITS - 1) / P["fixed"]
-w(f"* k = {fixed:g} LSB fixed + code LSB: {fixed * step * 100:.3f} % at code 0, "
+fixed = 2 ** (BITS - 1) / P["fixed"] if P["fixed"] else 0
+w(f"* k = {f'{fixed:g} LSB fixed + ' if fixed else ''}code LSB: {fixed * step * 100:.3f} % at code 0, "
   f"{(fixed + 32) * step * 100:.3f} % at the reset code 32, {(fixed + 63) * step * 100:.3f} % at code 63")
 w(f"* Every switch is one or more units of w/l = {P['sw_w']:g}/{P['sw_l']:g}, {P['ratio']:g} in parallel on R3a and one on R3b,")
 w("* so that on-resistance and leakage, junctions included, keep the leg ratio. With one w/l = 1/1")
 w("* switch on both sides an off switch leaked 0.5 % of the LSB leg at ff and 125 C, and the")
 w("* R3b/R3a current ratio at code 0 moved by 4 %.")
+w(f"* The switches of bit {P['wide_from']} and up are wider in the ratio of their legs' conductance, up to")
+w(f"* w = {P['sw_w'] * 2 ** (BITS - P['wide_from']):g}. With every switch at w = {P['sw_w']:g} the MSB leg's on-resistance took a third of an LSB")
+w("* off the step from code 31 to 32 at ss_cold, and one seed in 20 at ss_cold lost that step")
+w("* altogether to the unit's mismatch (the model stops on a k that does not rise with the code).")
 w("* Each switch sits at the top of its leg. With the switch at VSS an off leg stayed on VA and")
 w("* TOP through its own capacitance and settled with 4RC/pi^2, 48 us for the R3b LSB leg, after")
 w("* power-up and after every code change. An off leg is now cut off and a leg turned on settles")
-w("* with RC/pi^2, 12 us at most.")
+settle = 32 * ub * 32 * ub_l * P["cap_per_um"] * 1e-15 / 3.14159 ** 2
+w(f"* with RC/pi^2, about {settle * 1e6:.0f} us for the R3b LSB leg ({P['cap_per_um']:g} fF a um of unit).")
 w("")
 
 # area estimate
 # The block is not drawn yet. The drawn unit lengths (heads and contacts included), the pitch and
 # the switch footprint come from one of each placed with the kit's Magic generator.
 units = P["fixed"] + 2 ** BITS - 1
-area = {"r3a": units * P["drawn_a"] * P["pitch"], "r3b": units * P["drawn_b"] * P["pitch"],
-        "dummies": 2 * (P["drawn_a"] + P["drawn_b"]) * P["pitch"],
-        "switches": (P["ratio"] + 1) * BITS * P["switch_area"]}
+widths = [2 ** max(0, bit - P["wide_from"] + 1) for bit in range(BITS)]
+drawn_a, drawn_b = unit_l + P["heads_l"], ub_l + P["heads_l"]
+area = {"r3a": units * drawn_a * P["pitch"], "r3b": units * drawn_b * P["pitch"],
+        "dummies": 2 * (drawn_a + drawn_b) * P["pitch"],
+        "switches": (P["ratio"] + 1) * P["switch_area"] * sum(widths)}
 area["ring_routing"] = P["ring_routing"] * sum(area.values())
-w(f"* Area estimate from the kit's rules, not drawn: {units} R3a units of {P['drawn_a']:g} um and {units} R3b")
-w(f"* units of {P['drawn_b']:g} um at {P['pitch']:g} um pitch, a dummy unit at each end of both fields,")
-w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
+w(f"* Area estimate from the kit's rules, not drawn: {units} R3a units of {drawn_a:.2f} um and {units} R3b")
+w(f"* units of {drawn_b:.2f} um at {P['pitch']:g} um pitch, a dummy unit at each end of both fields,")
+w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2 a unit of width, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
 for name, value in area.items():
     w(f"* {name}_um2 = {value:.0f}")
 w(f"* area_estimate_um2 = {sum(area.values()):.0f}")
 w("")
 
 
-def leg(side, node, name, units, length, gate=None, switches=1):
+def leg(side, node, name, units, length, gate=None, switches=1, widen=1):
     prefix = f"r{side.lower()}_{name}"
     top = node if gate is None else f"{prefix}_t"
     if gate is not None:
-        sw, sl = P["sw_w"], P["sw_l"]
+        sw, sl = P["sw_w"] * widen, P["sw_l"]
         for k in range(switches):
             suffix = f"_{k}" if switches > 1 else ""
             w(f"XM{side}_{name}{suffix} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} "
@@ -106,14 +131,16 @@ def leg(side, node, name, units, length, gate=None, switches=1):
     w(f"XR{side}_{name} {prefix}_m VSS VSS {RES} l={(units - 1) * length:.6g}")
 
 
-for side, node, length, switches in (("3A", "VA", P["unit_l"], P["ratio"]),
+for side, node, length, switches in (("3A", "VA", unit_l, P["ratio"]),
                                      ("3B", "TOP", ub_l, 1)):
-    w(f"* R{side.lower()} from {node}, fixed leg of {P['fixed']} units")
-    leg(side, node, "fix", P["fixed"], length)
+    if P["fixed"]:
+        w(f"* R{side.lower()} from {node}, fixed leg of {P['fixed']} units")
+        leg(side, node, "fix", P["fixed"], length)
     for bit in range(BITS):
         units = 2 ** (BITS - 1 - bit)
         w(f"* R{side.lower()} bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switches=switches)
+        leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switches=switches,
+            widen=widths[bit])
     w("")
 
 w("Cw_va VA VSS 10f")
