@@ -749,8 +749,9 @@ def main():
     print(f"box_reset_restored_ppm = {box_reset_restored:.2f}")
     print(f"box_simulated_ppm = {box_simulated:.2f}")
     print(f"box_restored_ppm = {box_restored:.2f}")
-    print(f"restored box at code {restored_code}, the silicon estimate: "
-          f"{'met' if box_restored <= BOX_LIMIT else 'UNMET'} against {BOX_LIMIT:g} ppm/C")
+    print(f"one-trim boxes of the nominal part at CTRIM {START_CODE}: simulated at TRIM {code}, restored "
+          f"(the silicon estimate) at TRIM {restored_code}, "
+          f"{'met' if max(box_simulated, box_restored) <= BOX_LIMIT else 'UNMET'} against {BOX_LIMIT:g} ppm/C")
     print(f"reset_difference_mv = {difference * 1e3:.4f}")
     print(f"reset_difference_restored_mv = {difference_restored * 1e3:.4f}")
     unsolved = np.isnan(model["simulated"]["vref"]).any(axis=0)
@@ -796,6 +797,7 @@ def main():
         "inflection_v": {"simulated": inflection_simulated[0], "restored": inflection_restored[0]},
         "box_ppm": {"simulated": box_simulated, "restored": box_restored},
         "restored_code": restored_code,
+        "one_trim_vref_v": {"simulated": simulated["vref"].tolist(), "restored": restored["vref"].tolist()},
         "vos_mv": float(amp["vos"][corner_index] * 1e3), "noise_1k_uv": noise * 1e6,
         "beta_27c": beta_27c, "xtb": xtb, "rb_ohm": rb, "rb_source": rb_source,
         "k_27c": k.tolist(), "reset_difference_mv": difference * 1e3,

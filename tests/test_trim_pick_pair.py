@@ -12,15 +12,15 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model  # noqa: E402
 import trim_pick  # noqa: E402
 
-VNOM = 1.244
+VNOM = 1.254
 TEMPS = model.TEMPS
 COLD, HOT = TEMPS.index(27.0), TEMPS.index(125.0)
 
 
 def synthetic_law():
     """A Kuijk core by hand: VEB1 = VG0 - (VG0 - 0.70 V)·T/T0 - 3.5·Vt·ln(T/T0) with VG0 = 1.117 V
-    and T0 = 27 C, delta VEB = Vt ln 32, k = 0.178 % + 0.0889 % a CTRIM code, G = 5.56 rising
-    0.25 % a TRIM code. At the reset codes it reads 1.2594 V at 27 C and 0.53 mV more at 125 C,
+    and T0 = 27 C, delta VEB = Vt ln 32, k = 0.125 % a CTRIM code, G = 5.56 rising
+    0.25 % a TRIM code. At the reset codes it reads 1.2663 V at 27 C and 1.14 mV more at 125 C,
     so that its peak lies between the two readings."""
     kelvin = np.array(TEMPS)[:, None, None] + 273.15
     ratio = kelvin / 300.15
@@ -29,7 +29,7 @@ def synthetic_law():
     delta = thermal * math.log(32)
     trims = np.arange(64)[None, :, None]
     ctrims = np.arange(64)[None, None, :]
-    k = 0.00178 + 0.000889 * ctrims
+    k = 0.00125 * ctrims
     gain = 5.56 * (1 + 0.0025 * trims)
     ctat = (1 + k) * veb1 * np.ones((1, 64, 64))
     vref = ctat + gain * delta
