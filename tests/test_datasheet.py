@@ -255,14 +255,14 @@ def test_noise_split_that_does_not_hold_fails(tmp_path, edit, message):
 
 def test_ctrim_area_from_the_committed_netlist():
     area = datasheet.read_ctrim_area(os.path.join(ROOT, "spice", "culvref_ctrim.spice"))
-    assert area["r3a"] == pytest.approx(79 * 188.76 * 0.83, abs=1)
-    assert area["r3b"] == pytest.approx(79 * 742.47 * 0.83, abs=1)
-    assert area["switches"] == 480
-    assert 60000 < area["area_estimate"] < 70000
+    assert area["r3a"] == pytest.approx(63 * 135.46 * 0.83, abs=1)
+    assert area["r3b"] == pytest.approx(63 * 529.27 * 0.83, abs=1)
+    assert area["switches"] == 800
+    assert 35000 < area["area_estimate"] < 42000
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace("* dummies_um2 =", "* dummy_um2 ="),
-                                  lambda text: text.replace("* switches_um2 = 480", "* switches_um2 = 4800")])
+                                  lambda text: text.replace("* switches_um2 = 800", "* switches_um2 = 8000")])
 def test_ctrim_area_garbled_fails(tmp_path, edit):
     text = open(os.path.join(ROOT, "spice", "culvref_ctrim.spice")).read()
     (tmp_path / "ctrim.spice").write_text(edit(text))
