@@ -36,13 +36,14 @@ PLAUSIBLE = bench.PLAUSIBLE
 # How far the 27 C minus 125 C difference at the reset codes may lie from the tt law's: the
 # lowest and highest of the model's reset difference at tt, ss_cold and ff_hot, as simulated and
 # with the body coefficient restored, against tt as simulated, each widened by 2.55 mV for
-# mismatch. The model gives +7.18, +7.88 and +6.24 mV as simulated and -4.65, -3.58 and -6.08 mV
-# restored (tt, ss_cold, ff_hot), so -13.25 to +0.71 mV around tt as simulated. Mismatch moves
-# the difference with a sigma of 0.85 mV over 20 seeds at each corner, because the amplifier's
-# offset is not constant in temperature and shifts the branch currents, so it does not cancel.
+# mismatch. The model gives +8.73, +9.44 and +7.78 mV as simulated and -3.20, -2.12 and -4.62 mV
+# restored (tt, ss_cold, ff_hot), so -13.35 to +0.72 mV around tt as simulated. Mismatch moves
+# the difference with a sigma of 0.83 to 0.85 mV over 20 seeds at each corner on either law,
+# because the amplifier's offset is not constant in temperature and shifts the branch currents,
+# so it does not cancel.
 # The span takes in both the simulated and the restored resistors, so a swapped pair of a part
 # near either lies inside it; only a pair further out is refused.
-DIFFERENCE_BELOW = -15.8e-3
+DIFFERENCE_BELOW = -15.9e-3
 DIFFERENCE_ABOVE = 3.3e-3
 
 
