@@ -584,3 +584,29 @@ three times, once for the reading, once for the walk and once more for the error
 walk's first run now goes back to the picked code and steps the supply, so the error over supply
 needs no power-up of its own: 69 to 48 s of CPU a seed, the same figures at ss_cold seeds 1 and 2.
 Run I then took 143.5 core-minutes in all.
+
+CTAT weight step lost at the MSB under mismatch
+-----------------------------------------------
+
+With the CTRIM step widened from 0.089 % to 0.12 % of k, the units of culvref_ctrim became shorter
+while the switches stayed at w/l = 1/8, so the MSB leg's switches took a larger share of its
+resistance. On the nominal model the step from code 31 to 32 fell to 0.71 of an LSB at tt and
+0.67 at ss_cold (``signoff sim signoff/culvref.toml model`` at the three corners, uncommitted
+tree on top of commit 13513a2). Under mismatch the MSB unit itself moved further: ``make
+model-seeds`` stopped on ss_cold seed 3 with "the legs' conductance does not rise with every
+CTRIM code", where the R3a MSB weighed 31.1 LSB at 27 C and the step from 31 to 32 turned
+negative above 110 C.
+
+The switches of bit 4 and bit 5 were first made two and four times as wide, on both sides, which
+kept the leg ratio and gave every step between 0.1223 % and 0.1249 % of k at the three corners
+(``model``, commit ca149e8), with all 60 seeds of ``make model-seeds`` regulating and ctrim_weight
+at 0.0067 LSB at worst. The loop bench at ff_hot then read 54.84 degrees at 125 C, code 0,
+CTRIM 63, against 56.39 at CTRIM 0 (``signoff sim signoff/culvref.toml loop --corner ff_hot``,
+commit b9f6fed), under the 55 degrees kept for the drawn wiring. An on switch puts its
+gate-to-channel capacitance on VA or TOP, and with every leg on the wider switches put about
+0.96 pF on VA and 0.24 pF on TOP (w·l·Cox), against 0.58 and 0.14 pF with every switch at 1/8.
+Those switches are now as narrow as the rest and two and four times shorter instead, with the
+same W/L, so their on-resistance and leakage are those of the wide ones (k at 27 C within
+0.001 % of k on the legs alone) and the on switches put 0.46 and 0.11 pF on VA and TOP. The same
+bench then read 56.03 degrees at 125 C, code 0, CTRIM 63, and 56.41 at CTRIM 0, and ctrim_weight
+read 0.0042 to 0.0079 LSB at the three corners.

@@ -6,18 +6,18 @@ usage: ctrim_gen.py OUTPUT.spice [key=value ...]"""
 import sys
 
 # The step of k and the reset code come from the model's seed run (make model-seeds, 20 seeds a
-# corner, both resistor laws) on legs of 0.12 % a step with VNOM at 1.244 V. The picked k had a
-# mean of 1.69 to 2.09 % and a sigma of 0.66 to 0.78 % as simulated, and 4.39 to 4.98 % with
-# 0.64 to 0.76 % with the body coefficient restored, so 3 sigma needs k from -0.66 % (ss_cold,
-# simulated) to 6.91 % (ff_hot, restored), and every k rises by 0.083 % for each mV of VNOM.
-# Without a fixed leg the reset code is 32 steps, and VNOM follows the reset k by about 1.25 mV
-# for 0.1 %, so the step is the widest that keeps VREF at the reset codes 8 mV inside
-# vref_typical's 1.26 V at tt: 0.125 %, VNOM 1.254 V. The needed range is then 0.17 to 7.74 %,
-# whose midpoint is the reset k, the simulated ss_cold tail at code 1.4 and the restored ff_hot
-# tail at code 62 (61 would need VREF 1 mV closer to 1.26 V). A fixed leg would raise both the
-# reset k and VNOM, and k cannot go below zero.
+# corner, both resistor laws). On legs of 0.12 % a step with VNOM at 1.244 V the picked k had a
+# sigma of 0.64 to 0.78 %, and 3 sigma needed k from -0.66 % (ss_cold, simulated) to 6.91 %
+# (ff_hot, restored), 7.6 % wide, with every k rising by about 0.08 % for each mV of VNOM. k
+# cannot go below zero, so there is no fixed leg and the reset code is 32 steps. VNOM follows the
+# reset k by about 1.25 mV for each 0.1 %, and VREF at the reset codes with it, so the step is the
+# widest that keeps that VREF 8 mV inside vref_typical's 1.26 V at tt: 0.125 %, VNOM 1.255 V. On
+# these legs 3 sigma needs k from 0.34 % (ss_cold, simulated, code 2.7) to 7.93 % (ff_hot,
+# restored, code 63.6), and the restored tail reaches code 62.5 at tt and 60.8 at ss_cold. The
+# reset code lies 1.1 codes below that range's midpoint. Every restored tail below code 61 would
+# take VREF at the reset codes about 1.6 mV closer to 1.26 V.
 P = dict(step_pct=0.125, ratio=4, fixed=0,
-         sw_w=1.0, sw_l=8.0, wide_from=4,
+         sw_w=1.0, sw_l=8.0, short_from=4,
          heads_l=4.16, cap_per_um=0.0285, pitch=0.83, switch_area=16.0, ring_routing=0.05)
 if len(sys.argv) < 2 or "=" in sys.argv[1]:
     sys.exit(__doc__)
@@ -83,8 +83,8 @@ w(f"* Every switch is one or more units of w/l = {P['sw_w']:g}/{P['sw_l']:g}, {P
 w("* so that on-resistance and leakage, junctions included, keep the leg ratio. With one w/l = 1/1")
 w("* switch on both sides an off switch leaked 0.5 % of the LSB leg at ff and 125 C, and the")
 w("* R3b/R3a current ratio at code 0 moved by 4 %.")
-w(f"* The switches of bit {P['wide_from']} and up are wider in the ratio of their legs' conductance, up to")
-w(f"* w = {P['sw_w'] * 2 ** (BITS - P['wide_from']):g}. With every switch at w = {P['sw_w']:g} the MSB leg's on-resistance took a third of an LSB")
+w(f"* The switches of bit {P['short_from']} and up are shorter in the ratio of their legs' conductance, down to")
+w(f"* l = {P['sw_l'] / 2 ** (BITS - P['short_from']):g}. With every switch at l = {P['sw_l']:g} the MSB leg's on-resistance took a third of an LSB")
 w("* off the step from code 31 to 32 at ss_cold, and one seed in 20 at ss_cold lost that step")
 w("* altogether to the unit's mismatch (the model stops on a k that does not rise with the code).")
 w("* Each switch sits at the top of its leg. With the switch at VSS an off leg stayed on VA and")
@@ -98,26 +98,26 @@ w("")
 # The block is not drawn yet. The drawn unit lengths (heads and contacts included), the pitch and
 # the switch footprint come from one of each placed with the kit's Magic generator.
 units = P["fixed"] + 2 ** BITS - 1
-widths = [2 ** max(0, bit - P["wide_from"] + 1) for bit in range(BITS)]
+shortening = [2 ** max(0, bit - P["short_from"] + 1) for bit in range(BITS)]
 drawn_a, drawn_b = unit_l + P["heads_l"], ub_l + P["heads_l"]
 area = {"r3a": units * drawn_a * P["pitch"], "r3b": units * drawn_b * P["pitch"],
         "dummies": 2 * (drawn_a + drawn_b) * P["pitch"],
-        "switches": (P["ratio"] + 1) * P["switch_area"] * sum(widths)}
+        "switches": (P["ratio"] + 1) * P["switch_area"] * sum(1 / value for value in shortening)}
 area["ring_routing"] = P["ring_routing"] * sum(area.values())
 w(f"* Area estimate from the kit's rules, not drawn: {units} R3a units of {drawn_a:.2f} um and {units} R3b")
 w(f"* units of {drawn_b:.2f} um at {P['pitch']:g} um pitch, a dummy unit at each end of both fields,")
-w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2 a unit of width, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
+w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2 at l = {P['sw_l']:g} um and shorter ones in proportion, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
 for name, value in area.items():
     w(f"* {name}_um2 = {value:.0f}")
 w(f"* area_estimate_um2 = {sum(area.values()):.0f}")
 w("")
 
 
-def leg(side, node, name, units, length, gate=None, switches=1, widen=1):
+def leg(side, node, name, units, length, gate=None, switches=1, shorten=1):
     prefix = f"r{side.lower()}_{name}"
     top = node if gate is None else f"{prefix}_t"
     if gate is not None:
-        sw, sl = P["sw_w"] * widen, P["sw_l"]
+        sw, sl = P["sw_w"], P["sw_l"] / shorten
         for k in range(switches):
             suffix = f"_{k}" if switches > 1 else ""
             w(f"XM{side}_{name}{suffix} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} "
@@ -140,7 +140,7 @@ for side, node, length, switches in (("3A", "VA", unit_l, P["ratio"]),
         units = 2 ** (BITS - 1 - bit)
         w(f"* R{side.lower()} bit {bit}, {units} unit{'s' if units > 1 else ''}")
         leg(side, node, f"b{bit}", units, length, gate=f"C{bit}", switches=switches,
-            widen=widths[bit])
+            shorten=shortening[bit])
     w("")
 
 w("Cw_va VA VSS 10f")
