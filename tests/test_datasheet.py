@@ -257,12 +257,12 @@ def test_ctrim_area_from_the_committed_netlist():
     area = datasheet.read_ctrim_area(os.path.join(ROOT, "spice", "culvref_ctrim.spice"))
     assert area["r3a"] == pytest.approx(63 * 135.46 * 0.83, abs=1)
     assert area["r3b"] == pytest.approx(63 * 529.27 * 0.83, abs=1)
-    assert area["switches"] == 800
+    assert area["switches"] == 380
     assert 35000 < area["area_estimate"] < 42000
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace("* dummies_um2 =", "* dummy_um2 ="),
-                                  lambda text: text.replace("* switches_um2 = 800", "* switches_um2 = 8000")])
+                                  lambda text: text.replace("* switches_um2 = 380", "* switches_um2 = 3800")])
 def test_ctrim_area_garbled_fails(tmp_path, edit):
     text = open(os.path.join(ROOT, "spice", "culvref_ctrim.spice")).read()
     (tmp_path / "ctrim.spice").write_text(edit(text))
