@@ -1,2 +1,2 @@
-* culvref nominal output, set once from the core's inflection voltages (doc/nominal_voltage.rst)
+* culvref nominal output, placed on the model's one-trim boxes (doc/nominal_voltage.rst)
 .param vnom = 1.255
