@@ -711,3 +711,16 @@ same W/L, so their on-resistance and leakage are those of the wide ones (k at 27
 0.001 % of k on the legs alone) and the on switches put 0.46 and 0.11 pF on VA and TOP. The same
 bench then read 56.03 degrees at 125 C, code 0, CTRIM 63, and 56.41 at CTRIM 0, and ctrim_weight
 read 0.0042 to 0.0079 LSB at the three corners.
+
+The tc bench past signoff's time-out on a shared machine
+---------------------------------------------------------
+
+``.ci/run`` on a clean clone at commit 13513a2, run on this machine while three other simulation
+jobs shared its 8 cores, failed: the tc bench stopped at signoff's 30-minute command time-out at
+all three corners, so tc_box had no figure, after 1 h 25 min 45 s and 265 core-minutes. Each of
+its corners walked the trim code by power-ups of the whole circuit, one transient a code and
+temperature, about 334 s of CPU a corner with the machine to itself and several times that in
+wall time when it was shared. The cause is the bench's cost, not the circuit: every VREF against
+code, temperature and supply now comes from operating points started from the run's one power-up
+(the DC route of ``scripts/bench_common.py``), with one point a run redone by transient and held
+to 0.1 mV by the row tc_dc_tran, and tc takes about 160 to 176 s of CPU a corner.
