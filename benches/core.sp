@@ -44,12 +44,14 @@ Vnom nominal 0 {vnom}
 .control
 set num_threads=1
 save v(vref) v(va) v(vs) v(nominal)
-dc Vref 1.0 1.45 1m
+* Every point of the sweep takes gmin stepping under the sign-off options, so the sweep spans
+* 1.15 to 1.36 V, about 8 % each side of VNOM, twice the row's 4 %.
+dc Vref 1.15 1.36 1m
 let difference = v(va) - v(vs)
 let vnom_v = v(nominal)[0]
 meas dc vbalance_v find v(vref) when difference=0 cross=1
-if vbalance_v < 1.0
-  echo "core: no balance point between 1.0 and 1.45 V"
+if vbalance_v < 1.15
+  echo "core: no balance point between 1.15 and 1.36 V"
   quit 1
 end
 let error_pct = 100 * abs(vbalance_v - vnom_v) / vnom_v
