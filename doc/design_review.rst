@@ -9,7 +9,9 @@ added two cases (S1 and S2), the review of the first whole circuit seven more (C
 review of the plan for the drawn core, the model and the trim logic five (M1 to M5), and the
 review of the amplifier's later changes two (A1 and A2), and the review of the plan for the
 second trim temperature and the lower noise gain five (D1 to D5), with one more row (O1) for the
-offset that the one trim leaves as slope. The table keeps each case with the fix and the run that
+offset that the one trim leaves as slope, and the review of the plan for the trim range over the
+silicon coefficient, the picker bins, the simulation cost and the drawn CTAT legs five (E1 to E5;
+E1 comes with the drawn culvref_ctrim and is not in the table yet). The table keeps each case with the fix and the run that
 covers it. Run A is ``signoff run
 signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
 clean clone at commit 0ad797b, with the extracted core in every whole-circuit bench. Run C, at
@@ -22,7 +24,11 @@ production trim, the trim logic's bench and flow, the stacked folding sinks and 
 CI on a clean clone at commit 8c122cd, with Q1 at four times Q2's current, the redrawn core,
 culvref_ctrim and CTRIM at its reset code in every row of the specification; the model's seed run
 (``make model-seeds``, 20 seeds a corner) was run on the same clone after it, and ``make
-tc2-seeds`` (four seeds a corner) at commit 88801e6, on the same circuit as run I.
+tc2-seeds`` (four seeds a corner) at commit 88801e6, on the same circuit as run I. Run K is the
+whole of CI on a clean clone at commit 13513a2, the circuit before the E rows, and run M the whole
+of CI on a clean clone at commit 131faff, with the DC route, the CTRIM legs of 0.125 % a step,
+VNOM 1.255 V and the picker's bins, both on one machine with nothing else running on 2026-12-26;
+``make model-seeds`` (20 seeds a corner, both resistor laws) was run on run M's clone after it.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +313,74 @@ tc2-seeds`` (four seeds a corner) at commit 88801e6, on the same circuit as run 
        ``make tc2-seeds``, four seeds a corner on transistors: box2 13.1 to 15.1 ppm/C, error2
        0.023 to 0.079 %. Run I: seed_box2 13.0 to 15.8 ppm/C on five seeds a corner, box2 13.7
        to 14.5 ppm/C on the nominal part.
+       A check of the two-reading route on transistors, on twelve mismatch draws that no bench
+       of the project uses (four a corner, extracted core, commit 13513a2, tc2's route), read
+       box2 12.5 to 17.0 ppm/C and error2 0.013 to 0.098 % over 3.0 to 5.5 V, against 22.9 to
+       100.4 ppm/C after the one 27 C trim at 44473f2; the plan records it, and its worst
+       distance from VNOM over temperature, 0.30 %, led to the picker's aim at the centre of
+       the box (E4).
+   * - E2
+     - signoff's options hold noopiter, so a plain op goes straight to gmin stepping from zero
+       volts and a dc sweep's first point starts Newton from the junctions' initial values; a
+       code step changes six sources at once, so each code of the tc bench would be a fresh
+       analysis by the routes that once gave VREF of -2 V, 4.7 V and 6.6 V. A dc sweep continued
+       from a power-up held a state 2.6 mV low inside the plausible band.
+     - serious (tc_box, trim_error, box2)
+     - The DC route: one power-up a run, every DC point its own op from nodesets on every node of
+       it (the logic's from an op of the decoder and shifters alone at the point's codes),
+       Newton first through optran at a reltol of 1e-6, every point checked as the regulating
+       one and by every HI, LO and C line, a transient redo where the log shows gmin or source
+       stepping, and one point a run held to its transient by a dc_tran row at 0.1 mV. The
+       design failures Operating points at a new code from the power-up's nodesets and
+       Operating points stopping short of their answer came from building it.
+     - Run M: the dc_tran rows of trim (60 runs), tc, tc2, ctrim and model read 7.0e-6 mV at
+       worst; tc checks VREF rising at all 64 codes at every corner. Every row's figure of run K
+       and run M stands side by side at each corner in the README; where one moved by more than
+       its noise the cause is the circuit's or the picker's change, given there.
+   * - E3
+     - The CPU budget of about 80 core-minutes on run J's machine left each of the five leaves
+       still to be drawn 10 % more a deck, which would take CI to 212 to 226 core-minutes on a
+       machine 1.8 times slower than run J's, 106 to 113 minutes on two of its cores.
+     - serious (CI aim, landing on a 2-core machine)
+     - The budget is set for the drawn macro: at most half of run K's CPU time and 15 minutes on
+       8 cores before the leaves are drawn. The DC route in the trim, tc, tc2, ctrim and model
+       benches, the KLU solver in the transient decks but the loop, psrr and noise benches, the
+       vref deck's 60 us power-up, the core bench's sweep cut to 1.15 to 1.36 V.
+     - Run K: 37 min 44 s and 256.3 core-minutes. Run L (commit 00def9d): 24 min 14 s and 139.4.
+       Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim; the wall time misses
+       15 minutes and is on the pending list as ci_wall_time.
+   * - E4
+     - One reading is booked whole as a PTAT scale error, so its predicted box is the nominal
+       part's whatever the reading, and a box bin would pass all 24 of the 60 model seeds above
+       50 ppm/C. With two readings, a rule against pairs at a range end would reject a part that
+       needs k one step past the end, whose box is still near 4 ppm/C.
+     - serious (picker bins)
+     - The one-reading picker bins on level alone. The two-reading picker aims at the box
+       centred on VNOM and bins on the predicted 27 C error and box of the pair it would
+       program, clamped at both ranges' ends; a rejected part gets a message, no code and exit
+       status 3, a bad reading status 2. A reading at the programmed codes (VERIFY) rejects a
+       part further from its prediction than the model's seeds allow (0.5 mV after one reading,
+       1.2 mV after two), which catches the swapped pair that no bin can see.
+     - The picker's tests: a synthetic part one code past each end of CTRIM (trimmed at the
+       end), one whose clamped pair misses (rejected, status 3), a seed above 50 ppm/C after one
+       reading (not rejected), and a swapped pair that passes the bins at CTRIM 63 and is
+       caught 7.3 mV from its prediction; the swapped pair on the readings alone stays a strict
+       xfail. tc2 takes the verifying reading in run M: -0.023 to +0.016 mV from the
+       prediction on the nominal part at the three corners.
+   * - E5
+     - A step of 0.10 % of k came from the 20-seed extremes; at 3 sigma of the offset the
+       simulated ss_cold tail needs k near 0 % and the restored ff_hot tail about 6.2 %.
+     - minor
+     - Legs of 0.125 % a step from k = 0 at code 0 (3.99 % at the reset code, 7.85 % at 63), the
+       widest step that keeps VREF at the reset codes 8 mV inside vref_typical's 1.26 V, with
+       VNOM placed again at 1.255 V for the worse of the two one-trim boxes; a part past an end
+       is clamped and binned on the clamped pair.
+     - ``make model-seeds`` on run M's clone, 20 seeds a corner: the picked CTRIM spans 13 to 37
+       as simulated (mean minus 3 sigma 3.9 at worst) and 35 to 60 with the body coefficient
+       restored (mean plus 3 sigma 62.3 to 64.4, past the code 61 aimed at; on the pending list
+       as ctrim_range), with the boxes after the two readings 12.2 to 19.1 and 13.4 to 22.2
+       ppm/C. Run M: vref_typical 1.2513 V, box_restored 48.5 ppm/C at worst, ctrim_weight
+       0.0068 LSB at worst.
 
 The first review also worked through, and found sound on paper, the sign of the loop at every
 code, the code-to-tap mapping and the reset code, the supply current, the trim range against

@@ -724,3 +724,17 @@ wall time when it was shared. The cause is the bench's cost, not the circuit: ev
 code, temperature and supply now comes from operating points started from the run's one power-up
 (the DC route of ``scripts/bench_common.py``), with one point a run redone by transient and held
 to 0.1 mV by the row tc_dc_tran, and tc takes about 160 to 176 s of CPU a corner.
+
+Verifying spread sized on the old legs
+--------------------------------------
+
+The spread that the verifying reading is held to was first sized on 20 seeds a corner of the
+model with the CTRIM legs of 0.089 % a step: mean plus four sigma of the reading's distance from
+the prediction, plus the model's worst distance from the transistors, gave 0.4 mV after one
+reading and 0.7 mV after two. With the legs of 0.125 % a step and VNOM at 1.255 V, ``make
+model-seeds`` on the clean clone of run M (commit 131faff) put the two-reading distance at
+-0.450 to +0.659 mV with a sigma of 0.225 mV, against 0.119 before, so the same rule gives
+1.15 mV and a good part at 3 sigma would have been rejected. The cause is the constant left
+behind when the legs changed, not the picker. The spreads now follow the rule on that run,
+0.5 and 1.2 mV, and the comment beside them names it; the synthetic swapped pair
+of the picker's tests lies 7.3 mV from its prediction.

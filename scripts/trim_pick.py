@@ -60,14 +60,16 @@ BOX_LIMIT = model.BOX_LIMIT
 
 # How far a reading at the programmed codes (27 C, 3.3 V) may lie from the prediction there. Over
 # 20 mismatch seeds at each of tt, ss_cold and ff_hot, each seed's own model at its picked codes
-# lay -0.043 to +0.167 mV from the prediction after one reading (mean +0.034, sigma 0.046) and
-# -0.253 to +0.238 mV after two (mean -0.012, sigma 0.119). That is the bench model_seeds with
-# --schematic --samples 20, uncommitted tree of this picker on top of commit 13513a2. Each spread
-# is its mean plus four sigma (0.22 and 0.49 mV), plus the model's worst distance from the
-# transistors at ss_cold (agree_mv 0.170 mV in run I, agree_pair_mv 0.164 mV from make model at
-# commit cc495d2), rounded up. A tester's own repeatability is not in it.
-VERIFY_SPREAD_ONE = 0.4e-3
-VERIFY_SPREAD_TWO = 0.7e-3
+# lay -0.028 to +0.185 mV from the prediction after one reading (mean +0.027, sigma 0.050) and
+# -0.450 to +0.659 mV after two (mean +0.073, sigma 0.225); with the body coefficient restored in
+# the seed's model, the two readings lay +0.083 to +0.578 mV from it (mean +0.262, sigma 0.101).
+# That is make model-seeds on the clean clone of run M, commit 131faff. Each spread is the worse
+# law's mean plus four sigma (0.23 and 0.97 mV), plus the model's worst distance from the
+# transistors (agree_mv 0.176 mV at ss_cold in run M), rounded up to 0.1 mV. A tester's own
+# repeatability is not in it. On the legs of 0.089 % a step (commit 13513a2) the same rule gave
+# 0.4 and 0.7 mV.
+VERIFY_SPREAD_ONE = 0.5e-3
+VERIFY_SPREAD_TWO = 1.2e-3
 
 BAD_READING = 2
 REJECTED = 3

@@ -4,13 +4,17 @@ culvref is a trimmed 1.2 V class bandgap reference hard macro for automotive and
 mixed-signal chips on SKY130. A Kuijk core of pnp_05v5 transistors and res_xhigh_po resistors,
 with Q1 at four times the current of Q2, is held by a folded-cascode error amplifier with a PMOS
 pass device, and a 6-bit trim (TRIM) moves the amplifier's sense point along R0. One trim at 27 C
-sets the output to its nominal 1.244 V, which sits between the core's simulated and
-resistor-corrected inflection voltages, so that the same trim also sets the temperature
-coefficient. A second 6-bit code (CTRIM) sets the weight of VEB1 in the output through the legs of
+sets the output to its nominal 1.255 V, placed so that the worse of the simulated and the
+resistor-corrected one-trim box of a nominal part is as low as it can be at every corner (the
+note Nominal voltage, section How VNOM moved, in `doc/`), so that the same trim also sets the temperature coefficient. A
+second 6-bit code (CTRIM) sets the weight of VEB1 in the output through the legs of
 culvref_ctrim, for a second trim reading at 125 C that takes out the slope which the amplifier's
-offset leaves after the one trim. It runs from a 3.0 to 5.5 V supply (VDD) and takes both codes
-through 1.8 V logic on a second supply (VCCD). Targets: 0.5 % at 27 C after one trim, a 50 ppm/C
-box from -40 to 125 C, at most 60 uA.
+offset leaves after the one trim; its range covers the spread between the simulated and the
+restored resistor coefficient, which is where silicon lies. The production picker prints the
+VREF it predicts for the codes it gives, bins the part, and checks a reading at the programmed
+codes. It runs from a 3.0 to 5.5 V supply (VDD) and takes both codes through 1.8 V logic on a
+second supply (VCCD). Targets: 0.5 % at 27 C after one trim, a 50 ppm/C box from -40 to 125 C,
+at most 60 uA.
 
 ## Block diagram
 
@@ -46,15 +50,14 @@ box from -40 to 125 C, at most 60 uA.
 
 ## Results
 
-Run I is `.ci/run` on a clean clone at commit 8c122cd on 2026-12-25: `signoff run` on both
+Run M is `.ci/run` on a clean clone at commit 131faff on 2026-12-26: `signoff run` on both
 configurations, each ending SIGNOFF PASS. Every whole-circuit bench of `signoff/culvref.toml`
 simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
 as schematics with estimated wire loads. CTRIM is at its reset code (32, the one-trim mode) in
 every row of the specification. The worst figure over the row's corners, temperatures, supplies
-and seeds is shown, with the other corners beside it. Run J, the same
-after the review of the change (shared helpers in the model, the picker and the datasheet
-generator, and `make model` and `make model-seeds` through `signoff/culvref.toml`), is given in the
-CI section.
+and seeds is shown, with the other corners beside it. Run L, at commit 00def9d the same day, gave
+every figure equal to run M's except ctrim_weight, whose bench moved to operating points between
+the two (see the CI section).
 
 "extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
 C-extracted layout and the other blocks are schematics. signoff's own table (`spec/table.md`,
@@ -65,37 +68,171 @@ which is the extraction. That label is on `signoff/pending` as a `tool:` row.
 
 | row | limit | figure | where (others) | source | met |
 |---|---|---|---|---|---|
-| vref_typical | 1.20 to 1.26 V | 1.2438 V | tt | extracted core | yes |
-| vref_corners | at most 4 % | 0.50 % | ff_hot (0.017 tt, 0.022 ss_cold) | extracted core | yes |
-| trim_error | at most 0.5 % | 0.084 % | ss_cold, seed 1 (0.075 tt, 0.080 ff_hot; 60 runs) | extracted core | yes |
-| trim_pick | at most 1 LSB | 1 LSB | tt seed 11 and ff_hot seed 10; the other 58 runs 0 | extracted core | yes |
-| tc_box | at most 50 ppm/C | 42.1 ppm/C | ss_cold (38.0 tt, 32.4 ff_hot) | extracted core | yes |
-| psrr_10k | at least 40 dB | 64.6 dB | ff_hot (74.9 tt, 79.4 ss_cold) | extracted core | yes |
-| phase_margin | at least 50 deg | 55.7 deg | ff_hot, 125 C, code 0, CTRIM 63 (62.7 tt at 125 C, 56.1 ss_cold at -40 C) | extracted core | yes |
-| startup | at most 50 us | 36.1 us | ss_cold, 3.0 V (29.2 tt, 22.7 ff_hot) | extracted core | yes |
+| vref_typical | 1.20 to 1.26 V | 1.2513 V | tt | extracted core | yes |
+| vref_corners | at most 4 % | 0.90 % | ff_hot (0.29 tt, 0.18 ss_cold) | extracted core | yes |
+| trim_error | at most 0.5 % | 0.098 % | ff_hot, seed 18 (0.081 tt, 0.087 ss_cold; 60 runs) | extracted core | yes |
+| trim_pick | at most 1 LSB | 1 LSB | ff_hot seed 18; the other 59 runs 0 | extracted core | yes |
+| tc_box | at most 50 ppm/C | 43.8 ppm/C | ss_cold (39.5 tt, 33.9 ff_hot) | extracted core | yes |
+| psrr_10k | at least 40 dB | 62.7 dB | ff_hot (75.4 tt, 71.4 ss_cold) | extracted core | yes |
+| phase_margin | at least 50 deg | 55.7 deg | ss_cold, -40 C, code 63, CTRIM 63, gate probe (63.0 tt at 125 C, 56.0 ff_hot at 125 C, code 0, CTRIM 63) | extracted core | yes |
+| startup | at most 50 us | 36.2 us | ss_cold, 3.0 V (29.2 tt, 22.7 ff_hot) | extracted core | yes |
 | bias_startup | at most 50 us | 15.3 us | ss_cold (14.6 tt, 9.8 ff_hot) | schematic (bias and start-up only) | yes |
-| supply_current | at most 60 uA | 30.3 uA | tt | extracted core | yes |
-| model_agreement | at most 2 mV | 0.17 mV | ss_cold (0.135 tt, 0.090 ff_hot) | model against extracted core | yes |
-| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.00602 | tt, 20 seeds | extracted core | yes |
-| noise_1k (stretch) | at most 1 uV/rtHz | 0.749 uV/rtHz | ss_cold (0.737 tt, 0.710 ff_hot) | extracted core | yes |
+| supply_current | at most 60 uA | 30.6 uA | tt | extracted core | yes |
+| model_agreement | at most 2 mV | 0.176 mV | ss_cold (0.135 tt, 0.093 ff_hot) | model against extracted core | yes |
+| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.00479 | tt, 20 seeds | extracted core | yes |
+| noise_1k (stretch) | at most 1 uV/rtHz | 0.751 uV/rtHz | ss_cold (0.738 tt, 0.711 ff_hot) | extracted core | yes |
 | logic_bench | 0 failures | 0 of 131 checks | RTL in Icarus | RTL | yes |
 | logic_setup_slack | at least 0 ns | 2.376 ns | slow view, 5 % derate | routed trim logic | yes |
 | logic_hold_slack | at least 0 ns | 6.219 ns | fast view, 5 % derate | routed trim logic | yes |
 | logic_route_violations | 0 | 0 | after detailed routing | routed trim logic | yes |
 | vccd_sequencing (own row) | at most 1 % | 0.0010 % | ff_hot | extracted core | yes |
-| startup_level (own row) | at most 4 % | 0.51 % | ff_hot, 3.0 V | extracted core | yes |
-| startup_peak (own row) | at most 1.34 V | 1.268 V | ff_hot, 3.0 V (1.246 tt, 1.245 ss_cold) | extracted core | yes |
-| phase_margin_ss_hot (own row) | at least 50 deg | 66.8 deg | ss, 125 C, 5.5 V | extracted core | yes |
-| line_recovery (own row) | at most 20 us | 8.2 us | ss_cold, 3.0 V (7.4 tt, 6.8 ff_hot) | extracted core | yes |
-| ctrim_weight (own row) | at most 0.5 LSB | 0.127 LSB | ss_cold (0.106 tt, 0.058 ff_hot) | extracted core | yes |
-| box2 (own row) | at most 50 ppm/C | 14.5 ppm/C | ff_hot (14.0 tt, 13.7 ss_cold), nominal part | extracted core | yes |
-| error2 (own row) | at most 0.5 % | 0.070 % | tt (0.033 ss_cold, 0.049 ff_hot), nominal part | extracted core | yes |
-| seed_box2 (own row) | at most 50 ppm/C | 15.8 ppm/C | tt seed 2 (14.8 ss_cold, 15.2 ff_hot; 5 seeds a corner) | model | yes |
-| seed_box1 (own row, stretch) | at most 50 ppm/C | 64.2 ppm/C | ss_cold seed 4 (59.4 tt, 53.2 ff_hot; 7 of 15 above 50) | model | no, listed |
+| startup_level (own row) | at most 4 % | 0.91 % | ff_hot, 3.0 V | extracted core | yes |
+| startup_peak (own row) | at most 1.34 V | 1.270 V | ff_hot, 3.0 V (1.251 tt, 1.253 ss_cold) | extracted core | yes |
+| phase_margin_ss_hot (own row) | at least 50 deg | 66.6 deg | ss, 125 C, 5.5 V | extracted core | yes |
+| line_recovery (own row) | at most 20 us | 8.3 us | ss_cold, 3.0 V (7.4 tt, 6.8 ff_hot) | extracted core | yes |
+| ctrim_weight (own row) | at most 0.5 LSB | 0.0068 LSB | ss_cold (0.0062 tt, 0.0049 ff_hot) | extracted core | yes |
+| box2 (own row) | at most 50 ppm/C | 15.0 ppm/C | ss_cold (13.9 tt, 13.0 ff_hot), nominal part | extracted core | yes |
+| error2 (own row) | at most 0.5 % | 0.142 % | ff_hot (0.133 tt, 0.062 ss_cold), nominal part | extracted core | yes |
+| trim_dc_tran, tc_dc_tran, tc2_dc_tran, ctrim_dc_tran, model_dc_tran (own rows) | at most 0.1 mV | 7.0e-6 mV | trim, ss_cold seed 18 (tc and tc2 1.1e-6, ctrim 6.5e-7, model 9.0e-7, each at ss_cold) | extracted core | yes |
+| box_restored (own row) | at most 50 ppm/C | 48.5 ppm/C | ff_hot (39.1 tt, 31.9 ss_cold), nominal part after the one trim | model, body coefficient restored | yes |
+| seed_box2 (own row) | at most 50 ppm/C | 15.9 ppm/C | ss_cold seed 4 (14.8 tt, 14.9 ff_hot; 5 seeds a corner) | model | yes |
+| seed_box2_restored (own row) | at most 50 ppm/C | 20.7 ppm/C | ff_hot seed 1 (19.8 tt, 18.8 ss_cold; 5 seeds a corner) | model, body coefficient restored | yes |
+| seed_box1 (own row, stretch) | at most 50 ppm/C | 66.1 ppm/C | ss_cold seed 4 (61.0 tt, 54.7 ff_hot; 7 of 15 above 50) | model | no, listed |
+| seed_box1_restored (own row, stretch) | at most 50 ppm/C | 54.4 ppm/C | ff_hot seed 3 (45.5 tt, 38.7 ss_cold; 2 of 15 above 50) | model, body coefficient restored | no, listed |
 
-The five planted faults were each caught in run I: `amplifier_inputs_swapped` and
+The dc_tran rows hold each DC route to its transient: VREF at the run's first point read as an
+operating point against the same point's power-up, whose last 0.5 us is averaged. The five
+planted faults were each caught in run M: `amplifier_inputs_swapped` and
 `input_pair_unit_missing` by vref_typical, `trim_reset_code_hex` by logic_bench,
-`ctrim_bus_reversed` by ctrim_weight, and `e2_ring_side_missing` by LVS of the drawn core.
+`ctrim_bus_reversed` by ctrim_weight (31.0 LSB and more), and `e2_ring_side_missing` by LVS of
+the drawn core.
+
+### Before and after, at each corner
+
+Every row's figure at each corner in run K (`.ci/run` on a clean clone at commit 13513a2, the
+commit before this change, on this machine with nothing else running, on the same day) and in
+run M. For rows over seeds the worst seed of the corner is given. Between the two, three things
+changed: the circuit (culvref_ctrim of 0.125 % a step from k = 0, so k is 3.99 % at the reset
+code against 2.99 %, and VNOM 1.255 V against 1.244 V), the two-reading picker (which now centres
+the predicted box on VNOM), and the route of the DC figures (operating points from one power-up
+in the trim, tc, tc2, ctrim and model benches).
+
+| row | corner | run K | run M |
+|---|---|---|---|
+| vref_typical | tt | 1.2438 | 1.2513 |
+| vref_corners | tt | 0.01672 | 0.2945 |
+| vref_corners | ss_cold | 0.02243 | 0.1755 |
+| vref_corners | ff_hot | 0.4992 | 0.9002 |
+| trim_error | tt | 0.0748 | 0.0812 |
+| trim_error | ss_cold | 0.0836 | 0.0867 |
+| trim_error | ff_hot | 0.0804 | 0.0981 |
+| trim_pick | tt | 1 | 0 |
+| trim_pick | ss_cold | 0 | 0 |
+| trim_pick | ff_hot | 1 | 1 |
+| tc_box | tt | 37.95 | 39.5 |
+| tc_box | ss_cold | 42.14 | 43.76 |
+| tc_box | ff_hot | 32.4 | 33.88 |
+| psrr_10k | tt | 74.94 | 75.36 |
+| psrr_10k | ss_cold | 79.39 | 71.39 |
+| psrr_10k | ff_hot | 64.64 | 62.72 |
+| phase_margin | tt temp=-40 | 64.79 | 64.29 |
+| phase_margin | tt temp=125 | 62.69 | 63.03 |
+| phase_margin | ss_cold temp=-40 | 56.14 | 55.68 |
+| phase_margin | ss_cold temp=125 | 65.26 | 65 |
+| phase_margin | ff_hot temp=-40 | 58.67 | 59.05 |
+| phase_margin | ff_hot temp=125 | 55.67 | 56.03 |
+| startup | tt vdd=3.0 | 29.22 | 29.23 |
+| startup | tt vdd=5.5 | 22.23 | 22.27 |
+| startup | ss_cold vdd=3.0 | 36.12 | 36.2 |
+| startup | ss_cold vdd=5.5 | 29.82 | 29.86 |
+| startup | ff_hot vdd=3.0 | 22.71 | 22.65 |
+| startup | ff_hot vdd=5.5 | 19.2 | 19.14 |
+| bias_startup | tt | 14.62 | 14.62 |
+| bias_startup | ss_cold | 15.32 | 15.32 |
+| bias_startup | ff_hot | 9.85 | 9.85 |
+| supply_current | tt | 30.35 | 30.59 |
+| model_agreement | tt | 0.135 | 0.135 |
+| model_agreement | ss_cold | 0.17 | 0.1761 |
+| model_agreement | ff_hot | 0.0904 | 0.0932 |
+| untrimmed_spread | tt | 0.006024 | 0.004788 |
+| noise_1k | tt | 0.7368 | 0.7383 |
+| noise_1k | ss_cold | 0.7494 | 0.7509 |
+| noise_1k | ff_hot | 0.7098 | 0.7113 |
+| logic_bench | tt | 0 | 0 |
+| logic_setup_slack | tt | 2.376 | 2.376 |
+| logic_hold_slack | tt | 6.219 | 6.219 |
+| logic_route_violations | tt | 0 | 0 |
+| box2 | tt | 13.98 | 13.86 |
+| box2 | ss_cold | 13.69 | 15 |
+| box2 | ff_hot | 14.52 | 13.02 |
+| error2 | tt | 0.0699 | 0.1328 |
+| error2 | ss_cold | 0.033 | 0.0622 |
+| error2 | ff_hot | 0.049 | 0.1419 |
+| vccd_sequencing | tt | 0.000402 | 0.0003996 |
+| vccd_sequencing | ss_cold | 0.0002411 | 0.0002395 |
+| vccd_sequencing | ff_hot | 0.0009695 | 0.001045 |
+| startup_level | tt vdd=3.0 | 0.02074 | 0.2963 |
+| startup_level | tt vdd=5.5 | 0.007556 | 0.2904 |
+| startup_level | ss_cold vdd=3.0 | 0.02243 | 0.1755 |
+| startup_level | ss_cold vdd=5.5 | 0.03505 | 0.1698 |
+| startup_level | ff_hot vdd=3.0 | 0.5128 | 0.9067 |
+| startup_level | ff_hot vdd=5.5 | 0.4992 | 0.9002 |
+| startup_peak | tt vdd=3.0 | 1.246 | 1.251 |
+| startup_peak | tt vdd=5.5 | 1.246 | 1.251 |
+| startup_peak | ss_cold vdd=3.0 | 1.245 | 1.253 |
+| startup_peak | ss_cold vdd=5.5 | 1.245 | 1.253 |
+| startup_peak | ff_hot vdd=3.0 | 1.268 | 1.27 |
+| startup_peak | ff_hot vdd=5.5 | 1.26 | 1.263 |
+| ctrim_weight | tt | 0.1064 | 0.00619 |
+| ctrim_weight | ss_cold | 0.1272 | 0.00684 |
+| ctrim_weight | ff_hot | 0.05752 | 0.00485 |
+| phase_margin_ss_hot | ss_cold temp=125 vdd=5.5 | 66.82 | 66.55 |
+| line_recovery | tt vdd=3.0 | 7.424 | 7.439 |
+| line_recovery | ss_cold vdd=3.0 | 8.233 | 8.253 |
+| line_recovery | ff_hot vdd=3.0 | 6.828 | 6.839 |
+| seed_box2 | tt | 15.81 | 14.8 |
+| seed_box2 | ss_cold | 14.82 | 15.89 |
+| seed_box2 | ff_hot | 15.2 | 14.91 |
+| seed_box1 | tt | 59.43 | 61.01 |
+| seed_box1 | ss_cold | 64.24 | 66.06 |
+| seed_box1 | ff_hot | 53.16 | 54.7 |
+| trim_dc_tran | tt | (no row) | 3.91e-07 |
+| trim_dc_tran | ss_cold | (no row) | 6.96e-06 |
+| trim_dc_tran | ff_hot | (no row) | 4.61e-07 |
+| tc_dc_tran | tt | (no row) | 1.86e-07 |
+| tc_dc_tran | ss_cold | (no row) | 1.14e-06 |
+| tc_dc_tran | ff_hot | (no row) | 2.19e-07 |
+| tc2_dc_tran | tt | (no row) | 1.86e-07 |
+| tc2_dc_tran | ss_cold | (no row) | 1.14e-06 |
+| tc2_dc_tran | ff_hot | (no row) | 2.19e-07 |
+| ctrim_dc_tran | tt | (no row) | 1.86e-07 |
+| ctrim_dc_tran | ss_cold | (no row) | 6.47e-07 |
+| ctrim_dc_tran | ff_hot | (no row) | 3.88e-07 |
+| model_dc_tran | tt | (no row) | 3.48e-07 |
+| model_dc_tran | ss_cold | (no row) | 8.97e-07 |
+| model_dc_tran | ff_hot | (no row) | 1.57e-07 |
+| box_restored | tt | (no row) | 39.13 |
+| box_restored | ss_cold | (no row) | 31.92 |
+| box_restored | ff_hot | (no row) | 48.53 |
+| seed_box2_restored | tt | (no row) | 19.82 |
+| seed_box2_restored | ss_cold | (no row) | 18.76 |
+| seed_box2_restored | ff_hot | (no row) | 20.69 |
+| seed_box1_restored | tt | (no row) | 45.46 |
+| seed_box1_restored | ss_cold | (no row) | 38.66 |
+| seed_box1_restored | ff_hot | (no row) | 54.44 |
+
+Where a figure moved by more than its noise, the cause is the circuit's or the picker's change.
+VNOM rose by 11 mV and VREF at the reset codes by 7.5 mV, so vref_corners and startup_level, which
+hold VREF at the reset codes against VNOM, grow (0.29 % at tt against 0.017 %), and startup_peak
+follows VREF. tc_box rises by 1.5 to 1.6 ppm/C at each corner with VNOM placed for both resistor
+laws (the note Nominal voltage gives the trade). error2 rises to 0.06 to 0.14 % because the
+picker now centres the predicted box on VNOM, which leaves 27 C above the centre by up to half the
+box's height; the worst distance from VNOM over temperature, which tc2 now prints
+(accuracy2_pct), is 0.190 % at worst in run M (ss_cold; 0.131 tt, 0.141 ff_hot). ctrim_weight falls by a factor of 12 to 19 with the
+new legs, whose bit 4 and bit 5 switches are two and four times shorter at the same W/L; run L,
+still on the transient deck, read 0.0042 to 0.0079 LSB, so the route changes it by little.
+The untrimmed spread falls from 0.0060 to 0.0048 and psrr_10k at ss_cold by 8.0 dB, to 71.4 dB;
+neither was traced to a device. Figures marked "(no row)" belong to rows added with this change.
 
 The phase margin is read at TRIM and CTRIM 0 and 63 in four pairs and at the reset codes, at both
 temperature ends of each corner. CTRIM 63 puts every leg of culvref_ctrim on VA and TOP and costs
@@ -140,34 +277,41 @@ of Rt by Rp is in it), the amplifier's offset and input noise at its operating p
 I1·R1 = I2·(R2 + x) plus the legs' currents, and composes VREF = (1 + k)·VEB1 + G·ΔVEB +
 (1 + k + G)·Vos with G = (R2 + x)/(R0 − x) and k = R1/R3a from culvref_ctrim. ΔVEB comes from the
 two sweeps at the solved currents, because the ideal Vt·ln(8·(R2 + x)/R1) is 1.1 to 3.1 mV low
-from -40 to 125 C at tt (the model's table, run I), which G turns into 5 to 17 mV. It fits a + bT + cT ln T for each code and prints
+from -40 to 125 C at tt (the model's table, run M), which G turns into 5 to 17 mV. It fits a + bT + cT ln T for each code and prints
 both inflection voltages, both box TCs (as simulated, and with res_xhigh_po's body coefficient
 restored), the noise and the TRIM code it predicts for VNOM with CTRIM at its reset code. As the
-bench `model` it then runs the whole circuit at that code over temperature and prints agree_mv.
+bench `model` it then runs the whole circuit at that code over temperature, as operating points
+from one power-up (the DC route, see the CI section), and prints agree_mv.
 
-| corner | predicted TRIM | inflection simulated / restored | box at the reset codes simulated / restored | noise at 1 kHz (model) | agree_mv |
+| corner | predicted TRIM | inflection simulated / restored | one-trim box simulated / restored | noise at 1 kHz (model) | agree_mv |
 |---|---|---|---|---|---|
-| tt | 32 | 1.2565 / 1.2303 V | 38.5 / 40.9 ppm/C | 0.691 uV/rtHz | 0.135 |
-| ss_cold | 32 | 1.2584 / 1.2326 V | 42.9 / 33.7 ppm/C | 0.705 uV/rtHz | 0.170 |
-| ff_hot | 32 | 1.2543 / 1.2275 V | 32.7 / 50.2 ppm/C | 0.662 uV/rtHz | 0.090 |
+| tt | 34 | 1.2684 / 1.2420 V | 40.04 / 39.13 ppm/C | 0.691 uV/rtHz | 0.135 |
+| ss_cold | 34 | 1.2705 / 1.2443 V | 44.48 / 31.92 ppm/C | 0.705 uV/rtHz | 0.176 |
+| ff_hot | 34 | 1.2661 / 1.2390 V | 34.24 / 48.53 ppm/C | 0.662 uV/rtHz | 0.093 |
 
-All from run I. G runs from 4.67 at code 0 to 5.78 at code 63 (27 C, CTRIM 32), against 8.6 to
-10.6 with Q1 and Q2 at equal currents. The model's noise sits 6 to 7 % below the noise bench's.
-The restored box at the reset codes, the silicon estimate of the one-trim mode for a nominal part,
-is 50.2 ppm/C at ff_hot, just over 50 ppm/C; it is an estimate outside every row (tc_box is judged
-as simulated), and the two-reading trim takes it to 3.2 ppm/C (below).
+All from run M's model bench. The one-trim box is the nominal part's with CTRIM at its reset code
+and TRIM at the predicted code, from -40 to 125 C. G runs from 4.67 at code 0 to 5.78 at code 63
+(27 C, CTRIM 32). The model's noise sits 6 to 7 % below the noise bench's. The restored box, the
+silicon estimate of the one-trim mode for a nominal part, is 48.5 ppm/C at worst (ff_hot) and is
+held by the row box_restored; tc_box is judged as simulated. VNOM is placed so that the worse of
+the two boxes is as low as whole codes allow at every corner (the note Nominal voltage). The
+two-reading trim takes the restored box to 3.8 to 4.4 ppm/C (below).
 
 `make trim MEAS=1.2213` is the production picker (`scripts/trim_pick.py`): it books the whole
 distance of the one reading at code 32 (27 C, 3.3 V) from the model's law as a scale error of the
 PTAT part, which is how offset, resistor-ratio and PNP-ratio errors all act at 27 C, and inverts
 the law at nominal tt to the code nearest VNOM. It builds that law with its own block simulations
-(about 1 s of CPU) on the schematic core, since the core's C-only extraction changes nothing at
-DC, and says that it uses the tt law. For 1.2213 V it prints code 45. A missing, empty,
-non-numeric or non-positive reading, or one that no code can bring to VNOM, stops with a message
-and no code. The trim bench takes the same route on each seed: a reading at code 32, the
-picker's code from the tt law built in its own run, the error at that code over 3.0 to 5.5 V, and
-beside it the brute-force best code, found by walking out from the pick until VREF − VNOM
-changes sign.
+(about 3 s of CPU) on the schematic core, since the core's C-only extraction changes nothing at
+DC, and says that it uses the tt law. For 1.2213 V it prints the VREF it predicts at the code
+(`predicted_vref_27c_v = 1.25539`, `predicted_error_27c_pct = 0.0309`) and then `code 51`. One
+reading cannot see the box, so the part is binned on level alone: when no code brings the
+prediction within 0.5 % of VNOM, the picker prints the prediction at the nearest end, says "part
+rejected" and prints no code. A missing, empty, non-numeric or implausible reading stops with a
+message and no code. The exit status tells them apart for a test program: 0 for a trimmed part,
+2 for a bad reading, 3 for a rejected part. The trim bench takes the same route on each seed: a
+reading at code 32, the picker's code from the tt law built in its own run, the error at that code
+over 3.0 to 5.5 V, and beside it the brute-force best code, found by walking out from the pick
+until VREF − VNOM changes sign.
 
 A trimmed part keeps its amplifier offset, which returns as slope across the temperature range
 once the trim has scaled the PTAT part to cancel it at 27 C. The second trim temperature below
@@ -177,15 +321,20 @@ takes it out. `make model-seeds` gives the box over seeds for both routes.
 
 The CTAT weight legs of culvref_ctrim give the trim a second knob. With them VREF =
 (1 + k)·VEB1 + G·ΔVEB, where TRIM moves G and CTRIM moves k = R1/R3a. R3a (VA to VSS) and R3b (TOP
-to VSS, R3b/R3a = R2/R1 = 4, so the branch ratio stays at four) are each a fixed leg of 16 units
-and six binary-weighted legs of 0.35 um res_xhigh_po units, each switched to VSS by
-nfet_g5v0d10v5 switches at its top, so k is linear in the code: 0.178 % at CTRIM 0, 2.993 % at
-its reset code 32 and 5.739 % at 63, in steps of 0.070 to 0.089 % (model, tt, 27 C, run I).
+to VSS, R3b/R3a = R2/R1 = 4, so the branch ratio stays at four) are each six binary-weighted legs
+of 0.35 um res_xhigh_po units, 32 units in the LSB leg, each switched to VSS by nfet_g5v0d10v5
+switches at its top, so k is linear in the code: 0.000 % at CTRIM 0, 3.985 % at its reset code 32
+and 7.847 % at 63, in steps of 0.1226 to 0.1249 % (model, tt, 27 C, run M; the generator's
+design value is 0.125 % a step). There is no fixed leg: the range has to reach from the
+simulated resistor law, whose parts need k near zero at the low tail, to the restored law, which
+is where silicon lies and needs about 4 % more. The switches of bits 4 and 5 are two and four
+times shorter than the rest at the same W/L, so that the MSB leg's switch does not eat its step.
 `scripts/ctrim_gen.py` writes the netlist with the reason for each size. culvref_ctrim is not
-drawn yet; its area estimate from the kit's rules is 66,200 um2 (R3a 12,400, R3b 48,700, end
-dummies 1,500, 30 switches 480, 5 % for ring and routing), 1.8 times the drawn core's 36,565 um2.
-With CTRIM at its reset code the macro is trimmed once, as above, and every row of the
-specification is judged that way.
+drawn yet; its area estimate from the kit's rules is 38,054 um2 (R3a 7,083, R3b 27,676, end
+dummies 1,103, 30 switches 380, 5 % for ring and routing 1,812), 1.04 times the drawn core's
+36,565 um2, against 66,200 um2 for the legs of 0.089 % a step with their fixed leg. With CTRIM at
+its reset code the macro is trimmed once, as above, and every row of the specification is judged
+that way.
 
 The model simulates culvref_ctrim alone at the core's VA and TOP voltages at every temperature,
 once with every switch off and once with each bit on alone, and adds up each code's current from
@@ -196,64 +345,105 @@ it predicts for a nominal part:
 
 | corner | reset difference simulated / restored | pair simulated, its box | pair restored, its box |
 |---|---|---|---|
-| tt | +7.18 / -4.65 mV | TRIM 36, CTRIM 20, 14.5 ppm/C | TRIM 27, CTRIM 45, 3.7 ppm/C |
-| ss_cold | +7.88 / -3.58 mV | TRIM 37, CTRIM 18, 14.3 ppm/C | TRIM 28, CTRIM 43, 3.8 ppm/C |
-| ff_hot | +6.24 / -6.08 mV | TRIM 36, CTRIM 22, 14.2 ppm/C | TRIM 26, CTRIM 48, 3.2 ppm/C |
+| tt | +8.73 / -3.20 mV | TRIM 39, CTRIM 24, 13.9 ppm/C | TRIM 29, CTRIM 41, 4.4 ppm/C |
+| ss_cold | +9.44 / -2.12 mV | TRIM 40, CTRIM 22, 15.7 ppm/C | TRIM 30, CTRIM 39, 4.0 ppm/C |
+| ff_hot | +7.78 / -4.62 mV | TRIM 38, CTRIM 25, 13.2 ppm/C | TRIM 28, CTRIM 43, 3.8 ppm/C |
 
-All from run I's model bench. A pair where the legs starve Q1 (no branch solution inside the PNP
+All from run M's model bench. A pair where the legs starve Q1 (no branch solution inside the PNP
 sweep) is left out of every search; one at CTRIM's reset code stops the model. `make model`
 (not part of CI) runs the model bench with the whole circuit also at the predicted pair
-(`MODEL_PAIR=1`) and prints agree_pair_mv beside agree_mv: 0.122 mV at tt, 0.164 at ss_cold and 0.082 at ff_hot, against 0.135, 0.170 and
-0.090 at the one-trim code (`make model` on the clean clone of run J, updated to commit cc495d2, 7 min 40 s on 3 cores).
+(`MODEL_PAIR=1`) and prints agree_pair_mv beside agree_mv: 0.126 mV at tt, 0.164 at ss_cold and
+0.087 at ff_hot at the predicted pair, against 0.135, 0.176 and 0.093 at the one-trim code (`make
+model` on the clean clone of run M, 3 min 3 s on 3 cores, 8.5 core-minutes).
 
 `make trim MEAS=1.2213 MEAS_HOT=1.2150` takes both readings at the reset codes (27 C and 125 C,
-3.3 V). It builds the model's tt law over temperature (about 13 s of CPU) and books the two
+3.3 V). It builds the model's tt law over temperature (about 15 s of CPU) and books the two
 readings against it as a PTAT scale error s and a constant error e at the amplifier's input.
 Every pair is then predicted as CTAT part + s·PTAT part + (1 + k + G)·e. For each CTRIM the TRIM
-nearest VNOM at 27 C is kept, and the pair with the smallest box from -40 to 125 C is printed:
-`TRIM 40` and `CTRIM 44` for these readings. A missing, garbled or implausible second reading
-stops with a message and no code. So does a difference between the readings outside the span
-that the model allows over the corners: -15.8 to +3.3 mV around the tt law's own difference, that
-is the table's -13.25 to +0.71 mV widened by 2.55 mV, three times the 0.85 mV sigma of the
-difference over 20 seeds of the model at each corner. With the tt law's +7.18 mV the picker takes
--8.62 to +10.48 mV, so `make trim MEAS=1.2213 MEAS_HOT=1.2102` (+11.10 mV) stops with no code.
-The amplifier's offset does not cancel in the difference, because it drifts with temperature and
-shifts the branch currents. The span takes in both the simulated and the restored resistors, so
-the swapped pair of a part near either lies inside it and is booked as a scale error: only a pair
-further out is refused. That case stays in the tests as a listed miss (a strict xfail in
-`tests/test_trim_pick_pair.py`).
+that centres the predicted box from -40 to 125 C on VNOM is kept (the middle of its highest and
+lowest VREF, not VREF at 27 C, since the curvature pulls both ends below the middle), and the
+pair with the smallest box is chosen. The picker prints the prediction for that pair, VREF and
+its error at 27 C, the lowest and highest VREF from -40 to 125 C, the box and the worst distance
+from VNOM over temperature, and then the codes:
 
-The bench `tc2` takes this route on transistors: both readings, each from its own power-up, the
-picker's pair from the tt law built in its own run, then VREF from -40 to 125 C at the corner's
-VDD (box2_ppm) and the 27 C error from 3.0 to 5.5 V (error2_pct). Its rows box2 and error2 are
-the project's own and run on the nominal part at each corner in CI: signoff takes no row of one
-sample, and two seeds a corner would cost about 35 core-minutes. `make tc2-seeds` runs seeds
-(`TC2_SAMPLES`, 10 by default; `SEED_JOBS` cores, 2 by default). `make model-seeds` runs the model
-alone over 20 seeds at tt, ss_cold and ff_hot (the bench model_seeds of `signoff/culvref.toml` with
-`--schematic` and `--samples 20`, `scripts/seed_trim.py`).
-Each seed's own model stands in for the part and is trimmed by both routes on the tt law. It prints
-seed_box2_ppm (row seed_box2, at most 50 ppm/C) and seed_box1_ppm (stretch), and writes
-`build/model/seeds/<corner>/seedNN/seed_trim.json`. CI runs both rows on five seeds a corner.
+```
+predicted_vref_27c_v = 1.25692
+predicted_error_27c_pct = 0.1527
+predicted_low_v = 1.25377
+predicted_high_v = 1.25696
+predicted_box_ppm = 15.40
+predicted_accuracy_pct = 0.1560
+TRIM 43
+CTRIM 49
+```
 
-| figure | command, commit | corner | value |
-|---|---|---|---|
-| box2_ppm, error2_pct, nominal part | run I | tt / ss_cold / ff_hot | 13.98 / 13.69 / 14.52 ppm/C; 0.070 / 0.033 / 0.049 % |
-| box2_ppm over 4 seeds a corner | `make tc2-seeds TC2_SAMPLES=4 SEED_JOBS=8`, commit 88801e6 | tt / ss_cold / ff_hot | 13.84 to 15.10 / 14.13 to 15.01 / 13.11 to 15.01 ppm/C |
-| error2_pct over the same seeds | the same run | tt / ss_cold / ff_hot | 0.061 to 0.079 / 0.023 to 0.069 / 0.052 to 0.076 % |
-| seed_box2_ppm over 20 seeds | `make model-seeds SEED_JOBS=8` on the clean clone of run I (commit 8c122cd), 3 min 50 s, 27 core-minutes of user time | tt / ss_cold / ff_hot | 13.08 to 16.03 / 13.30 to 17.69 / 12.65 to 15.25 ppm/C, none above 50 |
-| seed_box1_ppm over 20 seeds | the same run | tt / ss_cold / ff_hot | 19.3 to 72.8 (9 above 50) / 17.1 to 77.1 (10 above) / 17.5 to 61.4 ppm/C (5 above) |
-| CTRIM picked over 20 seeds | the same run | tt / ss_cold / ff_hot | 8 to 38 / 5 to 36 / 11 to 38 |
+The part is binned on the predicted figures of the pair it would program, clamped at both
+ranges' ends: a part whose best k lies past an end of CTRIM gets the end code with a note
+("note: CTRIM at code 0, the end of its range: ...") and is trimmed when the clamped pair's
+prediction still holds 0.5 % at 27 C and 50 ppm/C (`make trim MEAS=1.30 MEAS_HOT=1.29` gives
+TRIM 26, CTRIM 0 with a predicted box of 38.7 ppm/C), and rejected when it misses either (`make
+trim MEAS=1.2150 MEAS_HOT=1.2213` predicts 64.2 ppm/C at the clamped pair, says "part rejected"
+and gives no code, exit status 3). A missing, garbled or implausible reading stops with a message
+and no code, exit status 2. So does a difference between the readings outside the span that the
+model allows over the corners: -15.9 to +3.3 mV around the tt law's own difference, that is the
+table's -13.35 to +0.72 mV around +8.73 mV, widened by 2.55 mV, three times the 0.85 mV sigma of
+the difference over 20 seeds of the model at each corner. With the tt law's +8.73 mV the picker
+takes -7.17 to +12.03 mV, so `make trim MEAS=1.2213 MEAS_HOT=1.2092` (+12.10 mV) stops with no
+code. The amplifier's offset does not cancel in the difference, because it drifts with
+temperature and shifts the branch currents.
 
-The tc2-seeds run took 9 min 36 s on 8 cores and 70 core-minutes for its 15 runs (the nominal part
-and four seeds at each corner). The one-trim route leaves each seed's offset as slope: 24 of the
-60 seeds lie above 50 ppm/C, which is on `signoff/pending` as model_seed_box. The two-reading
-route holds every seed within 17.7 ppm/C, on the model and on transistors.
+The span takes in both the simulated and the restored resistors, so the swapped pair of a part
+near the restored law (difference about -3 mV) lies inside it and cannot be told from a real one
+by its readings; that case stays in the tests as a listed miss (a strict xfail in
+`tests/test_trim_pick_pair.py`). The nominal tt part's own readings swapped (`make trim
+MEAS=1.24269 MEAS_HOT=1.25130`, -8.61 mV) now lie outside the span and stop with exit status 2.
+Production therefore verifies: after programming, one more reading at the programmed codes
+(27 C, 3.3 V) is given as `VERIFY=`, and the part is rejected (exit status 3, no code) when it
+lies further from the predicted VREF than the model's mismatch seeds allow, 1.2 mV after two
+readings and 0.5 mV after one (each the worse resistor law's mean plus four sigma over the 60
+seeds of `make model-seeds` on the clean clone of run M, plus the model's worst distance from
+the transistors, rounded up; `scripts/trim_pick.py` gives the figures). For the nominal tt part,
+`make trim MEAS=1.25130 MEAS_HOT=1.24269 VERIFY=1.25662` (tc2's own reading at TRIM 39, CTRIM 24
+in run M) prints `verify_mv = -0.0040` and the codes, while `VERIFY=1.25900` is rejected 2.38 mV
+from the prediction. The picker's tests hold a synthetic swapped pair whose bins pass it at
+CTRIM 63 and whose verifying reading lies 7.3 mV from the prediction.
 
-Not run: the seeds with the restored resistor coefficient. The restored pair of the nominal part
-sits at CTRIM 43 to 48, and the seeds' CTRIM spread around the simulated nominal pair (-12 to
-+18 codes at tt, -13 to +18 at ss_cold, -11 to +16 at ff_hot) would take the highest seed at
-ff_hot one code past 63. At about 3 ppm/C a code that would leave some 3 ppm/C on a box of about
-3 ppm/C; this is an estimate, not a run.
+The bench `tc2` takes this route on transistors: both readings, the picker's pair from the tt law
+built in its own run, the verifying reading at that pair (27 C, 3.3 V) against the picker's
+prediction, then VREF from -40 to 125 C at the corner's VDD (box2_ppm and accuracy2_pct, the
+worst |VREF − VNOM|/VNOM there) and the 27 C error from 3.0 to 5.5 V (error2_pct). Its rows box2
+and error2 are the project's own and run on the nominal part at each corner in CI: signoff takes
+no row of one sample. `make tc2-seeds` runs seeds (`TC2_SAMPLES`, 10 by default; `SEED_JOBS`
+cores, 2 by default). `make model-seeds` runs the model alone over 20 seeds at tt, ss_cold and
+ff_hot (the bench model_seeds of `signoff/culvref.toml` with `--schematic` and `--samples 20`,
+`scripts/seed_trim.py`). Each seed's own model stands in for the part, once as simulated and once
+with the body coefficient restored, and is trimmed by both routes on the simulated tt law, as
+production would trim it. It prints seed_box2_ppm and seed_box2_restored_ppm (rows at most
+50 ppm/C) and seed_box1_ppm and seed_box1_restored_ppm (stretch), and writes
+`build/model/seeds/<corner>/seedNN/seed_trim.json`. CI runs all four rows on five seeds a corner.
+
+| figure | command, commit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| box2_ppm, nominal part | run M | 13.86 ppm/C | 15.00 | 13.02 |
+| error2_pct, accuracy2_pct, nominal part | run M | 0.133, 0.131 % | 0.062, 0.190 | 0.142, 0.141 |
+| seed_box2_ppm over 20 seeds | `make model-seeds SEED_JOBS=8` on the clean clone of run M (commit 131faff), 4 min 3 s, 29 core-minutes of user time | 12.8 to 17.8 ppm/C | 13.3 to 19.1 | 12.2 to 16.3 |
+| seed_box2_restored_ppm over 20 seeds | the same run | 14.4 to 20.7 ppm/C | 13.4 to 19.5 | 14.7 to 22.2 |
+| seed_box1_ppm over 20 seeds | the same run | 18.4 to 74.8 (9 above 50) | 16.4 to 79.2 (10 above) | 18.2 to 63.4 (5 above) |
+| seed_box1_restored_ppm over 20 seeds | the same run | 3.4 to 93.8 (5 above 50) | 4.4 to 92.0 (3 above) | 10.7 to 96.9 (8 above) |
+| CTRIM picked, simulated law | the same run | 15 to 36 (mean 23.4, sigma 5.79) | 13 to 35 (21.9, 6.00) | 18 to 37 (25.2, 5.28) |
+| CTRIM picked, restored law | the same run | 38 to 59 (46.0, 5.62) | 35 to 58 (44.0, 6.10) | 41 to 60 (48.6, 5.25) |
+| verify_mv after two readings, both laws | the same run | -0.450 to +0.659 mV over all 120 trims | | |
+
+The one-trim route leaves each seed's offset as slope: 24 of the 60 seeds lie above 50 ppm/C as
+simulated and 16 with the body coefficient restored, which is on `signoff/pending` as
+model_seed_box. The two-reading route holds every seed within 22.2 ppm/C on both laws. The
+picker's CTRIM on the restored law reaches code 60 among the 60 seeds, and its mean plus three
+sigma lies at 62.9, 62.3 and 64.4, past the code 61 aimed at; the restored seeds' own best CTRIM
+(by their own law) lies at 58.2, 57.8 and 59.4 there, since the picker reads a restored part on
+the simulated law. A part past code 63 is clamped and binned on the clamped pair. This is on
+`signoff/pending` as ctrim_range, with the reason the step was not widened further: every
+0.1 % of reset k moves VNOM, and VREF at the reset codes with it, by about 1.25 mV, and
+vref_typical keeps 8.7 mV to its 1.26 V limit in run M.
 
 ## Trim logic
 
@@ -294,12 +484,12 @@ brought out for the R3b legs of culvref_ctrim. Every port is labelled on metal.
 | Magic DRC and KLayout deck | 0 errors | I |
 | netgen LVS | match, 194 devices, 21 ports (TOP added) | I |
 | extracted wiring capacitance | 1044.3 fF | I |
-| core_balance (balance voltage against VNOM, at most 4 %) | 0.50 % at ff_hot (0.017 tt, 0.023 ss_cold) | I |
+| core_balance (balance voltage against VNOM, at most 4 %) | 0.90 % at ff_hot (0.29 tt, 0.18 ss_cold), with VNOM at 1.255 V | M |
 | layout fault e2_ring_side_missing | caught by LVS | I |
 
-The figures are run I's; the balance and the area were read from `signoff run
-signoff/culvref_core.toml` run once more on the same clone (SIGNOFF PASS), since `make layout`
-had emptied that folder after CI. `make layout` runs the script and signoff's drawn checks; `make layout-png` redraws the picture
+The figures are run I's except the balance, which is run M's; run M read the same area, DRC, LVS
+and fault result. The core bench sweeps VREF from 1.15 to 1.36 V, about 8 % each side of VNOM,
+since every point of its dc sweep takes gmin stepping under the sign-off options. `make layout` runs the script and signoff's drawn checks; `make layout-png` redraws the picture
 from the GDS with KLayout's Python module (`scripts/layout_png.py`).
 
 ## Getting started
@@ -319,9 +509,10 @@ missing, so neither needs a system-wide pip. `.ci/run` installs what is missing,
 source and runs `make test`.
 
 The other targets run on their own from a clean clone as well: `make layout`, `make model` (the
-model bench at the three corners on three cores, about 8 minutes), `make trim MEAS=1.2213` (a code for one
-reading, in seconds) and `make trim MEAS=1.2213 MEAS_HOT=1.2150` (TRIM and CTRIM for two readings,
-in about 15 s). `make datasheet` reads the sign-off runs that `make test` leaves in
+model bench at the three corners on three cores, about 3 minutes), `make model-seeds` (4 min on 8
+cores with `SEED_JOBS=8`), `make trim MEAS=1.2213` (a code for one reading, in seconds) and
+`make trim MEAS=1.2213 MEAS_HOT=1.2150` (TRIM and CTRIM for two readings, in about 15 s; add
+`VERIFY=` with the reading at the programmed codes). `make datasheet` reads the sign-off runs that `make test` leaves in
 `build/signoff/` and the seed run of `make model-seeds`, so it comes after both. `make layout`
 empties `build/signoff/culvref_core`, so run `signoff run signoff/culvref_core.toml` again before
 `make datasheet` if it ran after `make test`:
@@ -334,45 +525,60 @@ make datasheet LABEL="run X, what it was"
 
 ## CI
 
-Run I, `.ci/run` on a clean clone with an empty HOME at commit 8c122cd, on this machine's 8 cores:
-21 min 28 s of wall time and 143.5 core-minutes of CPU (8501 s user, 111 s system, from
-`/usr/bin/time -v`), against the aims of 30 minutes on 8 cores and 150 core-minutes. On a 2-core
-machine the same work would take about 72 minutes (the CPU time over two cores; not run there),
-inside the 120-minute stop. `signoff run signoff/culvref.toml` took 17 min 56 s of it for its
-rows and 110 s for its faults.
+Every figure of VREF against code, temperature and supply (the trim, tc, tc2, ctrim and model
+benches) is taken by the DC route of `scripts/bench_common.py`: the run powers the whole circuit
+up once, a 50 us transient at the reset codes, 27 C and 3.3 V (the ctrim bench at the corner's
+VDD), and takes every point as its own operating point, started from nodesets on every node of
+that power-up, with the trim decoder's and level shifters' nodes taken from an op of those two
+blocks alone at the point's codes. Newton iteration comes first (`optran`; signoff's options
+hold noopiter), at a reltol of 1e-6. Every point is checked as the regulating one (VA against
+VS, VREF within 10 % of VNOM) and by its select lines (every HI, LO and C line at the rail that
+its code asks), and a point whose log shows gmin or source stepping, or that fails a check, is
+taken again from a power-up of its own: the -40 C point of every tc, tc2 and model run, and at
+ff_hot the -25 C point of tc2 too. The run's first point is also read from the power-up's last
+0.5 us, and the difference is the figure of the rows trim_dc_tran, tc_dc_tran, tc2_dc_tran,
+ctrim_dc_tran and model_dc_tran, at most 0.1 mV (7.0e-6 mV at worst in run M). A dc sweep is not
+the route: continued from a power-up it once jumped to another state inside the plausible band
+(the design review, E2). The tc bench trims by the picker and the short walk, as the trim bench
+does, and checks that VREF rises with every one of the 64 codes by ops at every code. The
+transient decks use the KLU solver, except the loop, psrr and noise benches (the design
+failure KLU in the AC analyses of the loop bench), and the vref deck reads VREF and the supply
+current from its 60 us power-up.
 
-Where the time goes, from `signoff sim signoff/culvref.toml BENCH` on each bench at its rows'
-corners and seeds, 8 cores, one after another (commit 5158bfc, before the trim bench's change
-below and before each CTAT weight leg became two devices): the trim bench's 60 runs 61.7 core-minutes (about 48 since the
-change), tc 16.7, tc2 10.9, loop 10.4, model 8.7, vref with its 20 seeds 6.5, model_seeds 6.6,
-sequencing 3.0, startup 2.4, ctrim 2.3, line 1.4, flow 0.8, psrr 0.7, noise 0.6 (idd was not
-run there); the faults, the core's configuration, the build and the tests take the rest. The CTAT weight legs, the six
-added shifters and the redrawn core made each whole-circuit deck about 1.6 times slower than at
-commit 44473f2 (the vref deck at tt without seeds: 12.2 s there, 19.5 s with each leg as one
-device, from `signoff sim signoff/culvref.toml vref --corner tt --samples 0`). To stay under 150
-core-minutes the trim bench now reads the error over supply at the end of its walk's first run,
-which goes back to the picked code and steps the supply, in place of a power-up of its own: 69 to
-48 s of CPU a seed, with the same figures at the two ss_cold seeds compared. tc2 runs on the nominal part and
-the model's seeds on five a corner (see the design review, D5). The margin to 150 core-minutes is
-6.5; runs E to G on one circuit varied by up to 20 % for reasons not traced.
+The cost, each `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with
+nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 
-Run J, `.ci/run` on another clean clone with an empty HOME at commit eb6c627, after the review of
-the change (shared helpers in the model, the picker and the datasheet generator; no deck and no
-circuit changed), was green: SIGNOFF PASS on both configurations, and every one of the 215
-figures in `values.csv` of `signoff/culvref.toml` equal to run I's. It took 24 min 1 s and 156.6
-core-minutes (9280 s user, 117 s system), over the 150 core-minute aim: the rows took 19 min 49 s
-against run I's 17 min 56 s and the faults 148 s against 110 s, and the trim bench's own CPU count
-read 57.3 core-minutes against 54.1, the tc2 bench's 16.4 against 13.1, on the same simulations.
-The CPU time of the same work thus lies on both sides of the aim from one run to the next, and
-it is on `signoff/pending` as ci_cpu_time. On a 2-core machine run J's work would take about 79
-minutes (not run there), inside the 120-minute stop.
+| run | commit | what changed | wall time | CPU time | of run K | signoff's rows / faults |
+|---|---|---|---|---|---|---|
+| K | 13513a2 | the commit before this change | 37 min 44 s | 256.3 core-minutes (15230 s user, 151 s system) | 1 | 1968 s / 180 s |
+| L | 00def9d | the DC route in trim, tc, tc2 and model, the 60 us vref deck, KLU, the new CTRIM legs, VNOM and picker | 24 min 14 s | 139.4 (8161 s user, 205 s system) | 0.54 | 1027 s / 247 s |
+| M | 131faff | the ctrim bench on the DC route, the core bench's sweep cut to 1.15 to 1.36 V, the longest loop run first | 17 min 18 s | 113.9 (6632 s user, 202 s system) | 0.44 | 830 s / 47 s |
+
+The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Run
+M meets the first and misses the second by 2 min 18 s: the rows kept about 7.7 cores busy on
+average, so the wall time follows the CPU time, and 15 minutes needs about 15 % less. That is on
+`signoff/pending` as ci_wall_time with both attempts. On a 2-core machine run M's work would take
+about 57 minutes (the CPU time over two cores; not run there), inside CI's 120-minute stop.
+
+Where run M's time goes: the trim bench's 60 runs took 43.4 core-minutes by their own count
+(36.0 in run L on the same simulations, so that count varies by a fifth between runs), most of
+it in their power-ups (26 to 40 s each); tc 6.8, tc2 6.0 and ctrim 1.7 by their own counts; the
+loop bench's seven runs, five power-ups each, about 16 by their wall times; the vref deck's 23
+runs (three corners and 20 seeds) about 8, the model's 15 seeds about 7 and the model bench
+about 5, by theirs. Against run K, the trim bench went from 91.4 to 43.4 core-minutes, tc from
+40.1 to 6.8 and tc2 from 24.0 to 6.0 (their own counts), and signoff's faults from 180 s (run K)
+and 247 s (run L), where the ctrim deck ran two corners after each other, to 47 s. Run L's tc2 at ff_hot, 192.6 s of CPU, is the longest
+single run of the DC route, with two of its temperatures taken again by transient.
+
+`make sim`, the README's first command, spreads its six decks over the machine's cores
+(`scripts/sim_point.py`, one ngspice thread a deck).
 
 ## Make targets
 
 | target | does |
 |---|---|
 | `make build` | `gmid`, the trim and core netlists under `build/`, `nominal`, and the core's GDS `build/layout/culvref_core.gds` |
-| `make sim CORNER=ss TEMP=-40 VDD=3.0` | the whole-circuit decks at one process corner, temperature and supply, through `signoff sim`, with the core extracted as in sign-off; a corner the kit lacks or a point outside -40 to 125 C or 3.0 to 5.5 V stops with what is allowed |
+| `make sim CORNER=ss TEMP=-40 VDD=3.0` | the whole-circuit decks at one process corner, temperature and supply, through `signoff sim`, one deck a core, with the core extracted as in sign-off; a corner the kit lacks or a point outside -40 to 125 C or 3.0 to 5.5 V stops with what is allowed |
 | `make gmid` | gm/ID, ID/W and intrinsic gain tables of the kit's MOS devices in `build/gmid/` from ngspice sweeps; `python3 scripts/gmid.py --lookup pfet_g5v0d10v5 4 15` reads one point |
 | `make nominal` | the inflection voltages of both PNP sizes and the nominal voltage (see `doc/nominal_voltage.rst`) |
 | `make trim-netlist` | synthesises `rtl/culvref_trim.sv` with Yosys onto sky130_fd_sc_hd and writes `spice/culvref_trim.spice` |
@@ -382,10 +588,11 @@ minutes (not run there), inside the 120-minute stop.
 | `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
 | `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures, agree_mv at the predicted TRIM code and agree_pair_mv at the predicted TRIM and CTRIM pair; constants in `build/model/<corner>/` |
-| `make model-seeds` | the bench `model_seeds` over 20 mismatch seeds at tt, ss_cold and ff_hot on the schematic core, each seed trimmed by both routes on the tt law, into `build/model/seeds/`; `SEED_JOBS=8` runs it on 8 cores (2 by default) |
+| `make model-seeds` | the bench `model_seeds` over 20 mismatch seeds at tt, ss_cold and ff_hot on the schematic core, each seed as simulated and with the body coefficient restored, trimmed by both routes on the tt law, into `build/model/seeds/`; `SEED_JOBS=8` runs it on 8 cores (2 by default) |
 | `make tc2-seeds` | the bench tc2 at the three corners over `TC2_SAMPLES` seeds (10) into `build/signoff/tc2_seeds`, on `SEED_JOBS` cores (2) |
-| `make trim MEAS=1.2213` | the code for one reading of VREF at code 32, 27 C and 3.3 V, from the model's tt law |
-| `make trim MEAS=1.2213 MEAS_HOT=1.2150` | TRIM and CTRIM for two readings at the reset codes, 27 C and 125 C, 3.3 V, from the model's tt law over temperature |
+| `make trim MEAS=1.2213` | the code for one reading of VREF at code 32, 27 C and 3.3 V, from the model's tt law, with the VREF it predicts there; exit status 2 for a bad reading, 3 for a rejected part |
+| `make trim MEAS=1.2213 MEAS_HOT=1.2150` | TRIM and CTRIM for two readings at the reset codes, 27 C and 125 C, 3.3 V, from the model's tt law over temperature, with the predicted VREF at 27 C and box from -40 to 125 C; the same exit statuses |
+| `make trim ... VERIFY=1.2566` | the same, and rejects the part when the reading at the programmed codes (27 C, 3.3 V) lies further from the prediction than the model's seeds allow |
 | `make logic` | the trim decoder's Icarus testbench, printing failures |
 | `make flow` | the stock OpenROAD flow on culvref_trim, printing setup and hold slack and route violations |
 | `signoff sim benches/block/blocks.toml core_dc --corner tt` | one block bench (core_dc, shift_ramp, shift_flip, amp_op, amp_offset, amp_loop, amp_psrr, bias_dc, bias_zero, startup_leak) at one corner; no row uses them |
@@ -400,11 +607,14 @@ start-up's final value within 4 % of VNOM at 3.0 and 5.5 V (startup_level), its 
 during the ramp within 1.34 V (startup_peak), and the phase margin at ss, 125 C, 5.5 V
 (phase_margin_ss_hot). The row line_recovery holds VREF's return to within 0.1 % after 1 us VDD
 steps between 3.0 and 5.5 V (`benches/line.sp`) to 20 us. The row ctrim_weight holds each CTRIM
-bit's step at VREF, set alone, to within half an LSB of its binary weight (`benches/ctrim.sp`).
-box2 and error2 hold the two-reading trim on transistors (bench tc2) to 50 ppm/C and 0.5 %, and
-seed_box2 the model's seeds after it to 50 ppm/C, with seed_box1 (stretch) beside it for the one
-trim. The trim, tc and model benches are
-command benches that simulate the cells through signoff's header and netlist; logic and flow are
+bit's step at VREF, set alone, to within half an LSB of its binary weight (`scripts/ctrim_weights.py`,
+operating points from one power-up). box2 and error2 hold the two-reading trim on transistors
+(bench tc2) to 50 ppm/C and 0.5 %, and seed_box2 and seed_box2_restored the model's seeds after
+it to 50 ppm/C on both resistor laws, with seed_box1 and seed_box1_restored (stretch) beside them
+for the one trim. box_restored holds the nominal part's one-trim box with the body coefficient
+restored, from the model, to 50 ppm/C. The five dc_tran rows hold each DC route's operating
+point to its power-up transient within 0.1 mV. The trim, tc, tc2, ctrim, model and model_seeds
+benches are command benches that simulate the cells through signoff's header and netlist; logic and flow are
 command benches with no corner. Its `[[cell]]` entry gives culvref_core's GDS with
 `parasitics = "c"`, so every whole-circuit bench, tc and loop among them, simulates the extracted
 core. `signoff/culvref_core.toml` judges the drawn core alone: its drawn checks and the bench
@@ -421,7 +631,7 @@ Five planted faults are run by signoff, each a patch to a copy:
 | `amplifier_inputs_swapped` | the amplifier's inputs swapped at the top level | vref_typical |
 | `input_pair_unit_missing` | one unit left out of the amplifier's INN input device, which the model reads as 16 mV of offset | vref_typical |
 | `trim_reset_code_hex` | the reset code written as 6'h32, so reset selects code 50 | logic_bench |
-| `ctrim_bus_reversed` | CTRIM's bus reversed where it enters culvref_ctrim at the top level, which moves VREF at the reset code by only about 20 mV | ctrim_weight |
+| `ctrim_bus_reversed` | CTRIM's bus reversed where it enters culvref_ctrim at the top level, which moves k at the reset code from 4.0 % to 0.125 %, about 27 mV at VREF | ctrim_weight (31.0 to 31.5 LSB) |
 | `e2_ring_side_missing` | one side of the E2 ring through the Q2 emitters left undrawn in the layout script | LVS of culvref_core |
 
 ## Files
@@ -432,8 +642,8 @@ Five planted faults are run by signoff, each a patch to a copy:
 | `rtl/culvref_trim.sv` | trim decoder |
 | `flow/` | the OpenROAD flow's configuration, constraints and pin order for culvref_trim |
 | `layout/culvref_core.tcl` | the core's layout script for Magic |
-| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, ctrim, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches, `benches/logic/` the trim decoder's testbench, `benches/model/` the model's seed run and its run at the predicted pair |
-| `scripts/` | gm/ID tables, inflection voltages, the model, the trim picker, trim search, tc and tc2 with their shared decks (`bench_common.py`), the model's seed trim, netlist generators, `make sim`, the logic bench and flow runners, the offset breakdown, the layout picture, the datasheet |
+| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches, `benches/logic/` the trim decoder's testbench, `benches/model/` the model's seed run and its run at the predicted pair |
+| `scripts/` | gm/ID tables, inflection voltages, the model, the trim picker, trim search, tc and tc2 and the CTRIM bit weights with their shared DC route (`bench_common.py`), the model's seed trim, netlist generators, `make sim`, the logic bench and flow runners, the offset breakdown, the layout picture, the datasheet |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, the generated datasheet with its plots, and the layout picture |
