@@ -298,7 +298,7 @@ VNOM 1.255 V and the picker's bins, both on one machine with nothing else runnin
        power-up of its own (69 to 48 s of CPU a seed).
      - Run I: 21 min 28 s on 8 cores and 143.5 core-minutes (8501 s user, 111 s system). Run J,
        the same simulations at commit eb6c627: 24 min 1 s and 156.6 core-minutes, over the
-       aim; on the pending list as ci_cpu_time.
+       aim; on the pending list as ci_cpu_time, since run M as ci_time (E3).
    * - O1
      - After the one trim at 27 C the amplifier's offset, booked as a PTAT error, returns as
        slope. The tc bench on four mismatch draws a corner, on the extracted core at commit
@@ -347,8 +347,9 @@ VNOM 1.255 V and the picker's bins, both on one machine with nothing else runnin
        benches, the KLU solver in the transient decks but the loop, psrr and noise benches, the
        vref deck's 60 us power-up, the core bench's sweep cut to 1.15 to 1.36 V.
      - Run K: 37 min 44 s and 256.3 core-minutes. Run L (commit 00def9d): 24 min 14 s and 139.4.
-       Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim; the wall time misses
-       15 minutes and is on the pending list as ci_wall_time.
+       Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim. Run N (commit 4ddbdb3,
+       the same simulations): 19 min 19 s and 127.0, 0.50. The wall time misses 15 minutes and
+       is on the pending list as ci_time.
    * - E4
      - One reading is booked whole as a PTAT scale error, so its predicted box is the nominal
        part's whatever the reading, and a box bin would pass all 24 of the 60 model seeds above

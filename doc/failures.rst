@@ -723,7 +723,9 @@ temperature, about 334 s of CPU a corner with the machine to itself and several 
 wall time when it was shared. The cause is the bench's cost, not the circuit: every VREF against
 code, temperature and supply now comes from operating points started from the run's one power-up
 (the DC route of ``scripts/bench_common.py``), with one point a run redone by transient and held
-to 0.1 mV by the row tc_dc_tran, and tc takes about 160 to 176 s of CPU a corner.
+to 0.1 mV by the row tc_dc_tran, and tc takes about 160 to 176 s of CPU a corner. With the
+machine to itself the same commit passed (run K in the README: 37 min 44 s, 256.3 core-minutes,
+tc 40.1 core-minutes by its own count); run M read tc at 6.8 core-minutes.
 
 Verifying spread sized on the old legs
 --------------------------------------

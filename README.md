@@ -51,13 +51,19 @@ at most 60 uA.
 ## Results
 
 Run M is `.ci/run` on a clean clone at commit 131faff on 2026-12-26: `signoff run` on both
-configurations, each ending SIGNOFF PASS. Every whole-circuit bench of `signoff/culvref.toml`
+configurations, each ending SIGNOFF PASS. Run N, the same at commit 4ddbdb3 the same day (the
+picker's verifying spreads and the documents changed), was green too, with every figure of
+`values.csv` equal to run M's. Every whole-circuit bench of `signoff/culvref.toml`
 simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
 as schematics with estimated wire loads. CTRIM is at its reset code (32, the one-trim mode) in
 every row of the specification. The worst figure over the row's corners, temperatures, supplies
 and seeds is shown, with the other corners beside it. Run L, at commit 00def9d the same day, gave
 every figure equal to run M's except ctrim_weight, whose bench moved to operating points between
-the two (see the CI section).
+the two (see the CI section). Run I, `.ci/run` on a clean clone at commit 8c122cd on 2026-12-25,
+is the sign-off of the circuit before the CTRIM legs of 0.125 % a step and VNOM 1.255 V; the
+noise breakdown, the trim logic and the drawn core below quote it, and run M gave the same trim
+logic and core figures and a noise of 0.738, 0.751 and 0.711 uV/rtHz (tt, ss_cold, ff_hot)
+against run I's 0.737, 0.749 and 0.710.
 
 "extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
 C-extracted layout and the other blocks are schematics. signoff's own table (`spec/table.md`,
@@ -236,7 +242,9 @@ neither was traced to a device. Figures marked "(no row)" belong to rows added w
 
 The phase margin is read at TRIM and CTRIM 0 and 63 in four pairs and at the reset codes, at both
 temperature ends of each corner. CTRIM 63 puts every leg of culvref_ctrim on VA and TOP and costs
-about 0.9 degrees at code 0 (ff_hot, 125 C: 56.5 at CTRIM 0, 55.7 at CTRIM 63).
+about 0.4 degrees at code 0 (ff_hot, 125 C, run M: 56.41 at CTRIM 0, 56.03 at CTRIM 63, against
+56.5 and 55.7 with the legs of run I). The worst case of run M is the gate probe at ss_cold,
+-40 C, code 63, CTRIM 63 (55.68 degrees).
 
 The output noise at 1 kHz, split by device group at VREF (`benches/noise_sum.py`, tt):
 
@@ -553,12 +561,18 @@ nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 | K | 13513a2 | the commit before this change | 37 min 44 s | 256.3 core-minutes (15230 s user, 151 s system) | 1 | 1968 s / 180 s |
 | L | 00def9d | the DC route in trim, tc, tc2 and model, the 60 us vref deck, KLU, the new CTRIM legs, VNOM and picker | 24 min 14 s | 139.4 (8161 s user, 205 s system) | 0.54 | 1027 s / 247 s |
 | M | 131faff | the ctrim bench on the DC route, the core bench's sweep cut to 1.15 to 1.36 V, the longest loop run first | 17 min 18 s | 113.9 (6632 s user, 202 s system) | 0.44 | 830 s / 47 s |
+| N | 4ddbdb3 | the verifying spreads of the picker, and documents; the same simulations as run M, every figure equal | 19 min 19 s | 127.0 (7407 s user, 211 s system) | 0.50 | 960 s / 72 s |
 
-The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Run
-M meets the first and misses the second by 2 min 18 s: the rows kept about 7.7 cores busy on
-average, so the wall time follows the CPU time, and 15 minutes needs about 15 % less. That is on
-`signoff/pending` as ci_wall_time with both attempts. On a 2-core machine run M's work would take
-about 57 minutes (the CPU time over two cores; not run there), inside CI's 120-minute stop.
+The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Runs
+M and N, the same simulations, meet the first (0.44 and 0.50 of run K, so by 1 % in run N) and
+miss the second, by 2 min 18 s and 4 min 19 s: the rows kept about 7.7 cores busy on average, so
+the wall time follows the CPU time, and 15 minutes needs about 15 % less. The CPU time of the
+same work varies by about 10 % from run to run on this machine (the trim bench's own count read
+43.4 core-minutes in run M and 35.9 in run N, tc 6.8 and 8.3). During the first minute of run N
+the drawn core's sign-off and the datasheet ran once on another clone (about 1.5 core-minutes,
+outside run N's count). This is on `signoff/pending` as ci_time with both attempts. On a 2-core
+machine run N's work would take about 64 minutes (the CPU time over two cores; not run there),
+inside CI's 120-minute stop.
 
 Where run M's time goes: the trim bench's 60 runs took 43.4 core-minutes by their own count
 (36.0 in run L on the same simulations, so that count varies by a fifth between runs), most of
