@@ -740,3 +740,17 @@ model-seeds`` on the clean clone of run M (commit 131faff) put the two-reading d
 behind when the legs changed, not the picker. The spreads now follow the rule on that run,
 0.5 and 1.2 mV, and the comment beside them names it; the synthetic swapped pair
 of the picker's tests lies 7.3 mV from its prediction.
+
+Operating points from a neighbouring point's nodesets
+-----------------------------------------------------
+
+To spare the transient redo of the cold points, the DC route was tried with a second op for a
+point that left Newton iteration, started from the nodesets of the nearest point already solved
+(the same codes, the nearest temperature and supply), before any transient. At tc2, ff_hot,
+5.5 V (``signoff sim signoff/culvref.toml tc2 --corner ff_hot``, uncommitted tree on top of
+commit 131faff) the -25 C point left Newton from the -10 C point's nodesets too, and the -40 C
+point, retried from the same -10 C point, did as well: each failed op spent 37 to 44 s in gmin
+stepping before its transient redo, and the run took 306 s of CPU against 193 s, with the same
+figures. The cause is the cold, high-supply state itself, which Newton does not reach from a
+point 15 C away, not the distance to 27 C. The retry was taken out, and the cold points keep
+their transient redo.

@@ -10,6 +10,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_common import box_ppm as box_over  # noqa: E402
+
 PNPS = ["pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68"]
 RATIO = 8
 BRANCH_RATIO = 4
@@ -117,8 +120,7 @@ def one_trim_box(vref, temps, vnom):
     vref is indexed [temperature, TRIM code]."""
     vref = np.asarray(vref, dtype=float)
     code = int(np.argmin(np.abs(vref[list(temps).index(TRIM_TEMP)] - vnom)))
-    curve = vref[:, code]
-    return (curve.max() - curve.min()) / vnom / (max(temps) - min(temps)) * 1e6
+    return box_over(vref[:, code], vnom, max(temps) - min(temps))
 
 
 def read_models(folder):

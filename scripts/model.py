@@ -549,6 +549,13 @@ def inflection(temps, vref, vnom):
     return float(curves[temps.index(TRIM_TEMP), best]), float(fine[best])
 
 
+def box_middle(vref):
+    """Middle of the highest and lowest VREF over temperature, [TRIM, CTRIM] for vref indexed
+    [temperature, TRIM, CTRIM]."""
+    vref = np.asarray(vref)
+    return (vref.max(axis=0) + vref.min(axis=0)) / 2
+
+
 def best_pair(vref, temps, vnom):
     """(TRIM, CTRIM, box in ppm/C) of the smallest box over temps among the pairs whose box is
     centred on VNOM: for each CTRIM the TRIM that puts the middle of the highest and lowest VREF
@@ -559,7 +566,7 @@ def best_pair(vref, temps, vnom):
 
     # The box is centred rather than 27 C put on VNOM: the curvature holds 27 C near the top of
     # the bow, so a pair aimed at 27 C leaves both ends of the range below VNOM.
-    middle = (vref.max(axis=0) + vref.min(axis=0)) / 2
+    middle = box_middle(vref)
     best = None
     for ctrim in range(vref.shape[2]):
         valid = np.flatnonzero(np.isfinite(middle[:, ctrim]))

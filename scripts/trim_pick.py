@@ -74,6 +74,8 @@ VERIFY_SPREAD_TWO = 1.2e-3
 BAD_READING = 2
 REJECTED = 3
 
+VERIFY_WHAT = "the reading at the programmed codes, 27 C, 3.3 V, in volts, as VERIFY=1.2566"
+
 
 class ReadingError(ValueError):
     status = BAD_READING
@@ -230,16 +232,11 @@ def bin_score(curve, temps, vnom):
     return max(level, bench.box_ppm(curve, vnom, max(temps) - min(temps)) / BOX_LIMIT)
 
 
-def middle(vref):
-    """Middle of the highest and lowest VREF over temperature, [TRIM, CTRIM]."""
-    return (vref.max(axis=0) + vref.min(axis=0)) / 2
-
-
 def clamped_pair(vref, temps, vnom):
     """(TRIM, CTRIM) that comes nearest to passing both bins: at each CTRIM the TRIM that puts the
     middle of the box nearest VNOM, an end of the range when VNOM lies past it, then the CTRIM
     with the smallest bin_score. None when no pair has a solution."""
-    centre = middle(vref)
+    centre = model.box_middle(vref)
     best, best_score = None, None
     for ctrim in range(vref.shape[2]):
         valid = np.flatnonzero(np.isfinite(centre[:, ctrim]))
@@ -297,7 +294,7 @@ def choose_pair(reading, reading_hot, law, vnom):
     chosen = Pick(trim, ctrim, vnom, curve[temps.index(TRIM_TEMP)], curve, list(temps))
     if ctrim in (0, CODES - 1):
         chosen.notes.append(f"CTRIM at code {ctrim}, the end of its range: the part's own best k may lie past it")
-    centre = middle(vref)[:, ctrim]
+    centre = model.box_middle(vref)[:, ctrim]
     if trim in (0, CODES - 1) and not model.reaches(centre[np.isfinite(centre)], vnom):
         chosen.notes.append(f"TRIM at code {trim}, the end of its range: VNOM lies past it at CTRIM {ctrim}")
     misses = []
@@ -328,7 +325,7 @@ def verify_spread(chosen):
 def verify(chosen, text):
     """Distance in volts of a reading at the programmed codes (27 C, 3.3 V) from the prediction.
     ReadingError for a garbled reading, PartRejected beyond the spread of its route."""
-    value = reading_value(text, "the reading at the programmed codes, 27 C, 3.3 V, in volts, as VERIFY=1.2442")
+    value = reading_value(text, VERIFY_WHAT)
     distance = value - chosen.vref_27c
     spread = verify_spread(chosen)
     if abs(distance) > spread:
@@ -406,7 +403,7 @@ def main():
             if args.hot is not None:
                 hot_value(args.hot)
             if args.verify is not None:
-                reading_value(args.verify, "the reading at the programmed codes, 27 C, 3.3 V, in volts, as VERIFY=1.2442")
+                reading_value(args.verify, VERIFY_WHAT)
         except ReadingError as error:
             stop(error)
     if args.law:

@@ -112,8 +112,7 @@ def picked_pair(reading, reading_hot, vnom, workdir):
         bench.fail(f"no code pair picked: {error}")
     print(f"picked TRIM {chosen.trim}, CTRIM {chosen.ctrim} from the model's tt law over temperature "
           f"({law['cpu_s']:.1f} s of CPU)")
-    for name, value, style in chosen.figures():
-        print(f"{name} = {value:{style}}")
+    trim_pick.print_figures(chosen)
     for note in chosen.notes:
         print(f"note: {note}")
     return chosen

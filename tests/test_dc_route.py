@@ -9,13 +9,60 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import bench_common as bench  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases", "dc")
 VNOM = 1.244
 RESET = bench.Point(32, 32, 27.0, 3.3)
 
+# Two ngspice ascii rawfiles typed in: an operating point with a device-internal node and a
+# current, and three points of a transient.
+RAWFILES = {
+    "point.raw": """Title: * culvref operating points
+Date: Sat Dec 26 03:30:00  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tv(vref)\tvoltage
+\t1\tv(xdut.va)\tvoltage
+\t2\tv(xdut.vs)\tvoltage
+\t3\tv(xdut.hi4)\tvoltage
+\t4\tv(m.xdut.xamp.xmn1a.msky130_fd_pr__nfet_g5v0d10v5#body)\tvoltage
+\t5\ti(vdd)\tcurrent
+Values:
+ 0\t1.243792260000000e+00
+\t7.458194020000000e-01
+\t7.458197000000000e-01
+\t3.299960000000000e+00
+\t1.000000000000000e-01
+\t-4.278600000000000e-05
+""",
+    "ramp.raw": """Title: * culvref trim search
+Date: Sat Dec 26 03:30:00  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(vref)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t1.000000000000000e+00
+ 1\t1.000000000000000e-06
+\t1.100000000000000e+00
+ 2\t3.000000000000000e-06
+\t1.300000000000000e+00
+""",
+}
 
-def case(name):
-    return os.path.join(CASES, name)
+
+@pytest.fixture
+def case(tmp_path):
+    def written(name):
+        path = tmp_path / name
+        path.write_text(RAWFILES[name])
+        return str(path)
+    return written
 
 
 def regulating(point=RESET, supply=3.3):
@@ -26,7 +73,7 @@ def regulating(point=RESET, supply=3.3):
 
 # rawfiles
 
-def test_an_operating_point_is_read_with_its_names():
+def test_an_operating_point_is_read_with_its_names(case):
     names, rows = bench.read_raw(case("point.raw"))
     assert names[:4] == ["vref", "xdut.va", "xdut.vs", "xdut.hi4"]
     nodes = bench.node_voltages(names, rows[-1])
@@ -34,7 +81,7 @@ def test_an_operating_point_is_read_with_its_names():
                      "xdut.vs": pytest.approx(0.7458197), "xdut.hi4": pytest.approx(3.29996)}
 
 
-def test_a_transient_is_read_point_by_point():
+def test_a_transient_is_read_point_by_point(case):
     names, rows = bench.read_raw(case("ramp.raw"))
     assert names == ["time", "vref"]
     assert [row[1] for row in rows] == pytest.approx([1.0, 1.1, 1.3])
@@ -48,9 +95,9 @@ def test_a_transient_is_read_point_by_point():
     lambda text: text.split("Values:")[0],
 ])
 def test_a_garbled_rawfile_fails(tmp_path, edit):
-    (tmp_path / "ramp.raw").write_text(edit(open(case("ramp.raw")).read()))
+    (tmp_path / "garbled.raw").write_text(edit(RAWFILES["ramp.raw"]))
     with pytest.raises(SystemExit):
-        bench.read_raw(str(tmp_path / "ramp.raw"))
+        bench.read_raw(str(tmp_path / "garbled.raw"))
 
 
 def test_a_missing_rawfile_fails(tmp_path):
