@@ -1,5 +1,4 @@
 """The two-reading picker on a synthetic law over temperature, without ngspice."""
-import math
 import os
 import subprocess
 import sys
@@ -12,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import bench_common as bench  # noqa: E402
 import model  # noqa: E402
 import trim_pick  # noqa: E402
+import synthetic  # noqa: E402
 
 VNOM = 1.244
 TEMPS = model.TEMPS
@@ -19,26 +19,8 @@ COLD, HOT = TEMPS.index(27.0), TEMPS.index(125.0)
 
 
 def synthetic_law(gain=5.56, vg0=1.117, ctrims=range(64)):
-    """A Kuijk core by hand: VEB1 = VG0 - (VG0 - 0.70 V)·T/T0 - 3.5·Vt·ln(T/T0) with VG0 = 1.117 V
-    and T0 = 27 C, delta VEB = Vt ln 32, k = 0.178 % + 0.0889 % a CTRIM code, G = 5.56 rising
-    0.25 % a TRIM code. At the reset codes it reads 1.2594 V at 27 C and 0.53 mV more at 125 C,
-    so that its peak lies between the two readings. ctrims may run past the ends of the range,
-    for a part that needs them."""
-    kelvin = np.array(TEMPS)[:, None, None] + 273.15
-    ratio = kelvin / 300.15
-    thermal = model.BOLTZMANN * kelvin / model.CHARGE
-    veb1 = vg0 - (vg0 - 0.70) * ratio - 3.5 * thermal * np.log(ratio)
-    delta = thermal * math.log(32)
-    trims = np.arange(64)[None, :, None]
-    codes = np.asarray(list(ctrims))[None, None, :]
-    k = 0.00178 + 0.000889 * codes
-    gain = gain * (1 + 0.0025 * trims)
-    ctat = (1 + k) * veb1 * np.ones((1, 64, 1))
-    vref = ctat + gain * delta
-    reset = list(ctrims).index(32)
-    return {"vnom": VNOM, "temps_c": TEMPS, "vref_v": vref, "ctat_grid_v": ctat,
-            "offset_gain": (1 + k + gain) * np.ones((len(TEMPS), 1, 1)),
-            "ctat_v": ctat[COLD, :, reset].tolist(), "ptat_v": (vref - ctat)[COLD, :, reset].tolist()}
+    """The shared synthetic law with k = 0.178 % + 0.0889 % a CTRIM code and G = 5.56 at TRIM 0."""
+    return synthetic.synthetic_law(VNOM, gain=gain, vg0=vg0, ctrims=ctrims)
 
 
 def tt_like_law():
@@ -47,10 +29,7 @@ def tt_like_law():
     return synthetic_law(gain=5.398, vg0=1.1243)
 
 
-def part(law, scale, offset):
-    """VREF of a part whose PTAT part is `scale` times the law's and whose amplifier adds `offset`."""
-    ptat = law["vref_v"] - law["ctat_grid_v"]
-    return law["ctat_grid_v"] + scale * ptat + offset * law["offset_gain"]
+part = synthetic.part
 
 
 def readings(vref):
