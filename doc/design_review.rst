@@ -347,9 +347,9 @@ VNOM 1.255 V and the picker's bins, both on one machine with nothing else runnin
        benches, the KLU solver in the transient decks but the loop, psrr and noise benches, the
        vref deck's 60 us power-up, the core bench's sweep cut to 1.15 to 1.36 V.
      - Run K: 37 min 44 s and 256.3 core-minutes. Run L (commit 00def9d): 24 min 14 s and 139.4.
-       Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim. Run N (commit 4ddbdb3,
-       the same simulations): 19 min 19 s and 127.0, 0.50. The wall time misses 15 minutes and
-       is on the pending list as ci_time.
+       Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim. Runs N and O (commits
+       4ddbdb3 and 6a1464c, the same simulations): 19 min 19 s and 127.0 (0.50), 16 min 3 s and
+       106.4 (0.42). The wall time misses 15 minutes and is on the pending list as ci_time.
    * - E4
      - One reading is booked whole as a PTAT scale error, so its predicted box is the nominal
        part's whatever the reading, and a box bin would pass all 24 of the 60 model seeds above

@@ -51,9 +51,9 @@ at most 60 uA.
 ## Results
 
 Run M is `.ci/run` on a clean clone at commit 131faff on 2026-12-26: `signoff run` on both
-configurations, each ending SIGNOFF PASS. Run N, the same at commit 4ddbdb3 the same day (the
-picker's verifying spreads and the documents changed), was green too, with every figure of
-`values.csv` equal to run M's. Every whole-circuit bench of `signoff/culvref.toml`
+configurations, each ending SIGNOFF PASS. Runs N and O, the same at commits 4ddbdb3 and 6a1464c the
+same day (the picker's verifying spreads, shared helpers and the documents changed), were green
+too, with every figure of `values.csv` equal to run M's. Every whole-circuit bench of `signoff/culvref.toml`
 simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
 as schematics with estimated wire loads. CTRIM is at its reset code (32, the one-trim mode) in
 every row of the specification. The worst figure over the row's corners, temperatures, supplies
@@ -562,17 +562,18 @@ nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 | L | 00def9d | the DC route in trim, tc, tc2 and model, the 60 us vref deck, KLU, the new CTRIM legs, VNOM and picker | 24 min 14 s | 139.4 (8161 s user, 205 s system) | 0.54 | 1027 s / 247 s |
 | M | 131faff | the ctrim bench on the DC route, the core bench's sweep cut to 1.15 to 1.36 V, the longest loop run first | 17 min 18 s | 113.9 (6632 s user, 202 s system) | 0.44 | 830 s / 47 s |
 | N | 4ddbdb3 | the verifying spreads of the picker, and documents; the same simulations as run M, every figure equal | 19 min 19 s | 127.0 (7407 s user, 211 s system) | 0.50 | 960 s / 72 s |
+| O | 6a1464c | shared helpers in the pickers and tests after a review of the change; the same simulations, every figure equal | 16 min 3 s | 106.4 (6197 s user, 186 s system) | 0.42 | 775 s / 74 s |
 
 The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Runs
-M and N, the same simulations, meet the first (0.44 and 0.50 of run K, so by 1 % in run N) and
-miss the second, by 2 min 18 s and 4 min 19 s: the rows kept about 7.7 cores busy on average, so
+M, N and O, the same simulations, meet the first (0.44, 0.50 and 0.42 of run K, so by only 1 % in
+run N) and miss the second, by 2 min 18 s, 4 min 19 s and 1 min 3 s: the rows kept about 7.7 cores busy on average, so
 the wall time follows the CPU time, and 15 minutes needs about 15 % less. The CPU time of the
 same work varies by about 10 % from run to run on this machine (the trim bench's own count read
 43.4 core-minutes in run M and 35.9 in run N, tc 6.8 and 8.3). During the first minute of run N
 the drawn core's sign-off and the datasheet ran once on another clone (about 1.5 core-minutes,
 outside run N's count). This is on `signoff/pending` as ci_time with both attempts. On a 2-core
-machine run N's work would take about 64 minutes (the CPU time over two cores; not run there),
-inside CI's 120-minute stop.
+machine run N's work, the slowest of the three, would take about 64 minutes (the CPU time over two
+cores; not run there), inside CI's 120-minute stop. Nothing else ran on the machine during run O.
 
 Where run M's time goes: the trim bench's 60 runs took 43.4 core-minutes by their own count
 (36.0 in run L on the same simulations, so that count varies by a fifth between runs), most of
