@@ -30,7 +30,7 @@ $(READY): requirements.txt
 venv: $(READY)
 
 # make test judges the drawn core, so the build makes its GDS
-build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice nominal build/layout/culvref_core.gds
+build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice nominal $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 
 gmid: $(READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -68,10 +68,10 @@ ctrim-netlist: build/ctrim/culvref_ctrim.spice
 nominal: $(READY)
 	$(PYTHON) scripts/inflection.py --corner tt --out build/inflection
 
-sim: $(READY) build/layout/culvref_core.gds
+sim: $(READY) $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 	$(PYTHON) scripts/sim_point.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(SIM_BENCHES)
 
-test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice build/layout/culvref_core.gds
+test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
@@ -84,23 +84,36 @@ test: $(READY) build/trim/culvref_trim.spice build/core/culvref_core.spice build
 clean:
 	rm -rf build
 
-# drawn core: the Magic script, then signoff's drawn checks
+# drawn leaves: each Magic script, then signoff's drawn checks on each leaf's own configuration
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LEAVES = culvref_core culvref_ctrim culvref_bias culvref_startup
+LAYOUT_GDS = $(LEAVES:%=build/layout/%.gds)
+
+# culvref_ctrim's whole-circuit view: Magic's extraction with each leg's series units merged
+CTRIM_EXTRACTED = build/layout/culvref_ctrim.merged.spice
 
 .PHONY: layout layout-png
 
-build/layout/culvref_core.gds: layout/culvref_core.tcl
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.magic.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
 
-layout: build/layout/culvref_core.gds
-	signoff run signoff/culvref_core.toml --only drawn
+$(CTRIM_EXTRACTED): build/layout/culvref_ctrim.gds scripts/ctrim_extract.py build/ctrim/culvref_ctrim.spice $(READY)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/ctrim_extract.py $< build/ctrim/culvref_ctrim.spice $@
 
-layout-png: build/layout/culvref_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/culvref_core_layout.png
+layout: $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
+	@set -e; for leaf in $(LEAVES); do \
+	  echo "== signoff drawn checks of $$leaf"; \
+	  signoff run signoff/$$leaf.toml --only drawn; \
+	done
+
+layout-png: $(LAYOUT_GDS)
+	@set -e; for leaf in $(LEAVES); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$leaf.gds doc/$${leaf}_layout.png; \
+	done
 
 # trim logic: Icarus testbench and the OpenROAD flow (its run folders are under build/flow)
 .PHONY: logic flow
@@ -137,7 +150,7 @@ MEAS ?=
 
 # MODEL_PAIR=1 has the bench also run the whole circuit at the predicted TRIM and CTRIM pair,
 # which sign-off leaves out for time.
-model: $(READY) build/layout/culvref_core.gds
+model: $(READY) $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 	MODEL_PAIR=1 signoff sim signoff/culvref.toml model --corner $(MODEL_CORNERS) -j 3 --out build/signoff/model
 
 model-seeds: $(READY)
@@ -146,7 +159,7 @@ model-seeds: $(READY)
 	  -j $(SEED_JOBS) \
 	  --out build/signoff/model_seeds
 
-tc2-seeds: $(READY) build/layout/culvref_core.gds
+tc2-seeds: $(READY) $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 	signoff sim signoff/culvref.toml tc2 --corner tt,ss_cold,ff_hot --samples $(TC2_SAMPLES) -j $(SEED_JOBS) \
 	  --out build/signoff/tc2_seeds
 

@@ -95,8 +95,8 @@ w(f"* with RC/pi^2, about {settle * 1e6:.0f} us for the R3b LSB leg ({P['cap_per
 w("")
 
 # area estimate
-# The block is not drawn yet. The drawn unit lengths (heads and contacts included), the pitch and
-# the switch footprint come from one of each placed with the kit's Magic generator.
+# The estimate came before the layout. The drawn unit lengths (heads and contacts included), the
+# pitch and the switch footprint come from one of each placed with the kit's Magic generator.
 units = P["fixed"] + 2 ** BITS - 1
 shortening = [2 ** max(0, bit - P["short_from"] + 1) for bit in range(BITS)]
 drawn_a, drawn_b = unit_l + P["heads_l"], ub_l + P["heads_l"]
@@ -104,12 +104,14 @@ area = {"r3a": units * drawn_a * P["pitch"], "r3b": units * drawn_b * P["pitch"]
         "dummies": 2 * (drawn_a + drawn_b) * P["pitch"],
         "switches": (P["ratio"] + 1) * P["switch_area"] * sum(1 / value for value in shortening)}
 area["ring_routing"] = P["ring_routing"] * sum(area.values())
-w(f"* Area estimate from the kit's rules, not drawn: {units} R3a units of {drawn_a:.2f} um and {units} R3b")
+w(f"* Area estimate from the kit's rules, made before the layout: {units} R3a units of {drawn_a:.2f} um and {units} R3b")
 w(f"* units of {drawn_b:.2f} um at {P['pitch']:g} um pitch, a dummy unit at each end of both fields,")
 w(f"* {(P['ratio'] + 1) * BITS} switches of {P['switch_area']:g} um2 at l = {P['sw_l']:g} um and shorter ones in proportion, and {P['ring_routing'] * 100:g} % for the guard ring and routing.")
 for name, value in area.items():
     w(f"* {name}_um2 = {value:.0f}")
 w(f"* area_estimate_um2 = {sum(area.values()):.0f}")
+w("* The layout (layout/culvref_ctrim.tcl) draws each R3b unit as four strips of the R3a unit's length,")
+w("* 525.2 um together, in groups of B B A B B.")
 w("")
 
 
@@ -123,7 +125,6 @@ def leg(side, node, name, units, length, gate=None, switches=1, shorten=1):
             w(f"XM{side}_{name}{suffix} {node} {gate} {top} VSS sky130_fd_pr__nfet_g5v0d10v5 w={sw:g} "
               f"l={sl:g} as={sw * 0.29:.3g} ad={sw * 0.29:.3g} ps={2 * (sw + 0.29):.3g} "
               f"pd={2 * (sw + 0.29):.3g}")
-        w(f"Cw_{prefix} {top} VSS 2f")
     if units == 1:
         w(f"XR{side}_{name} {top} VSS VSS {RES} l={length:.6g}")
         return
@@ -143,9 +144,6 @@ for side, node, length, switches in (("3A", "VA", unit_l, P["ratio"]),
             shorten=shortening[bit])
     w("")
 
-w("Cw_va VA VSS 10f")
-w("Cw_top TOP VSS 10f")
-w("")
 w(".ends culvref_ctrim")
 
 with open(sys.argv[1], "w") as out:

@@ -36,9 +36,4 @@ XRP BIASP PCAS VSS sky130_fd_pr__res_xhigh_po_0p35 l=45
 XMNO NXO BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMNOC IBAMP NCAS NXO VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* wiring
-Cw_PCAS PCAS VSS 2f
-Cw_NCAS NCAS VSS 3f
-Cw_NDEG NDEG VSS 1f
-
 .ends culvref_bias

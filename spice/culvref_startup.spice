@@ -37,9 +37,4 @@ XMDA NCLA NCLA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 as=0.29 ad=0.29 ps=2
 * W=12 L=2: sources about 8 uA into the VREF load near the NCLA level
 XMVF VDD CLAMP VREF VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
-* wiring
-Cw_KICK KICK VSS 2f
-Cw_CLAMP CLAMP VSS 2f
-Cw_NCLA NCLA VSS 1f
-
 .ends culvref_startup
