@@ -18,6 +18,13 @@ SIM_BENCHES = vref psrr loop startup noise sequencing
 CONFIGS = $(wildcard signoff/*.toml)
 LOCKED = $(wildcard signoff/*.limits.toml)
 
+# drawn leaves, built before the rules that name them
+LEAVES = culvref_core culvref_ctrim culvref_bias culvref_startup
+LAYOUT_GDS = $(LEAVES:%=build/layout/%.gds)
+
+# culvref_ctrim's whole-circuit view: Magic's extraction with each leg's series units merged
+CTRIM_EXTRACTED = build/layout/culvref_ctrim.merged.spice
+
 .PHONY: all venv build gmid trim-netlist core-netlist ctrim-netlist nominal sim test clean
 
 all: build
@@ -29,7 +36,7 @@ $(READY): requirements.txt
 
 venv: $(READY)
 
-# make test judges the drawn core, so the build makes its GDS
+# make test judges the drawn leaves, so the build makes their GDS and culvref_ctrim's merged extraction
 build: gmid build/trim/culvref_trim.spice build/core/culvref_core.spice build/ctrim/culvref_ctrim.spice nominal $(LAYOUT_GDS) $(CTRIM_EXTRACTED)
 
 gmid: $(READY)
@@ -87,11 +94,6 @@ clean:
 # drawn leaves: each Magic script, then signoff's drawn checks on each leaf's own configuration
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LEAVES = culvref_core culvref_ctrim culvref_bias culvref_startup
-LAYOUT_GDS = $(LEAVES:%=build/layout/%.gds)
-
-# culvref_ctrim's whole-circuit view: Magic's extraction with each leg's series units merged
-CTRIM_EXTRACTED = build/layout/culvref_ctrim.merged.spice
 
 .PHONY: layout layout-png
 
