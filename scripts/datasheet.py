@@ -15,6 +15,11 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["culvref_core", "culvref_ctrim", "culvref_shift", "culvref_amp", "culvref_bias", "culvref_startup",
          "culvref_trim"]
+# drawn leaves, each with its own sign-off configuration and one row on the block alone
+LEAVES = {"culvref_core": ("core_balance", "VREF at balance against VNOM, reset code"),
+          "culvref_ctrim": ("ctrim_ratio", "R3a to R3b current ratio against 4, reset code"),
+          "culvref_bias": ("amp_bias_current", "amplifier bias current IBAMP"),
+          "culvref_startup": ("startup_release", "VREF at which the start-up lets go")}
 
 # command benches that simulate no analog cell, and what their figures come from
 LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed trim logic"}
@@ -206,6 +211,8 @@ def source_label(sources):
         return "extracted"
     if extracted == ["culvref_core"]:
         return "extracted core"
+    if extracted == sorted(LEAVES):
+        return "extracted leaves"
     return "extracted " + ", ".join(extracted)
 
 
@@ -614,11 +621,11 @@ def heading(text, mark):
 class Sheet:
     """Figures of the runs, looked up by row and bench, each with its source and run."""
 
-    def __init__(self, runs, core_run, rows, core_rows, corners):
+    def __init__(self, runs, leaf_runs, rows, leaf_rows, corners):
         self.runs = runs
-        self.core_run = core_run
+        self.leaf_runs = leaf_runs
         self.rows = rows
-        self.core_rows = core_rows
+        self.leaf_rows = leaf_rows
         self.corners = corners
         self.sources = {}
 
@@ -647,12 +654,12 @@ class Sheet:
             self.sources[key] = labels.pop()
         return self.sources[key]
 
-    def row(self, name, core=False):
-        rows = self.core_rows if core else self.rows
+    def row(self, name, leaf=None):
+        rows = self.leaf_rows[leaf] if leaf else self.rows
         if name not in rows:
             fail(f"row {name} is in no configuration")
         row = rows[name]
-        runs = [self.core_run] if core else self.runs
+        runs = [self.leaf_runs[leaf]] if leaf else self.runs
         key = row.get("about", name)
         for run in runs:
             if key not in run.status:
@@ -916,7 +923,7 @@ def collect(sheet, doc, plots, seeds):
     for _, name, _, _ in ENTRIES:
         data["rows"][name] = sheet.row(name)
     data["others"] = [sheet.row(name) for name in sheet.rows if name not in data["rows"]]
-    data["core_balance"] = sheet.row("core_balance", core=True)
+    data["leaf_rows"] = {leaf: sheet.row(name, leaf=leaf) for leaf, (name, _) in LEAVES.items()}
     corners = sheet.corners
 
     # untrimmed output and supply current at each corner, from the vref deck
@@ -1041,24 +1048,25 @@ def collect(sheet, doc, plots, seeds):
                  f"{entry['value']}")
     data["noise_source"] = (sheet.source(run, "noise"), run)
 
-    # the drawn core and the estimated CTAT weight legs
-    report = sheet.core_run.report
-    if report is None:
-        fail(f"{sheet.core_run.folder}: no report.json")
-    area = report["figures"].get("culvref_core.area_um2")
-    wiring = report["figures"].get("culvref_core.wiring_fF")
-    if not is_number(area) or not is_number(wiring):
-        fail(f"{sheet.core_run.folder}/report.json: no culvref_core.area_um2 or culvref_core.wiring_fF figure")
-    drawn = {}
-    for check in ("drc", "lvs", "pex"):
-        items = report["checks"].get(check, {}).get("items", [])
-        if len(items) != 1:
-            fail(f"{sheet.core_run.folder}/report.json: no single {check} item")
-        drawn[check] = items[0]
-    data["core"] = {"area": area, "wiring": wiring, "drawn": drawn}
+    # the drawn leaves, each from its own sign-off run
+    data["leaves"] = {}
+    for leaf, run in sheet.leaf_runs.items():
+        if run.report is None:
+            fail(f"{run.folder}: no report.json")
+        area = run.report["figures"].get(f"{leaf}.area_um2")
+        wiring = run.report["figures"].get(f"{leaf}.wiring_fF")
+        if not is_number(area) or not is_number(wiring):
+            fail(f"{run.folder}/report.json: no {leaf}.area_um2 or {leaf}.wiring_fF figure")
+        drawn = {}
+        for check in ("drc", "lvs", "pex"):
+            items = run.report["checks"].get(check, {}).get("items", [])
+            if len(items) != 1:
+                fail(f"{run.folder}/report.json: no single {check} item")
+            drawn[check] = items[0]
+        data["leaves"][leaf] = {"area": area, "wiring": wiring, "drawn": drawn}
+        if not os.path.isfile(os.path.join(doc, f"{leaf}_layout.png")):
+            fail(f"missing the layout picture {os.path.join(doc, f'{leaf}_layout.png')} (make layout-png)")
     data["ctrim_area"] = read_ctrim_area(os.path.join(ROOT, "spice", "culvref_ctrim.spice"))
-    if not os.path.isfile(os.path.join(doc, "culvref_core_layout.png")):
-        fail(f"missing the layout picture {os.path.join(doc, 'culvref_core_layout.png')} (make layout-png)")
     return data
 
 
@@ -1067,7 +1075,7 @@ def render(sheet, data, model):
     rows = data["rows"]
     out = []
     add = out.append
-    runs = sheet.runs + [sheet.core_run]
+    runs = sheet.runs + list(sheet.leaf_runs.values())
     labels = list(dict.fromkeys(run.label for run in runs))
     tags = " and ".join(described(label) for label in labels)
     vnom = nominal_voltage()
@@ -1110,10 +1118,13 @@ def render(sheet, data, model):
     add(heading("Characteristics", "-"))
     add("Each corner's figure is the worst of the row's runs there (temperatures, supplies, codes, seeds). "
         "A dash marks a corner at which the row is not run, and the open rows at the end say why a row is "
-        "not measured. The source column gives the netlists and the run: ``extracted core`` is a bench of "
-        "the whole circuit with culvref_core simulated from its C-extracted layout and the other blocks from "
-        "their schematics with estimated wire loads, ``extracted`` is the drawn core alone, ``schematic`` a "
-        "bench of schematics only, and ``model`` the VREF model built from block simulations.\n")
+        "not measured. The source column gives the netlists and the run: ``extracted leaves`` is a bench of "
+        "the whole circuit with culvref_core, culvref_ctrim, culvref_bias and culvref_startup simulated from "
+        "their C-extracted layouts (culvref_ctrim's with each leg merged into the unit at its switch and the "
+        "rest) and the amplifier, level shifters and trim decoder from their schematics with estimated wire "
+        "loads, ``extracted core`` the same with culvref_core alone drawn, ``extracted`` a drawn leaf alone, "
+        "``schematic`` a bench of schematics only, and ``model`` the VREF model built from block "
+        "simulations.\n")
     body = []
     for title, name, unit, conditions in ENTRIES:
         result = rows[name]
@@ -1318,28 +1329,38 @@ def render(sheet, data, model):
     add(table(["figure", "value", "limit", "status", "source"], body))
 
     add(heading("Layout", "-"))
-    core = data["core"]
-    balance = data["core_balance"]
-    add("culvref_core is drawn in Magic: the 64-unit Rp string as a serpentine, the tap mux beside it, Cff, "
-        "the R1, R2 and R0 field interleaved with dummies, and the PNP array in common centroid (Q1 in the "
-        "centre, the eight Q2 units around it, sixteen dummies outside) in a substrate tap ring. The other "
-        "blocks are not drawn yet, so the macro's own area is not known.\n")
-    add("culvref_ctrim is not drawn either. Its area is an estimate from the kit's rules, made by placing one "
-        "unit of each leg kind and one switch with the kit's Magic generator. scripts/ctrim_gen.py writes "
-        "it into the comments of spice/culvref_ctrim.spice, from which it is read here.\n")
-    add(table(["figure", "value", "source"], [
-        ["core area", f"{core['area']:,.0f} um2", f"extracted, {short(sheet.core_run.label)}"],
-        ["culvref_ctrim area", f"about {data['ctrim_area']['area_estimate']:,.0f} um2 "
-         f"(R3a legs {data['ctrim_area']['r3a']:,.0f}, R3b legs {data['ctrim_area']['r3b']:,.0f}, dummies "
-         f"{data['ctrim_area']['dummies']:,.0f}, switches {data['ctrim_area']['switches']:,.0f}, guard ring "
-         f"and routing {data['ctrim_area']['ring_routing']:,.0f})", "estimate from the kit's rules, not drawn"],
-        ["Magic DRC", core["drawn"]["drc"]["text"], f"extracted, {short(sheet.core_run.label)}"],
-        ["netgen LVS", core["drawn"]["lvs"]["text"], f"extracted, {short(sheet.core_run.label)}"],
-        ["wiring capacitance", f"{core['wiring']:.1f} fF", f"extracted, {short(sheet.core_run.label)}"],
-        ["balance against VNOM at code 32", ", ".join(f"{fmt(e['value'], '%')} {c}"
-                                                      for c, e in balance["corners"].items())
-         + f" ({limit_text(balance['row'])}, {status_text(balance)})", tagged(balance)]]))
-    add(".. image:: culvref_core_layout.png\n")
+    add("culvref_core, culvref_ctrim, culvref_bias and culvref_startup are drawn in Magic, each signed off "
+        "alone with its drawn checks and one row on the block. The core holds the 64-unit Rp string as a "
+        "serpentine, the tap mux beside it, Cff, the R1, R2 and R0 field interleaved with dummies, and the PNP "
+        "array in common centroid (Q1 in the centre, the eight Q2 units around it, sixteen dummies outside). "
+        "culvref_ctrim is one field of 0.35 um res_xhigh_po strips of the R3a unit's length, each R3b unit "
+        "four of them, in groups of B B A B B with a dummy group at each end, and its 30 switches in one row "
+        "above the field. culvref_bias holds the 1:4 pair and the amplifier's sink in one common-centroid "
+        "row with dummies, the cascodes and the PMOS mirror as matched pairs, and RDEG, RN and RP in one "
+        "field with dummies. culvref_startup holds the leak chain, the kick capacitor, the clamp and the "
+        "follower. Each leaf is in a substrate tap ring. The amplifier and the level shifters are not drawn "
+        "yet, so the macro's own area is not known.\n")
+    body = []
+    for leaf in LEAVES:
+        figures = data["leaves"][leaf]
+        run = sheet.leaf_runs[leaf]
+        source = f"extracted, {short(run.label)}"
+        body.append([leaf, f"{figures['area']:,.0f} um2", figures["drawn"]["drc"]["text"],
+                     figures["drawn"]["lvs"]["text"], f"{figures['wiring']:.1f} fF", source])
+    add(table(["leaf", "area", "Magic DRC", "netgen LVS", "wiring capacitance", "source"], body))
+    add(f"culvref_ctrim's area estimate from the kit's rules, made before it was drawn, was about "
+        f"{data['ctrim_area']['area_estimate']:,.0f} um2 (scripts/ctrim_gen.py).\n")
+    body = []
+    for leaf, (_, what) in LEAVES.items():
+        result = data["leaf_rows"][leaf]
+        unit = result["row"].get("unit", "")
+        body.append([leaf, what,
+                     ", ".join(f"{e['value']:.3g} {unit} {c}".replace("  ", " ")
+                               for c, e in result["corners"].items()),
+                     limit_text(result["row"]), status_text(result), tagged(result)])
+    add(table(["leaf", "row on the block alone", "figure", "limit", "status", "source"], body))
+    for leaf in LEAVES:
+        add(f".. image:: {leaf}_layout.png\n")
 
     add(heading("Model", "-"))
     out.extend(render_model(model, corners))
@@ -1426,7 +1447,7 @@ def render_model(model, corners):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff",
-                        help="folder with the sign-off runs culvref/ and culvref_core/")
+                        help="folder with the sign-off runs of culvref and of each drawn leaf")
     parser.add_argument("--label", required=True, help="the run named beside the figures")
     parser.add_argument("--extra", nargs=2, action="append", default=[], metavar=("FOLDER", "LABEL"),
                         help="a later run of signoff/culvref.toml for benches or files the sign-off run lacks")
@@ -1438,11 +1459,11 @@ def main():
 
     try:
         rows, corner_specs = read_config(os.path.join(ROOT, "signoff", "culvref.toml"))
-        core_rows, _ = read_config(os.path.join(ROOT, "signoff", "culvref_core.toml"))
+        leaf_rows = {leaf: read_config(os.path.join(ROOT, "signoff", f"{leaf}.toml"))[0] for leaf in LEAVES}
         corners = [corner["name"] for corner in corner_specs]
         runs = [Run(os.path.join(args.run, "culvref"), args.label, corners)]
         runs += [Run(folder, label, corners) for folder, label in args.extra]
-        core_run = Run(os.path.join(args.run, "culvref_core"), args.label, corners)
+        leaf_runs = {leaf: Run(os.path.join(args.run, leaf), args.label, corners) for leaf in LEAVES}
 
         model = None
         if not args.no_model:
@@ -1452,7 +1473,7 @@ def main():
         by_seed_corner = read_seed_run(args.seeds, corners)
         seeds = (by_seed_corner, seed_run_label(by_seed_corner, args.seeds))
 
-        sheet = Sheet(runs, core_run, rows, core_rows, corners)
+        sheet = Sheet(runs, leaf_runs, rows, leaf_rows, corners)
         sheet.corner_specs = corner_specs
         with tempfile.TemporaryDirectory() as plots:
             data = collect(sheet, args.out, plots, seeds)

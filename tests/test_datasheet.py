@@ -102,7 +102,7 @@ def test_a_row_of_a_sheet_is_collected_per_corner():
                          "about": "supply rejection at 10 kHz"},
             "phase_margin": {"name": "phase_margin", "figure": "loop.pm_deg", "min": 50,
                              "about": "loop phase margin with 10 pF and 100 kOhm load"}}
-    sheet = datasheet.Sheet([run], None, rows, {}, CORNERS)
+    sheet = datasheet.Sheet([run], {}, rows, {}, CORNERS)
     result = sheet.row("psrr_10k")
     assert result["worst"]["value"] == pytest.approx(55.19386)
     assert result["source"] == "extracted core"
@@ -115,7 +115,7 @@ def test_a_row_in_no_run_fails():
     rows = {"line_recovery": {"name": "line_recovery", "figure": "line.recovery_us", "max": 20,
                               "about": "recovery"}}
     with pytest.raises(DatasheetError, match="line_recovery"):
-        datasheet.Sheet([run], None, rows, {}, CORNERS).row("line_recovery")
+        datasheet.Sheet([run], {}, rows, {}, CORNERS).row("line_recovery")
 
 
 @pytest.mark.parametrize("line", ["psrr_10k,tt,high,dB,schematic", "psrr_10k,nokit,65,dB,schematic",
@@ -151,6 +151,10 @@ def test_netlists_of_a_bench_run():
     assert datasheet.source_label(sources) == "extracted core"
     assert datasheet.source_label({"culvref_amp": "schematic"}) == "schematic"
     assert datasheet.source_label({"culvref_core": "extracted"}) == "extracted"
+    drawn = {leaf: "extracted" for leaf in datasheet.LEAVES}
+    assert datasheet.source_label({**drawn, "culvref_amp": "schematic"}) == "extracted leaves"
+    assert datasheet.source_label({"culvref_core": "extracted", "culvref_bias": "extracted",
+                                   "culvref_amp": "schematic"}) == "extracted culvref_bias, culvref_core"
 
 
 def test_a_cell_matching_no_netlist_fails(tmp_path):
@@ -477,7 +481,7 @@ def test_section_left_out_says_so():
 
 
 def test_missing_model_files_stop_the_datasheet(tmp_path):
-    for name in ("culvref", "culvref_core"):
+    for name in ["culvref", *datasheet.LEAVES]:
         shutil.copytree(case("run"), tmp_path / "signoff" / name)
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "datasheet.py"),
                              "--run", str(tmp_path / "signoff"), "--label", "case run",
@@ -504,7 +508,7 @@ def test_peak_and_time_above_the_final_value():
 
 
 def test_missing_seed_run_stops_the_datasheet(tmp_path):
-    for name in ("culvref", "culvref_core"):
+    for name in ["culvref", *datasheet.LEAVES]:
         shutil.copytree(case("run"), tmp_path / "signoff" / name)
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "datasheet.py"),
                              "--run", str(tmp_path / "signoff"), "--label", "case run", "--no-model",
