@@ -10,9 +10,8 @@ review of the plan for the drawn core, the model and the trim logic five (M1 to 
 review of the amplifier's later changes two (A1 and A2), and the review of the plan for the
 second trim temperature and the lower noise gain five (D1 to D5), with one more row (O1) for the
 offset that the one trim leaves as slope, and the review of the plan for the trim range over the
-silicon coefficient, the picker bins, the simulation cost and the drawn CTAT legs five (E1 to E5;
-E1 comes with the drawn culvref_ctrim and is not in the table yet). The table keeps each case with the fix and the run that
-covers it. Run A is ``signoff run
+silicon coefficient, the picker bins, the simulation cost and the drawn CTAT legs five (E1 to E5).
+The table keeps each case with the fix and the run that covers it. Run A is ``signoff run
 signoff/culvref.toml`` at commit d71a74a, on the schematic netlists. Run B is the whole of CI on a
 clean clone at commit 0ad797b, with the extracted core in every whole-circuit bench. Run C, at
 commit db6950d (the same circuit), is ``signoff sim signoff/culvref.toml loop`` at every corner
@@ -29,6 +28,9 @@ whole of CI on a clean clone at commit 13513a2, the circuit before the E rows, a
 of CI on a clean clone at commit 131faff, with the DC route, the CTRIM legs of 0.125 % a step,
 VNOM 1.255 V and the picker's bins, both on one machine with nothing else running on 2026-12-26;
 ``make model-seeds`` (20 seeds a corner, both resistor laws) was run on run M's clone after it.
+Run R is the whole of CI on a clean clone at commit 7ebd692, with culvref_ctrim, culvref_bias and
+culvref_startup drawn and extracted in every whole-circuit bench, on the same machine the same
+day.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +321,23 @@ VNOM 1.255 V and the picker's bins, both on one machine with nothing else runnin
        100.4 ppm/C after the one 27 C trim at 44473f2; the plan records it, and its worst
        distance from VNOM over temperature, 0.30 %, led to the picker's aim at the centre of
        the box (E4).
+   * - E1
+     - A CTAT leg drawn as one serpentine body, or one device in a merged extraction, puts half
+       of the leg's capacitance (1.6 pF for the R3b LSB leg) on its switch and so on TOP: 50.02
+       degrees at ff_hot, 125 C, TRIM 0, CTRIM 63, against 55.67 with the unit at the switch
+       kept apart, so phase_margin fails once the wiring takes its share.
+     - serious (phase_margin)
+     - The drawn legs are strips of one unit length in series, and every whole-circuit bench
+       simulates the project's own extraction (``scripts/ctrim_extract.py``), which writes each
+       leg as the unit at its switch and one device of the rest and puts the rest's wiring
+       capacitance on the node between them; signoff holds it to the schematic by LVS and to
+       Magic's capacitance (all 452.6 fF kept). The gate lines run under the switch row, so VA
+       and TOP cross none (12.4 and 9.4 fF; the design failure Gate lines beside VA in the
+       drawn CTAT legs).
+     - Run R, the loop bench with every leaf extracted: 55.92 degrees at ff_hot, 125 C, code 0,
+       CTRIM 63 (56.25 at CTRIM 0), against 56.03 and 56.41 on the schematic legs in run M;
+       worst 55.76 at ss_cold, -40 C, code 63, CTRIM 63 (55.68 in run M), and at least 55.76 at
+       every corner, both temperature ends and both CTRIM ends.
    * - E2
      - signoff's options hold noopiter, so a plain op goes straight to gmin stepping from zero
        volts and a dc sweep's first point starts Newton from the junctions' initial values; a

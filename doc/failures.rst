@@ -754,3 +754,44 @@ stepping before its transient redo, and the run took 306 s of CPU against 193 s,
 figures. The cause is the cold, high-supply state itself, which Newton does not reach from a
 point 15 C away, not the distance to 27 C. The retry was taken out, and the cold points keep
 their transient redo.
+
+Gate lines beside VA in the drawn CTAT legs
+-------------------------------------------
+
+The first layout of culvref_ctrim ran the six gate lines between the switch row and the VA and
+TOP lines. VA then crossed every gate line at its 24 drains and ran 0.8 um from C5 along its
+whole length, and Magic gave it 38.6 fF, 8 fF of it to C5, against the 10 fF that the schematic
+had estimated. Every fF on VA and TOP comes off the loop's phase margin, which had about 0.7
+degrees to spare. The gate lines now run under the switches and the drains line up under VA and
+TOP, 0.2 um wide and 1.5 um apart: 12.4 fF on VA and 9.4 fF on TOP (``ctrim_extract``).
+
+Dummies on a floating strap in the drawn bias
+---------------------------------------------
+
+In the first layout of culvref_bias the strap of the PMOS cascode dummies stopped short of the
+n-well's tap ring, so the dummies were tied to each other and to nothing else. LVS passed, since
+netgen drops a device whose terminals are all shorted together whatever net that is, so it
+never sees where a dummy sits. It showed in the extracted netlist, and the strap now reaches the
+ring. A dummy whose gate alone floats is not dropped, and LVS catches it: that is the planted
+fault ``bias_dummy_floating``.
+
+Channel off the generator's origin
+----------------------------------
+
+With a gate contact on one side only, the kit's Magic generator moves the channel of an
+nfet_g5v0d10v5 0.155 um, and of a pfet_g5v0d10v5 0.18 um, away from that contact. The bias
+script first placed its cells by the origin, and the source and drain drops came within
+0.025 um of the gate strips (84 errors of the KLayout deck, 160 of Magic). Each cell is now
+placed by that shift. The NMOS cascode row also sat 18 um from the nearest substrate tap against
+15 um (LU.2), and a tap row on local interconnect now runs under it.
+
+Start-up release level against a running bias
+----------------------------------------------
+
+The clamp levels of ``bias_startup`` (0.75 V at ff_hot to 0.93 V at ss_cold) are where the
+pre-charge follower balances that bench's stand-in load, not where the start-up lets go. With
+culvref_bias running, XMSN sinks more than the leak chain can give, so the kick's pull on BIASP
+and BIASN stays under 8 pA at any VREF and the start-up's hold on VREF is the follower's alone.
+Its current falls under a tenth of the bias current at 0.99 to 1.10 V (``startup_release``, the
+drawn block), so the row on the drawn start-up is taken there, with VREF swept slowly through
+the level.

@@ -4,65 +4,9 @@ drc off
 snap internal
 load culvref_bias -silent
 
-# drawing helpers, coordinates in um on the 5 nm grid (Magic's internal unit here)
-proc um {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.5
-    square metal2 $x $y 0.5
-    square via1 $x $y 0.3
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.5
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.32
-}
-
-proc label_on {text layer x y} {
-    square $layer $x $y 0.3
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
-
-# One cell per device size from the kit's generator, renamed so that it cannot clash with
-# another leaf's cell of the same size when the macro is assembled.
-proc device {gencell args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell generated {*}$args
-    set def [instance list celldef generated]
-    select cell generated
-    delete
-    cellname rename $def culvref_bias_$def
-    return culvref_bias_$def
-}
-
-proc place {def name x y {orient 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $def $orient child 0 0
-    identify $name
-}
+# drawing helpers shared by the leaves
+source [file join [file dirname [info script]] draw.tcl]
+set cell_prefix culvref_bias
 
 # device cells: the gate contact sits on the side away from the channel between two rows
 set cell(pair) [device sky130_fd_pr__nfet_g5v0d10v5 w 20 l 8 guard 0 topc 0 botc 1]
@@ -378,32 +322,8 @@ label_on BIASP metal3 $spine(BIASP) [expr {$res_y + 2.0}]
 
 
 # ---------------------------------------------------------------- tap rings
-proc tap_ring {diff cont x0 y0 x1 y1} {
-    foreach {layer in out} [list $diff 0.0 1.0 locali 0.1 0.9 metal1 0.1 0.9] {
-        set a [expr {$x0 + $in}]
-        set b [expr {$y0 + $in}]
-        set c [expr {$x1 - $in}]
-        set d [expr {$y1 - $in}]
-        set w [expr {$out - $in}]
-        rect $layer $a $b $c [expr {$b + $w}]
-        rect $layer $a [expr {$d - $w}] $c $d
-        rect $layer $a $b [expr {$a + $w}] $d
-        rect $layer [expr {$c - $w}] $b $c $d
-    }
-    foreach layer [list $cont mcon] {
-        set a [expr {$x0 + 0.415}]
-        set b [expr {$y0 + 0.415}]
-        set c [expr {$x1 - 0.415}]
-        set d [expr {$y1 - 0.415}]
-        rect $layer $a $b $c [expr {$b + 0.17}]
-        rect $layer $a [expr {$d - 0.17}] $c $d
-        rect $layer $a $b [expr {$a + 0.17}] $d
-        rect $layer [expr {$c - 0.17}] $b $c $d
-    }
-}
-
 # substrate ring on VSS around the NMOS rows and the field, with the strap between them
-tap_ring mvpsubdiff mvpsubdiffcont {*}$n_ring
+tap_ring mvpsubdiff mvpsubdiffcont {*}$n_ring {0.1 0.9} {0.1 0.9} 0.415
 vwire metal1 $strap_x [expr {[lindex $n_ring 1] + 0.5}] [expr {[lindex $n_ring 3] - 0.5}] 0.8
 label_on VSS metal1 0.25 [expr {$pair_y - 6.0}]
 
@@ -417,7 +337,7 @@ square mcon $strap_x $tap_row_y 0.17
 # n-well and its tap ring on VDD around the PMOS rows
 lassign $p_ring a b c d
 rect nwell [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}]
-tap_ring mvnsubdiff mvnsubdiffcont {*}$p_ring
+tap_ring mvnsubdiff mvnsubdiffcont {*}$p_ring {0.1 0.9} {0.1 0.9} 0.415
 label_on VDD metal1 0.25 [expr {($pcas_y + $mirror_y) / 2.0}]
 
 

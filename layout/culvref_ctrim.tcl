@@ -4,65 +4,9 @@ drc off
 snap internal
 load culvref_ctrim -silent
 
-# drawing helpers, coordinates in um on the 5 nm grid (Magic's internal unit here)
-proc um {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.5
-    square metal2 $x $y 0.5
-    square via1 $x $y 0.3
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.5
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.32
-}
-
-proc label_on {text layer x y} {
-    square $layer $x $y 0.3
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
-
-# One cell per device size from the kit's generator, renamed so that it cannot clash with
-# another leaf's cell of the same size when the macro is assembled.
-proc device {gencell args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell generated {*}$args
-    set def [instance list celldef generated]
-    select cell generated
-    delete
-    cellname rename $def culvref_ctrim_$def
-    return culvref_ctrim_$def
-}
-
-proc place {def name x y {orient 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $def $orient child 0 0
-    identify $name
-}
+# drawing helpers shared by the leaves
+source [file join [file dirname [info script]] draw.tcl]
+set cell_prefix culvref_ctrim
 
 # device cells
 set unit_l 131.3
@@ -339,27 +283,7 @@ label_on TOP metal2 [expr {$top_left - 0.65}] $top_y
 # substrate tap ring around the block
 set ring_x0 [expr {$x0 - 2.6}]
 set ring_x1 [expr {[strip_x $last_group 4] + 2.6}]
-foreach {layer in out} {psubdiff 0.0 1.0 locali 0.1 0.95 metal1 0.05 0.65} {
-    set a [expr {$ring_x0 + $in}]
-    set b [expr {$ring_y0 + $in}]
-    set c [expr {$ring_x1 - $in}]
-    set d [expr {$ring_y1 - $in}]
-    set w [expr {$out - $in}]
-    rect $layer $a $b $c [expr {$b + $w}]
-    rect $layer $a [expr {$d - $w}] $c $d
-    rect $layer $a $b [expr {$a + $w}] $d
-    rect $layer [expr {$c - $w}] $b $c $d
-}
-foreach {layer in} {psubdiffcont 0.26 mcon 0.26} {
-    set a [expr {$ring_x0 + $in}]
-    set b [expr {$ring_y0 + $in}]
-    set c [expr {$ring_x1 - $in}]
-    set d [expr {$ring_y1 - $in}]
-    rect $layer $a $b $c [expr {$b + 0.17}]
-    rect $layer $a [expr {$d - 0.17}] $c $d
-    rect $layer $a $b [expr {$a + 0.17}] $d
-    rect $layer [expr {$c - 0.17}] $b $c $d
-}
+tap_ring psubdiff psubdiffcont $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
 # the top rail, and the switch row's tap row, to both sides of the ring
 hwire metal2 [expr {$ring_x0 + 0.35}] [expr {$ring_x1 - 0.35}] $vss_y 0.5

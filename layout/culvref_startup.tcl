@@ -4,59 +4,9 @@ drc off
 snap internal
 load culvref_startup -silent
 
-# drawing helpers, coordinates in um on the 5 nm grid (Magic's internal unit here)
-proc um {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.5
-    square metal2 $x $y 0.5
-    square via1 $x $y 0.3
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.5
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.32
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.6
-    square metal4 $x $y 0.6
-    square via3 $x $y 0.32
-}
-
-proc mcon {x y} {
-    square locali $x $y 0.33
-    square metal1 $x $y 0.35
-    square mcon $x $y 0.17
-}
-
-proc label_on {text layer x y} {
-    square $layer $x $y 0.3
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
+# drawing helpers shared by the leaves
+source [file join [file dirname [info script]] draw.tcl]
+set cell_prefix culvref_startup
 
 # The four sides of a rectangle given by its centre lines, or only those named.
 proc frame {layer x0 y0 x1 y1 width {sides {left right bottom top}}} {
@@ -72,7 +22,7 @@ proc frame {layer x0 y0 x1 y1 width {sides {left right bottom top}}} {
 }
 
 # A tap ring: diffusion, contacts and local interconnect all round, metal1 on the sides named.
-proc tap_ring {diff cont x0 y0 x1 y1 metal_sides} {
+proc tap_frame {diff cont x0 y0 x1 y1 metal_sides} {
     frame $diff $x0 $y0 $x1 $y1 0.6
     frame $cont $x0 $y0 $x1 $y1 0.17
     frame locali $x0 $y0 $x1 $y1 0.4
@@ -82,21 +32,6 @@ proc tap_ring {diff cont x0 y0 x1 y1 metal_sides} {
 
 # One cell per device size from the kit's generator, renamed after this block so that it
 # cannot clash with another leaf's cell of the same size in the macro.
-proc device {gencell args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gencell generated {*}$args
-    set def [instance list celldef generated]
-    select cell generated
-    delete
-    cellname rename $def culvref_startup_$def
-    return culvref_startup_$def
-}
-
-proc place {def name x y {orient 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $def $orient child 0 0
-    identify $name
-}
 
 # device cells, XMSN and XMVF as two fingers that LVS merges into the schematic's one device
 set long_pfet [device sky130_fd_pr__pfet_g5v0d10v5 w 0.42 l 20 guard 0 topc 1 botc 0]
@@ -167,7 +102,7 @@ set nring_x0 3.4
 set nring_x1 26.6
 set nring_y0 17.6
 set nring_y1 36.6
-tap_ring mvnsubdiff mvnsubdiffcont $nring_x0 $nring_y0 $nring_x1 $nring_y1 {left right top}
+tap_frame mvnsubdiff mvnsubdiffcont $nring_x0 $nring_y0 $nring_x1 $nring_y1 {left right top}
 
 # VDD: XMLK1's and XMPC's sources to the ring's left side
 foreach row {9 10} {
@@ -302,7 +237,7 @@ mcon $plate_x $nring_y0
 
 
 # ---------------------------------------------------------------- substrate ring and VSS
-tap_ring mvpsubdiff mvpsubdiffcont 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] \
+tap_frame mvpsubdiff mvpsubdiffcont 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] \
     {left right bottom top}
 
 # XMSN's outer columns joined under the device, and XMDA's source, to the ring's left side

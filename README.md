@@ -50,201 +50,217 @@ at most 60 uA.
 
 ## Results
 
-Run M is `.ci/run` on a clean clone at commit 131faff on 2026-12-26: `signoff run` on both
-configurations, each ending SIGNOFF PASS. Runs N and O, the same at commits 4ddbdb3 and 6a1464c the
-same day (the picker's verifying spreads, shared helpers and the documents changed), were green
-too, with every figure of `values.csv` equal to run M's. Every whole-circuit bench of `signoff/culvref.toml`
-simulates the drawn core's C-extracted netlist in place of its schematic, with the other blocks
-as schematics with estimated wire loads. CTRIM is at its reset code (32, the one-trim mode) in
-every row of the specification. The worst figure over the row's corners, temperatures, supplies
-and seeds is shown, with the other corners beside it. Run L, at commit 00def9d the same day, gave
-every figure equal to run M's except ctrim_weight, whose bench moved to operating points between
-the two (see the CI section). Run I, `.ci/run` on a clean clone at commit 8c122cd on 2026-12-25,
-is the sign-off of the circuit before the CTRIM legs of 0.125 % a step and VNOM 1.255 V; the
-noise breakdown, the trim logic and the drawn core below quote it, and run M gave the same trim
-logic and core figures and a noise of 0.738, 0.751 and 0.711 uV/rtHz (tt, ss_cold, ff_hot)
-against run I's 0.737, 0.749 and 0.710.
+Run R is `.ci/run` on a clean clone at commit 7ebd692 on 2026-12-26: `signoff run` on the whole
+circuit's configuration and on each drawn leaf's, each ending SIGNOFF PASS. Every whole-circuit
+bench of `signoff/culvref.toml` simulates the C-extracted netlists of the four drawn leaves
+(culvref_core, culvref_ctrim, culvref_bias and culvref_startup) in place of their schematics,
+with the amplifier, the level shifters and the trim decoder as schematics with estimated wire
+loads. CTRIM is at its reset code (32, the one-trim mode) in every row of the specification. The
+worst figure over the row's corners, temperatures, supplies and seeds is shown, with the other
+corners beside it. Run M, at commit 131faff the same day, is the sign-off of the circuit with the
+core alone drawn, and runs N, O and P (commits 4ddbdb3, 6a1464c and 69fc6fd) gave every figure
+equal to it. Run I, `.ci/run` on a clean clone at commit 8c122cd on 2026-12-25, is the sign-off of
+the circuit before the CTRIM legs of 0.125 % a step and VNOM 1.255 V; the noise breakdown and the
+trim logic below quote it, and run R gave the same trim logic figures and a noise of 0.738, 0.751
+and 0.710 uV/rtHz (tt, ss_cold, ff_hot) against run I's 0.737, 0.749 and 0.710.
 
-"extracted core" marks a figure from a bench of the whole circuit, where culvref_core is its
-C-extracted layout and the other blocks are schematics. signoff's own table (`spec/table.md`,
-`values.csv`) labels every row of this configuration "on the schematic" all the same; the source
-here is taken from its note, which lists every block except culvref_core as "simulated from the
-SPICE netlist, with no layout extracted", and from the run's `netlists/culvref_core.spice`,
-which is the extraction. That label is on `signoff/pending` as a `tool:` row.
+"extracted leaves" marks a figure from a bench of the whole circuit with the four drawn leaves
+extracted. signoff's own table (`spec/table.md`, `values.csv`) labels every row of this
+configuration "on the schematic" all the same; the source here is taken from its note, which
+lists culvref_trim, culvref_shift and culvref_amp alone as "simulated from the SPICE netlist, with
+no layout extracted", and from the run's `netlists/` folder, which holds the four extractions.
+That label is on `signoff/pending` as a `tool:` row.
 
 | row | limit | figure | where (others) | source | met |
 |---|---|---|---|---|---|
-| vref_typical | 1.20 to 1.26 V | 1.2513 V | tt | extracted core | yes |
-| vref_corners | at most 4 % | 0.90 % | ff_hot (0.29 tt, 0.18 ss_cold) | extracted core | yes |
-| trim_error | at most 0.5 % | 0.098 % | ff_hot, seed 18 (0.081 tt, 0.087 ss_cold; 60 runs) | extracted core | yes |
-| trim_pick | at most 1 LSB | 1 LSB | ff_hot seed 18; the other 59 runs 0 | extracted core | yes |
-| tc_box | at most 50 ppm/C | 43.8 ppm/C | ss_cold (39.5 tt, 33.9 ff_hot) | extracted core | yes |
-| psrr_10k | at least 40 dB | 62.7 dB | ff_hot (75.4 tt, 71.4 ss_cold) | extracted core | yes |
-| phase_margin | at least 50 deg | 55.7 deg | ss_cold, -40 C, code 63, CTRIM 63, gate probe (63.0 tt at 125 C, 56.0 ff_hot at 125 C, code 0, CTRIM 63) | extracted core | yes |
-| startup | at most 50 us | 36.2 us | ss_cold, 3.0 V (29.2 tt, 22.7 ff_hot) | extracted core | yes |
-| bias_startup | at most 50 us | 15.3 us | ss_cold (14.6 tt, 9.8 ff_hot) | schematic (bias and start-up only) | yes |
-| supply_current | at most 60 uA | 30.6 uA | tt | extracted core | yes |
-| model_agreement | at most 2 mV | 0.176 mV | ss_cold (0.135 tt, 0.093 ff_hot) | model against extracted core | yes |
-| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.00479 | tt, 20 seeds | extracted core | yes |
-| noise_1k (stretch) | at most 1 uV/rtHz | 0.751 uV/rtHz | ss_cold (0.738 tt, 0.711 ff_hot) | extracted core | yes |
+| vref_typical | 1.20 to 1.26 V | 1.2513 V | tt | extracted leaves | yes |
+| vref_corners | at most 4 % | 0.90 % | ff_hot (0.30 tt, 0.18 ss_cold) | extracted leaves | yes |
+| trim_error | at most 0.5 % | 0.086 % | ss_cold, seed 19 (0.071 tt, 0.081 ff_hot; 60 runs) | extracted leaves | yes |
+| trim_pick | at most 1 LSB | 0 LSB | every one of the 60 runs | extracted leaves | yes |
+| tc_box | at most 50 ppm/C | 43.8 ppm/C | ss_cold (39.5 tt, 33.9 ff_hot) | extracted leaves | yes |
+| psrr_10k | at least 40 dB | 62.4 dB | ff_hot (70.3 tt, 67.1 ss_cold) | extracted leaves | yes |
+| phase_margin | at least 50 deg | 55.8 deg | ss_cold, -40 C, code 63, CTRIM 63, gate probe (63.0 tt at 125 C, 55.9 ff_hot at 125 C, code 0, CTRIM 63) | extracted leaves | yes |
+| startup | at most 50 us | 35.5 us | ss_cold, 3.0 V (28.1 tt, 23.4 ff_hot) | extracted leaves | yes |
+| bias_startup | at most 50 us | 14.7 us | ss_cold (13.8 tt, 10.9 ff_hot) | extracted bias and start-up (only these two) | yes |
+| supply_current | at most 60 uA | 30.6 uA | tt | extracted leaves | yes |
+| model_agreement | at most 2 mV | 0.176 mV | ss_cold (0.135 tt, 0.092 ff_hot) | model against extracted leaves | yes |
+| untrimmed_spread (stretch) | sigma/mean at most 0.00667 | 0.00486 | tt, 20 seeds | extracted leaves | yes |
+| noise_1k (stretch) | at most 1 uV/rtHz | 0.751 uV/rtHz | ss_cold (0.738 tt, 0.710 ff_hot) | extracted leaves | yes |
 | logic_bench | 0 failures | 0 of 131 checks | RTL in Icarus | RTL | yes |
 | logic_setup_slack | at least 0 ns | 2.376 ns | slow view, 5 % derate | routed trim logic | yes |
 | logic_hold_slack | at least 0 ns | 6.219 ns | fast view, 5 % derate | routed trim logic | yes |
 | logic_route_violations | 0 | 0 | after detailed routing | routed trim logic | yes |
-| vccd_sequencing (own row) | at most 1 % | 0.0010 % | ff_hot | extracted core | yes |
-| startup_level (own row) | at most 4 % | 0.91 % | ff_hot, 3.0 V | extracted core | yes |
-| startup_peak (own row) | at most 1.34 V | 1.270 V | ff_hot, 3.0 V (1.251 tt, 1.253 ss_cold) | extracted core | yes |
-| phase_margin_ss_hot (own row) | at least 50 deg | 66.6 deg | ss, 125 C, 5.5 V | extracted core | yes |
-| line_recovery (own row) | at most 20 us | 8.3 us | ss_cold, 3.0 V (7.4 tt, 6.8 ff_hot) | extracted core | yes |
-| ctrim_weight (own row) | at most 0.5 LSB | 0.0068 LSB | ss_cold (0.0062 tt, 0.0049 ff_hot) | extracted core | yes |
-| box2 (own row) | at most 50 ppm/C | 15.0 ppm/C | ss_cold (13.9 tt, 13.0 ff_hot), nominal part | extracted core | yes |
-| error2 (own row) | at most 0.5 % | 0.142 % | ff_hot (0.133 tt, 0.062 ss_cold), nominal part | extracted core | yes |
-| trim_dc_tran, tc_dc_tran, tc2_dc_tran, ctrim_dc_tran, model_dc_tran (own rows) | at most 0.1 mV | 7.0e-6 mV | trim, ss_cold seed 18 (tc and tc2 1.1e-6, ctrim 6.5e-7, model 9.0e-7, each at ss_cold) | extracted core | yes |
-| box_restored (own row) | at most 50 ppm/C | 48.5 ppm/C | ff_hot (39.1 tt, 31.9 ss_cold), nominal part after the one trim | model, body coefficient restored | yes |
-| seed_box2 (own row) | at most 50 ppm/C | 15.9 ppm/C | ss_cold seed 4 (14.8 tt, 14.9 ff_hot; 5 seeds a corner) | model | yes |
-| seed_box2_restored (own row) | at most 50 ppm/C | 20.7 ppm/C | ff_hot seed 1 (19.8 tt, 18.8 ss_cold; 5 seeds a corner) | model, body coefficient restored | yes |
-| seed_box1 (own row, stretch) | at most 50 ppm/C | 66.1 ppm/C | ss_cold seed 4 (61.0 tt, 54.7 ff_hot; 7 of 15 above 50) | model | no, listed |
-| seed_box1_restored (own row, stretch) | at most 50 ppm/C | 54.4 ppm/C | ff_hot seed 3 (45.5 tt, 38.7 ss_cold; 2 of 15 above 50) | model, body coefficient restored | no, listed |
+| vccd_sequencing (own row) | at most 1 % | 0.0010 % | ff_hot | extracted leaves | yes |
+| startup_level (own row) | at most 4 % | 0.91 % | ff_hot, 3.0 V | extracted leaves | yes |
+| startup_peak (own row) | at most 1.34 V | 1.270 V | ff_hot, 3.0 V (1.251 tt, 1.253 ss_cold) | extracted leaves | yes |
+| phase_margin_ss_hot (own row) | at least 50 deg | 66.6 deg | ss, 125 C, 5.5 V | extracted leaves | yes |
+| line_recovery (own row) | at most 20 us | 10.4 us | ss_cold, 3.0 V (8.7 tt, 7.9 ff_hot) | extracted leaves | yes |
+| ctrim_weight (own row) | at most 0.5 LSB | 0.0068 LSB | ss_cold (0.0062 tt, 0.0049 ff_hot) | extracted leaves | yes |
+| box2 (own row) | at most 50 ppm/C | 15.0 ppm/C | ss_cold (13.9 tt, 13.0 ff_hot), nominal part | extracted leaves | yes |
+| error2 (own row) | at most 0.5 % | 0.142 % | ff_hot (0.132 tt, 0.062 ss_cold), nominal part | extracted leaves | yes |
+| trim_dc_tran, tc_dc_tran, tc2_dc_tran, ctrim_dc_tran, model_dc_tran (own rows) | at most 0.1 mV | 1.1e-6 mV | trim, ss_cold seed 5, and model, ss_cold (tc and tc2 6.2e-7 at tt, ctrim 7.8e-7 at ss_cold) | extracted leaves | yes |
+| box_restored (own row) | at most 50 ppm/C | 48.6 ppm/C | ff_hot (39.1 tt, 31.9 ss_cold), nominal part after the one trim | model, body coefficient restored | yes |
+| seed_box2 (own row) | at most 50 ppm/C | 16.0 ppm/C | ss_cold seed 4 (15.0 tt, 14.1 ff_hot; 5 seeds a corner) | model | yes |
+| seed_box2_restored (own row) | at most 50 ppm/C | 19.8 ppm/C | ff_hot seed 3 (19.2 tt, 18.1 ss_cold; 5 seeds a corner) | model, body coefficient restored | yes |
+| seed_box1 (own row, stretch) | at most 50 ppm/C | 74.8 ppm/C | ss_cold seed 3 (69.8 tt, 63.0 ff_hot; 5 of 15 above 50) | model | no, listed |
+| seed_box1_restored (own row, stretch) | at most 50 ppm/C | 64.8 ppm/C | ff_hot seed 1 (55.0 tt, 47.6 ss_cold; 2 of 15 above 50) | model, body coefficient restored | no, listed |
 
 The dc_tran rows hold each DC route to its transient: VREF at the run's first point read as an
-operating point against the same point's power-up, whose last 0.5 us is averaged. The five
-planted faults were each caught in run M: `amplifier_inputs_swapped` and
+operating point against the same point's power-up, whose last 0.5 us is averaged. The six
+planted faults were each caught in run R: `amplifier_inputs_swapped` and
 `input_pair_unit_missing` by vref_typical, `trim_reset_code_hex` by logic_bench,
-`ctrim_bus_reversed` by ctrim_weight (31.0 LSB and more), and `e2_ring_side_missing` by LVS of
-the drawn core.
+`ctrim_bus_reversed` by ctrim_weight (31.0 LSB), `e2_ring_side_missing` by LVS of the drawn core and
+`bias_dummy_floating` by LVS of the drawn bias.
 
 ### Before and after, at each corner
 
-Every row's figure at each corner in run K (`.ci/run` on a clean clone at commit 13513a2, the
-commit before this change, on this machine with nothing else running, on the same day) and in
-run M. For rows over seeds the worst seed of the corner is given. Between the two, three things
-changed: the circuit (culvref_ctrim of 0.125 % a step from k = 0, so k is 3.99 % at the reset
-code against 2.99 %, and VNOM 1.255 V against 1.244 V), the two-reading picker (which now centres
-the predicted box on VNOM), and the route of the DC figures (operating points from one power-up
-in the trim, tc, tc2, ctrim and model benches).
+Every row's figure at each corner in run P (`.ci/run` on a clean clone at commit 69fc6fd, the
+commit before the three leaves were drawn, the same circuit as run M) and in run R, both on this
+machine on the same day. For rows over seeds the worst seed of the corner is given. Between the
+two, culvref_ctrim, culvref_bias and culvref_startup went from schematics with estimated wire
+loads to their extractions.
 
-| row | corner | run K | run M |
+| row | corner | run P | run R |
 |---|---|---|---|
-| vref_typical | tt | 1.2438 | 1.2513 |
-| vref_corners | tt | 0.01672 | 0.2945 |
-| vref_corners | ss_cold | 0.02243 | 0.1755 |
-| vref_corners | ff_hot | 0.4992 | 0.9002 |
-| trim_error | tt | 0.0748 | 0.0812 |
-| trim_error | ss_cold | 0.0836 | 0.0867 |
-| trim_error | ff_hot | 0.0804 | 0.0981 |
-| trim_pick | tt | 1 | 0 |
+| vref_typical | tt | 1.251 | 1.251 |
+| vref_corners | tt | 0.2945 | 0.2951 |
+| vref_corners | ss_cold | 0.1755 | 0.1761 |
+| vref_corners | ff_hot | 0.9002 | 0.9004 |
+| trim_error | tt | 0.0812 | 0.0707 |
+| trim_error | ss_cold | 0.0867 | 0.0857 |
+| trim_error | ff_hot | 0.0981 | 0.0812 |
+| trim_pick | tt | 0 | 0 |
 | trim_pick | ss_cold | 0 | 0 |
-| trim_pick | ff_hot | 1 | 1 |
-| tc_box | tt | 37.95 | 39.5 |
-| tc_box | ss_cold | 42.14 | 43.76 |
-| tc_box | ff_hot | 32.4 | 33.88 |
-| psrr_10k | tt | 74.94 | 75.36 |
-| psrr_10k | ss_cold | 79.39 | 71.39 |
-| psrr_10k | ff_hot | 64.64 | 62.72 |
-| phase_margin | tt temp=-40 | 64.79 | 64.29 |
-| phase_margin | tt temp=125 | 62.69 | 63.03 |
-| phase_margin | ss_cold temp=-40 | 56.14 | 55.68 |
-| phase_margin | ss_cold temp=125 | 65.26 | 65 |
-| phase_margin | ff_hot temp=-40 | 58.67 | 59.05 |
-| phase_margin | ff_hot temp=125 | 55.67 | 56.03 |
-| startup | tt vdd=3.0 | 29.22 | 29.23 |
-| startup | tt vdd=5.5 | 22.23 | 22.27 |
-| startup | ss_cold vdd=3.0 | 36.12 | 36.2 |
-| startup | ss_cold vdd=5.5 | 29.82 | 29.86 |
-| startup | ff_hot vdd=3.0 | 22.71 | 22.65 |
-| startup | ff_hot vdd=5.5 | 19.2 | 19.14 |
-| bias_startup | tt | 14.62 | 14.62 |
-| bias_startup | ss_cold | 15.32 | 15.32 |
-| bias_startup | ff_hot | 9.85 | 9.85 |
-| supply_current | tt | 30.35 | 30.59 |
+| trim_pick | ff_hot | 1 | 0 |
+| tc_box | tt | 39.5 | 39.49 |
+| tc_box | ss_cold | 43.76 | 43.75 |
+| tc_box | ff_hot | 33.88 | 33.86 |
+| psrr_10k | tt | 75.36 | 70.31 |
+| psrr_10k | ss_cold | 71.39 | 67.11 |
+| psrr_10k | ff_hot | 62.72 | 62.42 |
+| phase_margin | tt, -40 C | 64.29 | 64.56 |
+| phase_margin | tt, 125 C | 63.03 | 63 |
+| phase_margin | ss_cold, -40 C | 55.68 | 55.76 |
+| phase_margin | ss_cold, 125 C | 65 | 65.04 |
+| phase_margin | ff_hot, -40 C | 59.05 | 58.89 |
+| phase_margin | ff_hot, 125 C | 56.03 | 55.92 |
+| startup | tt, 3.0 V | 29.23 | 28.12 |
+| startup | tt, 5.5 V | 22.27 | 21.84 |
+| startup | ss_cold, 3.0 V | 36.2 | 35.49 |
+| startup | ss_cold, 5.5 V | 29.86 | 28.95 |
+| startup | ff_hot, 3.0 V | 22.65 | 23.39 |
+| startup | ff_hot, 5.5 V | 19.14 | 17.79 |
+| bias_startup | tt | 14.62 | 13.82 |
+| bias_startup | ss_cold | 15.32 | 14.72 |
+| bias_startup | ff_hot | 9.85 | 10.87 |
+| supply_current | tt | 30.59 | 30.63 |
 | model_agreement | tt | 0.135 | 0.135 |
-| model_agreement | ss_cold | 0.17 | 0.1761 |
-| model_agreement | ff_hot | 0.0904 | 0.0932 |
-| untrimmed_spread | tt | 0.006024 | 0.004788 |
-| noise_1k | tt | 0.7368 | 0.7383 |
-| noise_1k | ss_cold | 0.7494 | 0.7509 |
-| noise_1k | ff_hot | 0.7098 | 0.7113 |
+| model_agreement | ss_cold | 0.1761 | 0.1761 |
+| model_agreement | ff_hot | 0.0932 | 0.0916 |
+| untrimmed_spread | tt | 0.004788 | 0.004856 |
+| noise_1k | tt | 0.7383 | 0.7375 |
+| noise_1k | ss_cold | 0.7509 | 0.7514 |
+| noise_1k | ff_hot | 0.7113 | 0.7098 |
 | logic_bench | tt | 0 | 0 |
 | logic_setup_slack | tt | 2.376 | 2.376 |
 | logic_hold_slack | tt | 6.219 | 6.219 |
 | logic_route_violations | tt | 0 | 0 |
-| box2 | tt | 13.98 | 13.86 |
-| box2 | ss_cold | 13.69 | 15 |
-| box2 | ff_hot | 14.52 | 13.02 |
-| error2 | tt | 0.0699 | 0.1328 |
-| error2 | ss_cold | 0.033 | 0.0622 |
-| error2 | ff_hot | 0.049 | 0.1419 |
-| vccd_sequencing | tt | 0.000402 | 0.0003996 |
-| vccd_sequencing | ss_cold | 0.0002411 | 0.0002395 |
-| vccd_sequencing | ff_hot | 0.0009695 | 0.001045 |
-| startup_level | tt vdd=3.0 | 0.02074 | 0.2963 |
-| startup_level | tt vdd=5.5 | 0.007556 | 0.2904 |
-| startup_level | ss_cold vdd=3.0 | 0.02243 | 0.1755 |
-| startup_level | ss_cold vdd=5.5 | 0.03505 | 0.1698 |
-| startup_level | ff_hot vdd=3.0 | 0.5128 | 0.9067 |
-| startup_level | ff_hot vdd=5.5 | 0.4992 | 0.9002 |
-| startup_peak | tt vdd=3.0 | 1.246 | 1.251 |
-| startup_peak | tt vdd=5.5 | 1.246 | 1.251 |
-| startup_peak | ss_cold vdd=3.0 | 1.245 | 1.253 |
-| startup_peak | ss_cold vdd=5.5 | 1.245 | 1.253 |
-| startup_peak | ff_hot vdd=3.0 | 1.268 | 1.27 |
-| startup_peak | ff_hot vdd=5.5 | 1.26 | 1.263 |
-| ctrim_weight | tt | 0.1064 | 0.00619 |
-| ctrim_weight | ss_cold | 0.1272 | 0.00684 |
-| ctrim_weight | ff_hot | 0.05752 | 0.00485 |
-| phase_margin_ss_hot | ss_cold temp=125 vdd=5.5 | 66.82 | 66.55 |
-| line_recovery | tt vdd=3.0 | 7.424 | 7.439 |
-| line_recovery | ss_cold vdd=3.0 | 8.233 | 8.253 |
-| line_recovery | ff_hot vdd=3.0 | 6.828 | 6.839 |
-| seed_box2 | tt | 15.81 | 14.8 |
-| seed_box2 | ss_cold | 14.82 | 15.89 |
-| seed_box2 | ff_hot | 15.2 | 14.91 |
-| seed_box1 | tt | 59.43 | 61.01 |
-| seed_box1 | ss_cold | 64.24 | 66.06 |
-| seed_box1 | ff_hot | 53.16 | 54.7 |
-| trim_dc_tran | tt | (no row) | 3.91e-07 |
-| trim_dc_tran | ss_cold | (no row) | 6.96e-06 |
-| trim_dc_tran | ff_hot | (no row) | 4.61e-07 |
-| tc_dc_tran | tt | (no row) | 1.86e-07 |
-| tc_dc_tran | ss_cold | (no row) | 1.14e-06 |
-| tc_dc_tran | ff_hot | (no row) | 2.19e-07 |
-| tc2_dc_tran | tt | (no row) | 1.86e-07 |
-| tc2_dc_tran | ss_cold | (no row) | 1.14e-06 |
-| tc2_dc_tran | ff_hot | (no row) | 2.19e-07 |
-| ctrim_dc_tran | tt | (no row) | 1.86e-07 |
-| ctrim_dc_tran | ss_cold | (no row) | 6.47e-07 |
-| ctrim_dc_tran | ff_hot | (no row) | 3.88e-07 |
-| model_dc_tran | tt | (no row) | 3.48e-07 |
-| model_dc_tran | ss_cold | (no row) | 8.97e-07 |
-| model_dc_tran | ff_hot | (no row) | 1.57e-07 |
-| box_restored | tt | (no row) | 39.13 |
-| box_restored | ss_cold | (no row) | 31.92 |
-| box_restored | ff_hot | (no row) | 48.53 |
-| seed_box2_restored | tt | (no row) | 19.82 |
-| seed_box2_restored | ss_cold | (no row) | 18.76 |
-| seed_box2_restored | ff_hot | (no row) | 20.69 |
-| seed_box1_restored | tt | (no row) | 45.46 |
-| seed_box1_restored | ss_cold | (no row) | 38.66 |
-| seed_box1_restored | ff_hot | (no row) | 54.44 |
+| phase_margin_ss_hot | ss_cold, 125 C, 5.5 V | 66.55 | 66.6 |
+| box2 | tt | 13.86 | 13.86 |
+| box2 | ss_cold | 15 | 14.99 |
+| box2 | ff_hot | 13.02 | 13.01 |
+| error2 | tt | 0.1328 | 0.1324 |
+| error2 | ss_cold | 0.0622 | 0.0618 |
+| error2 | ff_hot | 0.1419 | 0.1415 |
+| trim_dc_tran | tt | 3.91e-07 | 7.79e-07 |
+| trim_dc_tran | ss_cold | 6.96e-06 | 1.14e-06 |
+| trim_dc_tran | ff_hot | 4.61e-07 | 7.05e-07 |
+| tc_dc_tran | tt | 1.86e-07 | 6.17e-07 |
+| tc_dc_tran | ss_cold | 1.14e-06 | 2.65e-07 |
+| tc_dc_tran | ff_hot | 2.19e-07 | 2.96e-07 |
+| tc2_dc_tran | tt | 1.86e-07 | 6.17e-07 |
+| tc2_dc_tran | ss_cold | 1.14e-06 | 2.65e-07 |
+| tc2_dc_tran | ff_hot | 2.19e-07 | 2.96e-07 |
+| ctrim_dc_tran | tt | 1.86e-07 | 6.17e-07 |
+| ctrim_dc_tran | ss_cold | 6.47e-07 | 7.82e-07 |
+| ctrim_dc_tran | ff_hot | 3.88e-07 | 1.05e-07 |
+| model_dc_tran | tt | 3.48e-07 | 4.73e-07 |
+| model_dc_tran | ss_cold | 8.97e-07 | 1.13e-06 |
+| model_dc_tran | ff_hot | 1.57e-07 | 1.05e-06 |
+| vccd_sequencing | tt | 0.0003996 | 0.0003996 |
+| vccd_sequencing | ss_cold | 0.0002395 | 0.0002395 |
+| vccd_sequencing | ff_hot | 0.001045 | 0.0009649 |
+| startup_level | tt, 3.0 V | 0.2963 | 0.2969 |
+| startup_level | tt, 5.5 V | 0.2904 | 0.2909 |
+| startup_level | ss_cold, 3.0 V | 0.1755 | 0.1761 |
+| startup_level | ss_cold, 5.5 V | 0.1698 | 0.1704 |
+| startup_level | ff_hot, 3.0 V | 0.9067 | 0.907 |
+| startup_level | ff_hot, 5.5 V | 0.9002 | 0.9004 |
+| startup_peak | tt, 3.0 V | 1.251 | 1.251 |
+| startup_peak | tt, 5.5 V | 1.251 | 1.251 |
+| startup_peak | ss_cold, 3.0 V | 1.253 | 1.253 |
+| startup_peak | ss_cold, 5.5 V | 1.253 | 1.253 |
+| startup_peak | ff_hot, 3.0 V | 1.27 | 1.27 |
+| startup_peak | ff_hot, 5.5 V | 1.263 | 1.263 |
+| ctrim_weight | tt | 0.00619 | 0.00619 |
+| ctrim_weight | ss_cold | 0.00684 | 0.00684 |
+| ctrim_weight | ff_hot | 0.00485 | 0.00486 |
+| line_recovery | tt, 3.0 V | 7.439 | 8.731 |
+| line_recovery | ss_cold, 3.0 V | 8.253 | 10.38 |
+| line_recovery | ff_hot, 3.0 V | 6.839 | 7.894 |
+| box_restored | tt | 39.13 | 39.14 |
+| box_restored | ss_cold | 31.92 | 31.93 |
+| box_restored | ff_hot | 48.53 | 48.55 |
+| seed_box2 | tt | 14.8 | 14.95 |
+| seed_box2 | ss_cold | 15.89 | 16.03 |
+| seed_box2 | ff_hot | 14.91 | 14.13 |
+| seed_box1 | tt | 61.01 | 69.84 |
+| seed_box1 | ss_cold | 66.06 | 74.77 |
+| seed_box1 | ff_hot | 54.7 | 63.03 |
+| seed_box2_restored | tt | 19.82 | 19.23 |
+| seed_box2_restored | ss_cold | 18.76 | 18.05 |
+| seed_box2_restored | ff_hot | 20.69 | 19.77 |
+| seed_box1_restored | tt | 45.46 | 54.96 |
+| seed_box1_restored | ss_cold | 38.66 | 47.55 |
+| seed_box1_restored | ff_hot | 54.44 | 64.79 |
 
-Where a figure moved by more than its noise, the cause is the circuit's or the picker's change.
-VNOM rose by 11 mV and VREF at the reset codes by 7.5 mV, so vref_corners and startup_level, which
-hold VREF at the reset codes against VNOM, grow (0.29 % at tt against 0.017 %), and startup_peak
-follows VREF. tc_box rises by 1.5 to 1.6 ppm/C at each corner with VNOM placed for both resistor
-laws (the note Nominal voltage gives the trade). error2 rises to 0.06 to 0.14 % because the
-picker now centres the predicted box on VNOM, which leaves 27 C above the centre by up to half the
-box's height; the worst distance from VNOM over temperature, which tc2 now prints
-(accuracy2_pct), is 0.190 % at worst in run M (ss_cold; 0.131 tt, 0.141 ff_hot). ctrim_weight falls by a factor of 12 to 19 with the
-new legs, whose bit 4 and bit 5 switches are two and four times shorter at the same W/L; run L,
-still on the transient deck, read 0.0042 to 0.0079 LSB, so the route changes it by little.
-The untrimmed spread falls from 0.0060 to 0.0048 and psrr_10k at ss_cold by 8.0 dB, to 71.4 dB;
-neither was traced to a device. Figures marked "(no row)" belong to rows added with this change.
+Most figures moved by less than their last digit. Those that moved further:
+
+- psrr_10k fell by 5.1 dB at tt and 4.3 dB at ss_cold (70.3 and 67.1 dB, ff_hot 62.4 against
+  62.7), and line_recovery rose from 7.4 to 8.7 us at tt and from 8.3 to 10.4 us at ss_cold.
+  Both come from culvref_bias's wiring capacitance: at tt with only the bias drawn, psrr_10k reads
+  70.5 dB and line_recovery 8.65 us, with only culvref_ctrim or only culvref_startup drawn
+  75.5 and 75.1 dB, 7.40 and 7.50 us (`signoff sim` on copies of `signoff/culvref.toml` at commit
+  7ebd692). On the psrr deck at tt, with the circuit of commit 7ebd692, the bias's extraction with every capacitance
+  taken out reads 75.1 dB, with only its capacitances to VSS and VDD kept 73.2 dB, and with
+  every capacitance but those between VDD and another node 70.5 dB. So it is the capacitance on
+  the bias's own nodes (33 fF on BIASN, 19 fF on NCAS, 14 fF on NDEG and on NX2, 10 fF on PCAS,
+  against 1 to 3 fF estimated on three of them) and between its PMOS and NMOS halves (9 fF from
+  NCAS to PCAS, 6 fF from BIASN to PCAS and from BIASP to NCAS) that lets the supply move the
+  bias at 10 kHz. Both rows keep wide margins (27 dB and 9.6 us).
+- startup moved by -1.4 to +0.7 us and bias_startup by -0.8 to +1.0 us. The bias drawn alone
+  gives bias_startup 13.9, 14.1 and 10.9 us (tt, ss_cold, ff_hot) against 14.6, 15.3 and 9.8, and
+  the start-up drawn alone 13.2, 15.9 and 9.8 us, so most of that move is the bias's; its final
+  current moves by 0.4 % at tt, and the time to enter the 1 % band of a slowly creeping current
+  moves with it. The startup row was not split by leaf.
+- The rows over mismatch seeds (trim_error, trim_pick, untrimmed_spread, seed_box1, seed_box2 and
+  their restored forms, and the dc_tran rows of trim) moved because a seed's draws do not carry
+  across the netlist change: with the extracted leaves, whose devices come as fingers and units
+  (XMNO in two halves, RN and RP in six units, XMSN and XMVF in two fingers) and in another order,
+  the same seed gives other per-seed figures. seed_box1 at tt read 54.7, 53.4, 35.2, 61.0 and
+  34.9 ppm/C on seeds 1 to 5 in run P and 27.7, 40.3, 69.8, 40.2 and 53.5 in run R, while the
+  20-seed spread of the untrimmed output stayed at 0.0048 to 0.0049. The one-trim seed rows stay
+  stretch rows on the pending list; `make model-seeds` runs its 20 seeds a corner on the
+  schematics, which this change leaves as they were.
+- The dc_tran rows moved between 1e-7 and 1e-6 mV, the noise of the operating points' tolerance.
 
 The phase margin is read at TRIM and CTRIM 0 and 63 in four pairs and at the reset codes, at both
-temperature ends of each corner. CTRIM 63 puts every leg of culvref_ctrim on VA and TOP and costs
-about 0.4 degrees at code 0 (ff_hot, 125 C, run M: 56.41 at CTRIM 0, 56.03 at CTRIM 63, against
-56.5 and 55.7 with the legs of run I). The worst case of run M is the gate probe at ss_cold,
--40 C, code 63, CTRIM 63 (55.68 degrees).
+temperature ends of each corner. Its worst case is the gate probe at ss_cold, -40 C, code 63,
+CTRIM 63: 55.76 degrees in run R against 55.68 in run P. At ff_hot, 125 C, code 0, the drawn
+legs read 56.25 degrees at CTRIM 0 and 55.92 at CTRIM 63, against 56.41 and 56.03 on the
+schematic legs, so putting every leg of culvref_ctrim on VA and TOP costs 0.33 degrees there;
+with one device a leg in place of the unit at the switch and the rest it had cost 5.6 (the
+design review, E1). Every reading of run R is at least 55.76 degrees.
 
 The output noise at 1 kHz, split by device group at VREF (`benches/noise_sum.py`, tt):
 
@@ -337,10 +353,9 @@ design value is 0.125 % a step). There is no fixed leg: the range has to reach f
 simulated resistor law, whose parts need k near zero at the low tail, to the restored law, which
 is where silicon lies and needs about 4 % more. The switches of bits 4 and 5 are two and four
 times shorter than the rest at the same W/L, so that the MSB leg's switch does not eat its step.
-`scripts/ctrim_gen.py` writes the netlist with the reason for each size. culvref_ctrim is not
-drawn yet; its area estimate from the kit's rules is 38,054 um2 (R3a 7,083, R3b 27,676, end
-dummies 1,103, 30 switches 380, 5 % for ring and routing 1,812), 1.04 times the drawn core's
-36,565 um2, against 66,200 um2 for the legs of 0.089 % a step with their fixed leg. With CTRIM at
+`scripts/ctrim_gen.py` writes the netlist with the reason for each size. culvref_ctrim is drawn
+in 44,593 um2 (see The drawn leaves), against 38,054 um2 estimated from the kit's rules before
+it was drawn and 66,200 um2 for the legs of 0.089 % a step with their fixed leg. With CTRIM at
 its reset code the macro is trimmed once, as above, and every row of the specification is judged
 that way.
 
@@ -471,7 +486,33 @@ right. Run I: setup slack 2.376 ns, hold slack 6.219 ns, no violation after rout
 synthesises its own netlist (81 instances at global placement, with port buffers and taps), apart
 from the 28-cell netlist that `scripts/synth_trim.ys` writes for the analog benches.
 
-## The drawn core
+## The drawn leaves
+
+Four leaves are drawn: culvref_core, culvref_ctrim, culvref_bias and culvref_startup, each by a
+short Magic script in `layout/` with devices from the kit's Magic generators and wires painted
+from coordinates that the script computes from the unit pitches, through drawing helpers that
+the scripts share (`layout/draw.tcl`). The scripts of culvref_ctrim,
+culvref_bias and culvref_startup prefix their generated device cells with the leaf's name, so
+that no two leaves share a cell name when the macro is assembled; the core's keep the
+generator's names, which none of the others use. Each leaf has its own sign-off configuration of kind analog (`signoff/<leaf>.toml`)
+with Magic DRC, the KLayout deck, netgen LVS, C extraction and one row on the block alone, and
+every whole-circuit bench of `signoff/culvref.toml` simulates the four extractions. The
+amplifier, the level shifters and the trim decoder are still simulated from their schematics with
+estimated wire loads; the drawn leaves' schematics carry none.
+
+| leaf | area | Magic DRC and KLayout deck | netgen LVS | wiring capacitance | row on the block alone | run |
+|---|---|---|---|---|---|---|
+| culvref_core | 36,565 um2 | 0 errors | match, 194 devices, 21 ports | 1044.3 fF | core_balance 0.90 % at ff_hot (0.29 tt, 0.18 ss_cold), at most 4 % | R |
+| culvref_ctrim | 44,593 um2 | 0 errors | match, 52 devices, 9 ports (the merged extraction) | 452.6 fF | ctrim_ratio 0.019 % at ff_hot (0.017 tt, 0.018 ss_cold), at most 0.5 % | R |
+| culvref_bias | 9,399 um2 | 0 errors | match, 16 devices, 5 ports | 431.1 fF | amp_bias_current 0.673 uA at ss_cold (1.036 tt, 1.756 ff_hot), 0.6 to 2.0 uA | R |
+| culvref_startup | 1,183 um2 | 0 errors | match, 17 devices, 5 ports | 151.7 fF | startup_release 1.103 V at ss_cold (1.038 tt, 0.985 ff_hot), 0.9 to 1.15 V | R |
+
+The layout fault `bias_dummy_floating` is caught by LVS of culvref_bias, and
+`e2_ring_side_missing` by LVS of culvref_core (run R). `make layout` runs every script, writes
+culvref_ctrim's merged extraction and runs signoff's drawn checks on each leaf; `make layout-png`
+redraws the pictures from the GDS with KLayout's Python module (`scripts/layout_png.py`).
+
+### culvref_core
 
 ![culvref_core layout](doc/culvref_core_layout.png)
 
@@ -486,19 +527,85 @@ R0 R2 R1 R1 R2 R0 R2 R1, a dummy column at each side), and the 5 x 5 PNP array i
 ring. R1 is two strings of two units with VA on their inner heads, and TOP, the top of Rt, is
 brought out for the R3b legs of culvref_ctrim. Every port is labelled on metal.
 
-| figure | value | run |
-|---|---|---|
-| area | 36,565 um2 (125.4 x 291.6 um), against 25,981 um2 with Q1 and Q2 at equal currents (run E) | I, signoff's figure |
-| Magic DRC and KLayout deck | 0 errors | I |
-| netgen LVS | match, 194 devices, 21 ports (TOP added) | I |
-| extracted wiring capacitance | 1044.3 fF | I |
-| core_balance (balance voltage against VNOM, at most 4 %) | 0.90 % at ff_hot (0.29 tt, 0.18 ss_cold), with VNOM at 1.255 V | M |
-| layout fault e2_ring_side_missing | caught by LVS | I |
+The core is 125.4 x 291.6 um, against 25,981 um2 with Q1 and Q2 at equal currents (run E). Its
+bench sweeps VREF from 1.15 to 1.36 V, about 8 % each side of VNOM, since every point of its dc
+sweep takes gmin stepping under the sign-off options.
 
-The figures are run I's except the balance, which is run M's; run M read the same area, DRC, LVS
-and fault result. The core bench sweeps VREF from 1.15 to 1.36 V, about 8 % each side of VNOM,
-since every point of its dc sweep takes gmin stepping under the sign-off options. `make layout` runs the script and signoff's drawn checks; `make layout-png` redraws the picture
-from the GDS with KLayout's Python module (`scripts/layout_png.py`).
+### culvref_ctrim
+
+![culvref_ctrim layout](doc/culvref_ctrim_layout.png)
+
+`layout/culvref_ctrim.tcl` draws the CTAT weight legs as one field of 325 strips of 0.35 um
+res_xhigh_po, every strip one R3a unit long (131.3 um) at 0.83 um pitch. An R3b unit is four
+strips in series, so the field runs in groups of five strips, B B A B B, each group one R3a unit
+and one R3b unit, and the ratio of the two sides tracks across the field with their heads
+matched as well (4 x 131.3 = 525.2 um against the schematic's 525.0, inside netgen's 1 %). The
+63 groups of each side take the legs in the order bit 0, 2, 4, 5, 3, 1, the short legs in the
+middle, where every leg starts, and each leg runs outward as a serpentine of strips joined on
+metal1 between neighbours and on metal2 otherwise. A dummy group at each end has every head tied
+to the ring. The 30 switches stand on their side in one row above the middle of the field, one
+zone a leg, each with the schematic's W/L, so that the four R3a switches of a leg match the R3b
+switch junction for junction. The gate lines C0 to C5 run under the row and VA and TOP over it,
+0.2 um wide and 1.5 um apart, so that VA and TOP cross no gate line. A substrate tap ring on VSS
+encloses the block, and every port is labelled on metal2.
+
+The drawn block is 44,593 um2 against the generator's estimate of 38,054 um2 (1.17 times): the
+switch band with its tap row, gate, VA and TOP lines spans the field's 270 um although the
+switches take 71 um of it, which leaves about 4,000 um2 of that band empty. The legs are
+contiguous, not in common centroid, so a gradient across the field skews the binary weights;
+ctrim_weight reads the weights on the whole circuit but without mismatch or gradient.
+
+Every whole-circuit bench simulates culvref_ctrim from the project's own extraction
+(`scripts/ctrim_extract.py`, `build/layout/culvref_ctrim.merged.spice`): Magic extracts the GDS
+with capacitance only, and the script walks each leg from its switch to VSS and writes it as
+the schematic's two parts, the unit at the switch and one device of the rest with the summed
+length. A capacitance on a node inside the rest goes onto the node between the two parts, and
+one inside an R3b unit at the switch onto the switch node, the conservative places for the loop;
+a coupling between two nodes merged into one goes to VSS from that node. The file keeps all of
+Magic's 452.6 fF, VA carries 12.4 fF and TOP 9.4 fF, each switch node 6.1 to 8.3 fF, and the
+node between the parts 2.2 to 77.5 fF on R3a and 4.8 to 130.7 fF on R3b (bits 4 to 0). It
+matches the schematic in signoff's LVS (52 devices), and its two-part legs keep the node count
+of the schematic, where 315 strips would slow every deck. The ratio row reads 0.017 to 0.019 %
+on it against 0.0001 % on the schematic, because the merged R3b unit has one pair of heads
+where the drawn one has four; the strips themselves are equal.
+
+### culvref_bias
+
+![culvref_bias layout](doc/culvref_bias_layout.png)
+
+`layout/culvref_bias.tcl` draws the 1:4 pair and the amplifier's sink in one row in common
+centroid: a dummy, half of XMNO, XMN2A, XMN2B, XMN1, XMN2C, XMN2D, the other half of XMNO and a
+dummy, so that XMN1, the XMN2 group and XMNO share one centroid. The NMOS cascodes stand as
+XMNC1, XMNC2, XMNC2, XMNC1 with XMNOC as two fingers beside them and dummies at both ends; the
+PMOS mirror and its cascodes are each drawn A B B A with end dummies in one n-well inside a VDD
+tap ring; RN (six 7.5 um units), RDEG and RP (six units) lie in one resistor field between two
+dummies. A substrate tap ring on VSS encloses the NMOS rows and the field. The extraction puts
+59 fF on NCAS, 50 fF on PCAS and 27 fF on NDEG, against the 3, 2 and 1 fF that the schematic had
+estimated, and the row reads within 0.8 % of the schematic (1.032, 0.675 and 1.743 uA).
+
+The row amp_bias_current holds IBAMP into a PMOS diode at the corner's supply to 0.6 to 2.0 uA:
+below 0.6 uA the amplifier's local loop through Cc nears 50 degrees at ss_cold (51 degrees at
+0.55 uA on the amplifier alone at -40 C), and 2.0 uA is 15 % above ff_hot's 1.76 uA, past which
+the loop has not been read. The bench fails when the bias lines or the mirror current show the
+zero-current state.
+
+### culvref_startup
+
+![culvref_startup layout](doc/culvref_startup_layout.png)
+
+`layout/culvref_startup.tcl` draws the ten L = 20 um units of the leak chain as a serpentine
+stack on a 1.6 um pitch with XMPC above it in one n-well and VDD tap ring, the 5 x 5 um kick
+capacitor above XMSN, XMSN and XMVF as two fingers each, XMKI, XMDA and XMDB, all inside a
+substrate tap ring on VSS.
+
+The row startup_release holds the VREF at which the start-up lets go to 0.9 to 1.15 V: the
+bench powers the drawn block up with culvref_bias's schematic as a fixture and VREF held at 0 V,
+then raises VREF at 5 mV/us, and the figure is the highest VREF at which the follower's current
+into VREF or the kick's current into BIASP is still above a tenth of the bias current. At 0.9 V
+the core already puts VA 41 to 46 mV above VS at the three corners, so the amplifier carries
+VREF up by itself, and 1.15 V is 50 mV under the lowest VREF the loop regulates at (about 1.20 V
+at code 0). The bench fails when the bias is not running or VREF does not reach the top of the
+sweep.
 
 ## Getting started
 
@@ -563,6 +670,10 @@ nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 | M | 131faff | the ctrim bench on the DC route, the core bench's sweep cut to 1.15 to 1.36 V, the longest loop run first | 17 min 18 s | 113.9 (6632 s user, 202 s system) | 0.44 | 830 s / 47 s |
 | N | 4ddbdb3 | the verifying spreads of the picker, and documents; the same simulations as run M, every figure equal | 19 min 19 s | 127.0 (7407 s user, 211 s system) | 0.50 | 960 s / 72 s |
 | O | 6a1464c | shared helpers in the pickers and tests after a review of the change; the same simulations, every figure equal | 16 min 3 s | 106.4 (6197 s user, 186 s system) | 0.42 | 775 s / 74 s |
+| P | 69fc6fd | documents only, the commit before the three leaves were drawn; the same simulations as run M, every figure equal | 18 min 7 s | 116.2 (6767 s user, 202 s system) | 0.45 | 873 s / 72 s |
+| Q | c2f199d | culvref_ctrim, culvref_bias and culvref_startup drawn, with their sign-offs | failed after 2 min 28 s: the Makefile named the leaves after the build rule that lists them, so a clean clone built no GDS | | | |
+| R | 7ebd692 | the Makefile mended, and the datasheet's section on the drawn leaves | 18 min 38 s | 123.6 (7216 s user, 202 s system) | 0.48 | 907 s / 70 s |
+| P2 | 69fc6fd | run P again, right after run R | 16 min 32 s | 110.4 (6433 s user, 190 s system) | 0.43 | 807 s / 63 s |
 
 The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Runs
 M, N and O, the same simulations, meet the first (0.44, 0.50 and 0.42 of run K, so by only 1 % in
@@ -585,6 +696,26 @@ about 5, by theirs. Against run K, the trim bench went from 91.4 to 43.4 core-mi
 and 247 s (run L), where the ctrim deck ran two corners after each other, to 47 s. Run L's tc2 at ff_hot, 192.6 s of CPU, is the longest
 single run of the DC route, with two of its temperatures taken again by transient.
 
+The three drawn leaves make every whole-circuit deck a little dearer: the extractions add 124
+circuit equations to the schematics' 3,779 to 3,784 (3.3 %) and 28 devices to culvref_bias (its
+fingers and resistor units), while the number of iterations stays about the same. ngspice's
+counts on the nominal vref run at tt read 3,908 equations against 3,784, 2,600 iterations
+against 2,744 and 797 time points against 819; on the first power-up of the trim bench (tt, seed
+1), 3,903 against 3,779 equations, 3,551 against 3,579 iterations and 15.4 against 14.4 s of
+analysis time. The time of the vref deck was measured in one sitting on the main checkout
+against run P's clone (the schematics with their estimated wire loads): its 21 runs at tt (the
+nominal part and 20 seeds), with both checkouts running at once on four cores each, took 426.9
+against 400.0, 458.0 against 446.4 and 532.1 against 514.8 s of user CPU in three rounds, 4.2 %
+more on the sum, inside the 5 % allowed; its nominal run alone, four times each in turn on one
+core, took 70.4 against 73.0 s. Single runs of the same deck vary by up to 40 % here (15 to 22 s
+for the nominal run), so only the sums count. By their own counts the trim bench's 60 runs took
+36.8 core-minutes in run R against 35.4 in run P2 (+3.8 %), tc 7.8 against 6.8, tc2 6.3 against
+5.9 and ctrim 1.9 against 1.6. CI as a whole took 123.6 core-minutes in run R against 116.2 in
+run P and 110.4 in run P2, 6.4 % and 12.0 % more: the commit before is judged on run P2, the run
+with nothing else on the machine (the leaves were being drawn during the last ten minutes of run
+P), and runs M to P2 of the same simulations spread from 106.4 to 127.0 core-minutes. On a 2-core
+machine run R's work would take about 62 minutes (not run there).
+
 `make sim`, the README's first command, spreads its six decks over the machine's cores
 (`scripts/sim_point.py`, one ngspice thread a deck).
 
@@ -592,15 +723,15 @@ single run of the DC route, with two of its temperatures taken again by transien
 
 | target | does |
 |---|---|
-| `make build` | `gmid`, the trim and core netlists under `build/`, `nominal`, and the core's GDS `build/layout/culvref_core.gds` |
-| `make sim CORNER=ss TEMP=-40 VDD=3.0` | the whole-circuit decks at one process corner, temperature and supply, through `signoff sim`, one deck a core, with the core extracted as in sign-off; a corner the kit lacks or a point outside -40 to 125 C or 3.0 to 5.5 V stops with what is allowed |
+| `make build` | `gmid`, the trim, core and CTRIM netlists under `build/`, `nominal`, the GDS of every drawn leaf in `build/layout/`, and culvref_ctrim's merged extraction `build/layout/culvref_ctrim.merged.spice` |
+| `make sim CORNER=ss TEMP=-40 VDD=3.0` | the whole-circuit decks at one process corner, temperature and supply, through `signoff sim`, one deck a core, with the drawn leaves extracted as in sign-off; a corner the kit lacks or a point outside -40 to 125 C or 3.0 to 5.5 V stops with what is allowed |
 | `make gmid` | gm/ID, ID/W and intrinsic gain tables of the kit's MOS devices in `build/gmid/` from ngspice sweeps; `python3 scripts/gmid.py --lookup pfet_g5v0d10v5 4 15` reads one point |
 | `make nominal` | the inflection voltages of both PNP sizes and the nominal voltage (see `doc/nominal_voltage.rst`) |
 | `make trim-netlist` | synthesises `rtl/culvref_trim.sv` with Yosys onto sky130_fd_sc_hd and writes `spice/culvref_trim.spice` |
 | `make core-netlist` | writes `spice/culvref_core.spice` from `scripts/core_gen.py` |
 | `make ctrim-netlist` | writes `spice/culvref_ctrim.spice` from `scripts/ctrim_gen.py` |
-| `make layout` | draws the core (`layout/culvref_core.tcl` in Magic) and runs `signoff run signoff/culvref_core.toml --only drawn`: Magic DRC, the KLayout deck, netgen LVS and C extraction |
-| `make layout-png` | `doc/culvref_core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make layout` | draws every leaf (`layout/<leaf>.tcl` in Magic, for culvref_core, culvref_ctrim, culvref_bias and culvref_startup), writes culvref_ctrim's merged extraction (`scripts/ctrim_extract.py`), and runs `signoff run signoff/<leaf>.toml --only drawn` on each: Magic DRC, the KLayout deck, netgen LVS and C extraction |
+| `make layout-png` | `doc/<leaf>_layout.png` of every drawn leaf from its GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make test` | the Python tests and `signoff run` on every configuration |
 | `make model` | the bench `model` at tt, ss_cold and ff_hot through `signoff sim`: block simulations, the model's figures, agree_mv at the predicted TRIM code and agree_pair_mv at the predicted TRIM and CTRIM pair; constants in `build/model/<corner>/` |
 | `make model-seeds` | the bench `model_seeds` over 20 mismatch seeds at tt, ss_cold and ff_hot on the schematic core, each seed as simulated and with the body coefficient restored, trimmed by both routes on the tt law, into `build/model/seeds/`; `SEED_JOBS=8` runs it on 8 cores (2 by default) |
@@ -630,16 +761,19 @@ for the one trim. box_restored holds the nominal part's one-trim box with the bo
 restored, from the model, to 50 ppm/C. The five dc_tran rows hold each DC route's operating
 point to its power-up transient within 0.1 mV. The trim, tc, tc2, ctrim, model and model_seeds
 benches are command benches that simulate the cells through signoff's header and netlist; logic and flow are
-command benches with no corner. Its `[[cell]]` entry gives culvref_core's GDS with
-`parasitics = "c"`, so every whole-circuit bench, tc and loop among them, simulates the extracted
-core. `signoff/culvref_core.toml` judges the drawn core alone: its drawn checks and the bench
-`core` (`benches/core.sp`), which sweeps a source at VREF with the reset code on HI4 and LO0
-through 10 kOhm and VA and VS loaded by 1 pF MIM capacitors for the amplifier's inputs, and prints
-the balance voltage's error against VNOM. Only a last line of
+command benches with no corner. Its `[[cell]]` entries give the GDS of culvref_core, culvref_ctrim, culvref_bias and
+culvref_startup with `parasitics = "c"`, so every whole-circuit bench, tc and loop among them,
+simulates the extracted leaves; culvref_ctrim's entry also names the project's merged extraction
+(`extracted`), which signoff holds to the schematic by LVS and to at least half of Magic's
+capacitance. Each drawn leaf has its own configuration of kind analog with its drawn checks and
+one row on the block alone (see The drawn leaves). `signoff/culvref_core.toml` includes the
+locked limits of the drawn core; its bench `core` (`benches/core.sp`) sweeps a source at VREF with
+the reset code on HI4 and LO0 through 10 kOhm and VA and VS loaded by 1 pF MIM capacitors for the
+amplifier's inputs, and prints the balance voltage's error against VNOM. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on `signoff/pending`; it is not a sign-off.
 
-Five planted faults are run by signoff, each a patch to a copy:
+Six planted faults are run by signoff, each a patch to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -648,6 +782,7 @@ Five planted faults are run by signoff, each a patch to a copy:
 | `trim_reset_code_hex` | the reset code written as 6'h32, so reset selects code 50 | logic_bench |
 | `ctrim_bus_reversed` | CTRIM's bus reversed where it enters culvref_ctrim at the top level, which moves k at the reset code from 4.0 % to 0.125 %, about 27 mV at VREF | ctrim_weight (31.0 to 31.5 LSB) |
 | `e2_ring_side_missing` | one side of the E2 ring through the Q2 emitters left undrawn in the layout script | LVS of culvref_core |
+| `bias_dummy_floating` | the gate of one end dummy of culvref_bias's 1:4 pair left off its VSS strap in the layout script | LVS of culvref_bias |
 
 ## Files
 
@@ -656,12 +791,12 @@ Five planted faults are run by signoff, each a patch to a copy:
 | `spice/` | one subcircuit a block: culvref_shift, culvref_amp, culvref_bias and culvref_startup written by hand, culvref_core typed out by `scripts/core_gen.py` and culvref_ctrim by `scripts/ctrim_gen.py` (which hold their sizes), culvref_trim generated from the RTL, and the top level culvref |
 | `rtl/culvref_trim.sv` | trim decoder |
 | `flow/` | the OpenROAD flow's configuration, constraints and pin order for culvref_trim |
-| `layout/culvref_core.tcl` | the core's layout script for Magic |
-| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, the core's balance bench and the nominal voltage; `benches/block/` holds the block benches, `benches/logic/` the trim decoder's testbench, `benches/model/` the model's seed run and its run at the predicted pair |
-| `scripts/` | gm/ID tables, inflection voltages, the model, the trim picker, trim search, tc and tc2 and the CTRIM bit weights with their shared DC route (`bench_common.py`), the model's seed trim, netlist generators, `make sim`, the logic bench and flow runners, the offset breakdown, the layout picture, the datasheet |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `layout/` | one Magic layout script a drawn leaf (culvref_core, culvref_ctrim, culvref_bias, culvref_startup) and the drawing helpers they share (`draw.tcl`) |
+| `benches/` | whole-circuit decks (vref, which also serves idd, psrr, loop, startup, noise, sequencing, bias_startup, line), the reset-code harness and power-up nodesets they share, each drawn leaf's bench on the block alone (core, ctrim_ratio, bias_sink, startup_release) and the nominal voltage; `benches/block/` holds the block benches, `benches/logic/` the trim decoder's testbench, `benches/model/` the model's seed run and its run at the predicted pair |
+| `scripts/` | gm/ID tables, inflection voltages, the model, the trim picker, trim search, tc and tc2 and the CTRIM bit weights with their shared DC route (`bench_common.py`), the model's seed trim, netlist generators, culvref_ctrim's merged extraction, `make sim`, the logic bench and flow runners, the offset breakdown, the layout picture, the datasheet |
+| `signoff/` | the whole circuit's sign-off configuration, one configuration a drawn leaf, locked limits, pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, the generated datasheet with its plots, and the layout picture |
+| `doc/` | nominal voltage, design review, design failures, crossings of supply and temperature, the generated datasheet with its plots, and a layout picture of each drawn leaf |
 
 ## Tools
 
@@ -672,7 +807,7 @@ Five planted faults are run by signoff, each a patch to a copy:
 | Yosys with `read_slang` | synthesis of the trim decoder |
 | Icarus Verilog 13 | the trim decoder's testbench |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, OpenROAD | the trim decoder's flow on sky130hd |
-| Magic | the core's layout script; signoff also runs its DRC and extraction |
+| Magic | the leaves' layout scripts and culvref_ctrim's merged extraction; signoff also runs its DRC and extraction |
 | netgen, KLayout | used by signoff for LVS and the DRC deck; KLayout's Python module draws the layout picture |
 | Python 3.11 with NumPy and pytest | scripts and tests |
 | GNU make, patch | build; signoff applies fault patches |
