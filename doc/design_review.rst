@@ -30,7 +30,7 @@ VNOM 1.255 V and the picker's bins, both on one machine with nothing else runnin
 ``make model-seeds`` (20 seeds a corner, both resistor laws) was run on run M's clone after it.
 Run R is the whole of CI on a clean clone at commit 7ebd692, with culvref_ctrim, culvref_bias and
 culvref_startup drawn and extracted in every whole-circuit bench, on the same machine the same
-day.
+day, and run S the same at commit c9c4271, with every figure equal to run R's.
 
 .. list-table::
    :header-rows: 1
@@ -335,9 +335,9 @@ day.
        and TOP cross none (12.4 and 9.4 fF; the design failure Gate lines beside VA in the
        drawn CTAT legs).
      - Run R, the loop bench with every leaf extracted: 55.92 degrees at ff_hot, 125 C, code 0,
-       CTRIM 63 (56.25 at CTRIM 0), against 56.03 and 56.41 on the schematic legs in run M;
-       worst 55.76 at ss_cold, -40 C, code 63, CTRIM 63 (55.68 in run M), and at least 55.76 at
-       every corner, both temperature ends and both CTRIM ends.
+       CTRIM 63 (56.25 at CTRIM 0), against 56.03 and 56.41 on the schematic legs in runs M and
+       P; worst 55.76 at ss_cold, -40 C, code 63, CTRIM 63 (55.68 in runs M and P), and at least
+       55.76 at every corner, both temperature ends and both CTRIM ends.
    * - E2
      - signoff's options hold noopiter, so a plain op goes straight to gmin stepping from zero
        volts and a dc sweep's first point starts Newton from the junctions' initial values; a
@@ -369,6 +369,10 @@ day.
        Run M: 17 min 18 s and 113.9, 0.44 of run K, inside the CPU aim. Runs N and O (commits
        4ddbdb3 and 6a1464c, the same simulations): 19 min 19 s and 127.0 (0.50), 16 min 3 s and
        106.4 (0.42). The wall time misses 15 minutes and is on the pending list as ci_time.
+       With three more leaves drawn, run S (commit c9c4271): 16 min 49 s and 110.5
+       core-minutes, against 110.4 for the commit before in run P2, run just before it; the
+       vref deck's 21 runs at tt took 4.2 % more CPU with the three extractions than with their
+       schematics, inside the 5 % allowed for these three leaves.
    * - E4
      - One reading is booked whole as a PTAT scale error, so its predicted box is the nominal
        part's whatever the reading, and a box bin would pass all 24 of the 60 model seeds above

@@ -1122,7 +1122,8 @@ def render(sheet, data, model):
         "the whole circuit with culvref_core, culvref_ctrim, culvref_bias and culvref_startup simulated from "
         "their C-extracted layouts (culvref_ctrim's with each leg merged into the unit at its switch and the "
         "rest) and the amplifier, level shifters and trim decoder from their schematics with estimated wire "
-        "loads, ``extracted core`` the same with culvref_core alone drawn, ``extracted`` a drawn leaf alone, "
+        "loads, ``extracted core`` the same with culvref_core alone drawn, ``extracted`` a bench of drawn leaves "
+        "alone (one leaf's own bench, or the bias with the start-up), "
         "``schematic`` a bench of schematics only, and ``model`` the VREF model built from block "
         "simulations.\n")
     body = []
@@ -1355,7 +1356,7 @@ def render(sheet, data, model):
         result = data["leaf_rows"][leaf]
         unit = result["row"].get("unit", "")
         body.append([leaf, what,
-                     ", ".join(f"{e['value']:.3g} {unit} {c}".replace("  ", " ")
+                     ", ".join(f"{e['value']:.4g} {unit} {c}".replace("  ", " ")
                                for c, e in result["corners"].items()),
                      limit_text(result["row"]), status_text(result), tagged(result)])
     add(table(["leaf", "row on the block alone", "figure", "limit", "status", "source"], body))

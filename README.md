@@ -59,7 +59,9 @@ loads. CTRIM is at its reset code (32, the one-trim mode) in every row of the sp
 worst figure over the row's corners, temperatures, supplies and seeds is shown, with the other
 corners beside it. Run M, at commit 131faff the same day, is the sign-off of the circuit with the
 core alone drawn, and runs N, O and P (commits 4ddbdb3, 6a1464c and 69fc6fd) gave every figure
-equal to it. Run I, `.ci/run` on a clean clone at commit 8c122cd on 2026-12-25, is the sign-off of
+equal to it. Run S, the same at commit c9c4271 (the layout scripts' shared helpers, every GDS unchanged, and
+documents), gave every figure of `values.csv` equal to run R's. Run I, `.ci/run` on a clean clone
+at commit 8c122cd on 2026-12-25, is the sign-off of
 the circuit before the CTRIM legs of 0.125 % a step and VNOM 1.255 V; the noise breakdown and the
 trim logic below quote it, and run R gave the same trim logic figures and a noise of 0.738, 0.751
 and 0.710 uV/rtHz (tt, ss_cold, ff_hot) against run I's 0.737, 0.749 and 0.710.
@@ -540,7 +542,7 @@ res_xhigh_po, every strip one R3a unit long (131.3 um) at 0.83 um pitch. An R3b 
 strips in series, so the field runs in groups of five strips, B B A B B, each group one R3a unit
 and one R3b unit, and the ratio of the two sides tracks across the field with their heads
 matched as well (4 x 131.3 = 525.2 um against the schematic's 525.0, inside netgen's 1 %). The
-63 groups of each side take the legs in the order bit 0, 2, 4, 5, 3, 1, the short legs in the
+63 groups between the dummies take the legs in the order bit 0, 2, 4, 5, 3, 1, the short legs in the
 middle, where every leg starts, and each leg runs outward as a serpentine of strips joined on
 metal1 between neighbours and on metal2 otherwise. A dummy group at each end has every head tied
 to the ring. The 30 switches stand on their side in one row above the middle of the field, one
@@ -551,7 +553,7 @@ encloses the block, and every port is labelled on metal2.
 
 The drawn block is 44,593 um2 against the generator's estimate of 38,054 um2 (1.17 times): the
 switch band with its tap row, gate, VA and TOP lines spans the field's 270 um although the
-switches take 71 um of it, which leaves about 4,000 um2 of that band empty. The legs are
+switches take 71 um of it, which leaves most of that band empty. The legs are
 contiguous, not in common centroid, so a gradient across the field skews the binary weights;
 ctrim_weight reads the weights on the whole circuit but without mismatch or gradient.
 
@@ -617,7 +619,7 @@ make test
 ```
 
 The first runs the whole-circuit decks at one point (defaults tt, 27 C, 3.3 V). The second is the
-test command of CI: it builds the trim and core netlists and the core's GDS, runs the Python tests, then
+test command of CI: it builds the trim, core and CTRIM netlists, every drawn leaf's GDS and culvref_ctrim's merged extraction, runs the Python tests, then
 `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. Both make
 a virtual environment under `build/venv` with the packages of `requirements.txt` when it is
 missing, so neither needs a system-wide pip. `.ci/run` installs what is missing, builds from
@@ -629,8 +631,10 @@ cores with `SEED_JOBS=8`), `make trim MEAS=1.2213` (a code for one reading, in s
 `make trim MEAS=1.2213 MEAS_HOT=1.2150` (TRIM and CTRIM for two readings, in about 15 s; add
 `VERIFY=` with the reading at the programmed codes). `make datasheet` reads the sign-off runs that `make test` leaves in
 `build/signoff/` and the seed run of `make model-seeds`, so it comes after both. `make layout`
-empties `build/signoff/culvref_core`, so run `signoff run signoff/culvref_core.toml` again before
-`make datasheet` if it ran after `make test`:
+empties each leaf's `build/signoff/<leaf>` folder, so run `signoff run signoff/<leaf>.toml` again on
+every drawn leaf before `make datasheet` if it ran after `make test`. On run S's clone, `make layout`
+on a clean clone took 42 s, `make model-seeds SEED_JOBS=8` 4 min 7 s, and the datasheet was made
+from both:
 
 ```
 make test
@@ -674,6 +678,7 @@ nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 | Q | c2f199d | culvref_ctrim, culvref_bias and culvref_startup drawn, with their sign-offs | failed after 2 min 28 s: the Makefile named the leaves after the build rule that lists them, so a clean clone built no GDS | | | |
 | R | 7ebd692 | the Makefile mended, and the datasheet's section on the drawn leaves | 18 min 38 s | 123.6 (7216 s user, 202 s system) | 0.48 | 907 s / 70 s |
 | P2 | 69fc6fd | run P again, right after run R | 16 min 32 s | 110.4 (6433 s user, 190 s system) | 0.43 | 807 s / 63 s |
+| S | c9c4271 | the layout scripts' shared helpers (every GDS unchanged) and documents; the same simulations as run R, every figure equal | 16 min 49 s | 110.5 (6449 s user, 183 s system) | 0.43 | 807 s / 66 s |
 
 The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Runs
 M, N and O, the same simulations, meet the first (0.44, 0.50 and 0.42 of run K, so by only 1 % in
@@ -709,12 +714,13 @@ against 400.0, 458.0 against 446.4 and 532.1 against 514.8 s of user CPU in thre
 more on the sum, inside the 5 % allowed; its nominal run alone, four times each in turn on one
 core, took 70.4 against 73.0 s. Single runs of the same deck vary by up to 40 % here (15 to 22 s
 for the nominal run), so only the sums count. By their own counts the trim bench's 60 runs took
-36.8 core-minutes in run R against 35.4 in run P2 (+3.8 %), tc 7.8 against 6.8, tc2 6.3 against
-5.9 and ctrim 1.9 against 1.6. CI as a whole took 123.6 core-minutes in run R against 116.2 in
-run P and 110.4 in run P2, 6.4 % and 12.0 % more: the commit before is judged on run P2, the run
-with nothing else on the machine (the leaves were being drawn during the last ten minutes of run
-P), and runs M to P2 of the same simulations spread from 106.4 to 127.0 core-minutes. On a 2-core
-machine run R's work would take about 62 minutes (not run there).
+36.8 core-minutes in run R and 35.4 in run S against 35.4 in run P2, tc 7.8 and 6.6 against 6.8,
+tc2 6.3 and 5.4 against 5.9, and ctrim 1.9 and 1.7 against 1.6. CI as a whole took 110.5
+core-minutes in run S against 110.4 in run P2, run after run,
+so the drawn leaves cost it 0.1 % there, inside the 10 % allowed (the only other work on the machine in either run was a few seconds of layout builds and checks during run P2). Run R, the same simulations as
+run S, took 123.6 and run P 116.2: runs M to P2 of one set of simulations spread from 106.4 to
+127.0 core-minutes, and the leaves were being drawn on the machine during the last ten minutes
+of run P. On a 2-core machine run S's work would take about 55 minutes (not run there).
 
 `make sim`, the README's first command, spreads its six decks over the machine's cores
 (`scripts/sim_point.py`, one ngspice thread a deck).
