@@ -795,3 +795,13 @@ and BIASN stays under 8 pA at any VREF and the start-up's hold on VREF is the fo
 Its current falls under a tenth of the bias current at 0.99 to 1.10 V (``startup_release``, the
 drawn block), so the row on the drawn start-up is taken there, with VREF swept slowly through
 the level.
+
+Clean clone built no drawn leaf
+-------------------------------
+
+The first commit with the three drawn leaves (c2f199d) failed CI after 2 min 28 s: every
+whole-circuit row read "there is no file build/layout/culvref_core.gds". The Makefile defined
+the list of leaves and their GDS after the ``build`` rule that names them, and make expands a
+rule's prerequisites when it reads the rule, so ``build`` asked for no GDS at all. The working
+checkout had every GDS from earlier runs, so nothing showed there. The list now stands at the
+top of the Makefile (commit 2cb1281), and each later CI run drew every leaf from a clean clone.

@@ -179,6 +179,7 @@ foreach {bit first count direction} $legs {
             lassign $item sbit sside index x length
             if {$sbit eq $bit && $sside eq $side} { lappend xs $x }
         }
+        set net_xs($bit,$side) $xs
         lappend nets [list $bit $side [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
 }
@@ -202,13 +203,8 @@ set tap_y [expr {$track0 + 0.8 * ($tracks - 1) + 1.1}]
 foreach {bit first count direction} $legs {
     foreach side {a b} {
         set y $net_track($bit,$side)
-        set start [lindex $leg_strips($bit,$side) 0]
-        drop $start top $y
-        set xs [list $start]
-        foreach item $switches {
-            lassign $item sbit sside index x length
-            if {$sbit eq $bit && $sside eq $side} { lappend xs $x }
-        }
+        drop [lindex $leg_strips($bit,$side) 0] top $y
+        set xs $net_xs($bit,$side)
         hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
     }
 }

@@ -30,9 +30,6 @@ proc tap_frame {diff cont x0 y0 x1 y1 metal_sides} {
     frame metal1 $x0 $y0 $x1 $y1 0.4 $metal_sides
 }
 
-# One cell per device size from the kit's generator, renamed after this block so that it
-# cannot clash with another leaf's cell of the same size in the macro.
-
 # device cells, XMSN and XMVF as two fingers that LVS merges into the schematic's one device
 set long_pfet [device sky130_fd_pr__pfet_g5v0d10v5 w 0.42 l 20 guard 0 topc 1 botc 0]
 set sense [device sky130_fd_pr__nfet_g5v0d10v5 w 10 l 8 nf 2 guard 0 topc 1 botc 0]

@@ -1356,8 +1356,7 @@ def render(sheet, data, model):
         result = data["leaf_rows"][leaf]
         unit = result["row"].get("unit", "")
         body.append([leaf, what,
-                     ", ".join(f"{e['value']:.4g} {unit} {c}".replace("  ", " ")
-                               for c, e in result["corners"].items()),
+                     ", ".join(f"{e['value']:.4g} {unit} {c}" for c, e in result["corners"].items()),
                      limit_text(result["row"]), status_text(result), tagged(result)])
     add(table(["leaf", "row on the block alone", "figure", "limit", "status", "source"], body))
     for leaf in LEAVES:

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench_common import box_ppm as box_over  # noqa: E402
+import bench_common as bench  # noqa: E402
 
 PNPS = ["pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68"]
 RATIO = 8
@@ -93,7 +93,7 @@ def core_operating_points(veb1, veb2, restored):
 
 
 def box_ppm(vref):
-    return (vref.max() - vref.min()) / vref.mean() / (TEMPS[-1] - TEMPS[0]) * 1e6
+    return bench.box_ppm(vref, vref.mean(), TEMPS[-1] - TEMPS[0])
 
 
 def best_gain(points, weight=0.0):
@@ -120,7 +120,7 @@ def one_trim_box(vref, temps, vnom):
     vref is indexed [temperature, TRIM code]."""
     vref = np.asarray(vref, dtype=float)
     code = int(np.argmin(np.abs(vref[list(temps).index(TRIM_TEMP)] - vnom)))
-    return box_over(vref[:, code], vnom, max(temps) - min(temps))
+    return bench.box_ppm(vref[:, code], vnom, max(temps) - min(temps))
 
 
 def read_models(folder):
