@@ -372,7 +372,10 @@ day, and run S the same at commit c9c4271, with every figure equal to run R's.
        With three more leaves drawn, run S (commit c9c4271): 16 min 49 s and 110.5
        core-minutes, against 110.4 for the commit before in run P2, run just before it; the
        vref deck's 21 runs at tt took 4.2 % more CPU with the three extractions than with their
-       schematics, inside the 5 % allowed for these three leaves.
+       schematics, inside the 5 % allowed for these three leaves. Runs V0 (commit 131faff) and V
+       (commit 5d687a2), one after the other: 120.8 and 130.3 core-minutes, so a 2-core machine
+       at half this speed would take 110 to 130 minutes against CI's 120-minute stop (not run;
+       ci_time on the pending list).
    * - E4
      - One reading is booked whole as a PTAT scale error, so its predicted box is the nominal
        part's whatever the reading, and a box bin would pass all 24 of the 60 model seeds above

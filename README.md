@@ -679,6 +679,8 @@ nothing else running, on 2026-12-26, from `/usr/bin/time -v`:
 | R | 7ebd692 | the Makefile mended, and the datasheet's section on the drawn leaves | 18 min 38 s | 123.6 (7216 s user, 202 s system) | 0.48 | 907 s / 70 s |
 | P2 | 69fc6fd | run P again, right after run R | 16 min 32 s | 110.4 (6433 s user, 190 s system) | 0.43 | 807 s / 63 s |
 | S | c9c4271 | the layout scripts' shared helpers (every GDS unchanged) and documents; the same simulations as run R, every figure equal | 16 min 49 s | 110.5 (6449 s user, 183 s system) | 0.43 | 807 s / 66 s |
+| V0 | 131faff | run M's commit again, with run V right after it | 18 min 19 s | 120.8 (7057 s user, 191 s system) | 0.47 | |
+| V | 5d687a2 | a review of the change since 131faff (no simulation changed); every figure equal to run S | 20 min 7 s | 130.3 (7613 s user, 204 s system) | 0.51 | |
 
 The aim was at most half of run K's CPU time and at most 15 minutes of wall time on 8 cores. Runs
 M, N and O, the same simulations, meet the first (0.44, 0.50 and 0.42 of run K, so by only 1 % in
@@ -720,7 +722,13 @@ core-minutes in run S against 110.4 in run P2, run after run,
 so the drawn leaves cost it 0.1 % there, inside the 10 % allowed (the only other work on the machine in either run was a few seconds of layout builds and checks during run P2). Run R, the same simulations as
 run S, took 123.6 and run P 116.2: runs M to P2 of one set of simulations spread from 106.4 to
 127.0 core-minutes, and the leaves were being drawn on the machine during the last ten minutes
-of run P. On a 2-core machine run S's work would take about 55 minutes (not run there).
+of run P. Runs V0 and V, one after the
+other later the same day, read 120.8 core-minutes at commit 131faff (before the changes to the
+CTRIM range, the picker and the drawn leaves) and 130.3 at commit 5d687a2, 7.9 % more; the
+machine ran slower then, as run V0's 120.8 against run M's 113.9 on the same commit shows. On a
+2-core machine of this speed the work would take 55 to 65 minutes, and on a 2-core machine at
+half this speed 110 to 130 minutes, at or past CI's 120-minute stop (neither was run; on
+`signoff/pending` as ci_time).
 
 `make sim`, the README's first command, spreads its six decks over the machine's cores
 (`scripts/sim_point.py`, one ngspice thread a deck).
